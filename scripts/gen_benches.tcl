@@ -149,7 +149,7 @@ proc deck {title cycles idd_from idd_to} {
     lappend lines ""
     if {$idd_to > $idd_from} {
         lappend lines "meas tran supply avg i(vdd) from=[format %.2fn [rise_time $idd_from]] to=[format %.2fn [rise_time $idd_to]]" \
-            "let idd = -supply * 1e3"
+            "let idd_ma = -supply * 1e3"
     }
     lappend lines "let split_mv = split * 1e3" "let access_ns = access * 1e9"
     return $lines
@@ -178,7 +178,7 @@ foreach {word value} {1 0x55 0 0xaa 31 0x55 30 0xaa} {
     lappend read [list r $word $value 2]
 }
 set read_lines [deck "biorix read: access, split and supply current over words 0, 1, 30 and 31" $read 13 17]
-set read_lines [finish $read_lines {bits_ok access_ns split_mv idd}]
+set read_lines [finish $read_lines {bits_ok access_ns split_mv idd_ma}]
 
 # pattern: every word written then read, consecutive words in other rows and columns
 set pattern {}

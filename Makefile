@@ -1,0 +1,37 @@
+TCLSH ?= tclsh
+SIGNOFF ?= signoff
+CONFIG := signoff/biorix.toml
+
+generated := spice/array.sp benches/read.sp benches/pattern.sp benches/gmid_design.inc
+
+.PHONY: all check-generated test read signoff clean
+
+all: $(generated)
+
+spice/array.sp: scripts/gen_array.tcl
+	$(TCLSH) scripts/gen_array.tcl
+
+benches/read.sp benches/pattern.sp &: scripts/gen_benches.tcl
+	$(TCLSH) scripts/gen_benches.tcl
+
+benches/gmid_design.inc: scripts/gmid.tcl scripts/gmid_sweep.sp
+	$(TCLSH) scripts/gmid.tcl
+
+# regenerate from scratch and compare with the committed copies
+check-generated:
+	rm -f $(generated)
+	$(MAKE) all
+	git diff --exit-code -- $(generated)
+
+test:
+	$(TCLSH) tests/all.tcl
+
+# one read at the typical corner: access time and bitline split
+read: all
+	$(SIGNOFF) sim $(CONFIG) read --corner tt | grep -E '^(access_ns|split_mv|bits_ok|idd_ma) ='
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification, working concrete cases at the worst corner. A second review of the plan added three cases (R1 to R3). Each fault below had a failing case and was fixed in the plan or in the design. The last column names the check that now covers it. Rows are those of signoff/biorix.toml and its included limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Write of word 1 then word 2 at tt, 100 MHz. The replica word line stayed low in writes, so precharge came back while WL0 was still high, and the next address and data reached the write driver through open input latches.
+     - blocks function
+     - A, D, WE and CE are held in rising-edge flip-flops. RWL follows the word-line enable in every access, precharge waits for RWL low, and the write driver is gated by the word-line enable.
+     - read bench (a bit fails where precharge overlaps a word line above 10 % of VDD), pattern bench (consecutive words in other rows and columns); rows function_corners and function_all_words
+   * - DR2
+     - Ib 8 uA, N 5, ICx 2. The pair was sized for a tail of N·Ib, which gives each device only N·Ib/2, so it sat at IC 1 and read gm/ID 24 % high.
+     - blocks gmid_tracking
+     - N is each input device's current over Ib, the tail holds 2N unit devices, and MARGIN switches N of them off.
+     - row gmid_tracking at every corner and temperature; the IC comparison of the gm/ID script (doc/gmid.rst)
+   * - DR3
+     - tt, gain 4, pair L near 0.35 um. The bench read the loaded transconductance (gm/ID over 1 + gds·R), 10 to 16 % low before any tracking error.
+     - blocks gmid_tracking
+     - The gmid bench removes the factor with R/Rout from a small current injected at VOP and VON with the pair on and off, and prints it. VOP and VON are ports of sense_amp. The pair's L keeps the factor under 10 %.
+     - gmid bench (prints the correction); the gm/ID script's test with a known output conductance
+   * - DR4
+     - 30 samples at the hot corners. The offset budget used a matching coefficient below the kit's 3.9 mV·um, and 3 sigma came to 15.4 mV.
+     - blocks sense_offset
+     - 4 um² input devices at L about 0.5 um, rppd loads with a gain of at least 3.3 at ff_hot, target 11 mV at 3 sigma. The larger sense input load is carried into the bitline and replica.
+     - row sense_offset (30 samples at 5 corners); read_access and bitline_split with the larger load
+   * - DR5
+     - Any corner. Reads that do not flip Q give no edge, so the access measure failed and voided the run.
+     - blocks read_access
+     - 17 cycles: one read that sets Q, then two rounds of four writes and four reads over words 0, 1, 30 and 31 with 0x55 and 0xAA, every timed read flipping every Q bit.
+     - read bench (scripts/gen_benches.tcl); rows read_access, bitline_split, function_corners, read_supply_current
+   * - DR6
+     - A configuration of kind analog cannot include the locked limits of kind models, so DRC, LVS and the layout fault could never run.
+     - blocks the check
+     - The sense-amplifier row gets its own configuration of kind analog with its own locked limits, once drawn.
+     - not built yet: the row is not drawn, so this stays open in signoff/pending until its configuration runs DRC, LVS and extraction
+   * - DR7
+     - ff_hot. A start-up that keeps injecting settled quickly 55 to 60 % high and passed. A dead bias settled at once.
+     - passes silently
+     - settle_us is printed only when the final bias current is within 10 % of its expected value and the start-up branch carries under 1 % of Ib, and each run lasts 20 us past the ramp.
+     - row bias_startup; planted faults startup_gate_source and startup_stuck
+   * - DR8
+     - One CI run cost about 150 CPU minutes, with the 15-minute pattern run started last and small output steps.
+     - degrades
+     - Every transient has an output step of at least a fiftieth of its stop time, saves only measured nets, and the pattern row stands first.
+     - CI wall time recorded in the README
+   * - R1
+     - No bitcell mismatch run. A three-sigma access device (about 20 mV of threshold) can fail to write at sf, 1.08 V and -40 C, and a weak cell gives less split than the nominal one, while every row used nominal cells.
+     - blocks function
+     - A fixed-seed mismatch run of one bitcell prints read SNM, write margin and read current, held by rows of the project's own at the corners where each is worst.
+     - cellmc bench; rows cell_read_snm_mismatch, cell_write_margin_mismatch, cell_read_current_mismatch
+   * - R2
+     - Self-test controller and macro share the rising edge. At the fast corner a stock flip-flop and buffer change the address about 0.2 ns after the edge, inside the macro's 0.3 ns hold, and an unconstrained output path reports false hold slack.
+     - blocks self-test
+     - The controller's outputs to the macro are constrained to stay stable 0.3 ns plus clock skew after the edge, and Q to arrive at 4 ns, so both slack figures include these paths.
+     - not built yet: the controller and its flow are listed in signoff/pending with this rule
+   * - R3
+     - No bench set MARGIN high, so a switch that pulled the shared bias line down, or a pin that did nothing, passed every row.
+     - blocks test screening
+     - The gmid bench prints its figure only if MARGIN high halves the tail current and leaves the bias line within 1 %, and a whole-macro read runs with MARGIN high.
+     - gmid bench (tail_ratio, nbias_shift_mv); row read_margin_high
