@@ -1,0 +1,149 @@
+biorix gmid: input-pair gm/ID at balance, corrected for the load, against its design value
+.include benches/gmid_design.inc
+.csparam vddc={vdd}
+.csparam gmid_design={gmid_t_design}
+.param vdiff=0 iinject=0 gates_on=1 margin=0
+
+vdd vdd 0 {vdd}
+vdrive vdrive 0 {vdd}
+
+* die temperature in kelvin for T/300
+btemperature kelvin 0 v=temper+273.15
+
+* bias with its eight tail mirrors, instance 0 measured
+xbias nbias vdd vdd 0 sense_bias
+xsense0 dl dlb sae nbias margin q vop von vdd 0 sense_amp
+xsense1 dl_other dlb_other sae nbias margin q1 vop1 von1 vdd 0 sense_amp
+cq1 q1 0 10f
+xsense2 dl_other dlb_other sae nbias margin q2 vop2 von2 vdd 0 sense_amp
+cq2 q2 0 10f
+xsense3 dl_other dlb_other sae nbias margin q3 vop3 von3 vdd 0 sense_amp
+cq3 q3 0 10f
+xsense4 dl_other dlb_other sae nbias margin q4 vop4 von4 vdd 0 sense_amp
+cq4 q4 0 10f
+xsense5 dl_other dlb_other sae nbias margin q5 vop5 von5 vdd 0 sense_amp
+cq5 q5 0 10f
+xsense6 dl_other dlb_other sae nbias margin q6 vop6 von6 vdd 0 sense_amp
+cq6 q6 0 10f
+xsense7 dl_other dlb_other sae nbias margin q7 vop7 von7 vdd 0 sense_amp
+cq7 q7 0 10f
+
+* data lines through a kit resistor and the bitline's 50 fF
+vdl dl_source 0 {gates_on*vdd+vdiff/2}
+vdlb dlb_source 0 {gates_on*vdd-vdiff/2}
+xrdl dl_source dl 0 rppd w=1u l=10u
+xrdlb dlb_source dlb 0 rppd w=1u l=10u
+cdl dl 0 50f
+cdlb dlb 0 50f
+vother other_source 0 {vdd}
+xrother other_source dl_other 0 rppd w=1u l=10u
+xrotherb other_source dlb_other 0 rppd w=1u l=10u
+
+* sense enable low and margin through kit buffers
+vsae sae_source 0 0
+xbuffer_sae sae sae_source vdrive 0 sg13g2_buf_1
+vmargin margin_source 0 {margin*vdd}
+xbuffer_margin margin margin_source vdrive 0 sg13g2_buf_1
+
+* start the operating point with the sr latch decided, so it draws no crowbar current
+.nodeset v(xsense0.held)=0 v(xsense0.heldb)=1
+
+* output load: a kit flip-flop input and 10 fF
+xload_ff load_q load_qb clk_low q vdrive vdrive 0 sg13g2_dfrbp_1
+vclk_low clk_low 0 0
+cq q 0 10f
+
+* differential test current into vop, out of von
+iinject_p 0 vop {iinject}
+iinject_n von 0 {iinject}
+
+.control
+set step = 1m
+set delta = 0.2u
+
+* gm/ID from the log ratio of the load drops
+alterparam vdiff = $step
+reset
+op
+let logratio = ln((vddc - v(vop)) / (vddc - v(von)))
+set log_plus = "$&logratio"
+alterparam vdiff = -$step
+reset
+op
+let logratio = ln((vddc - v(vop)) / (vddc - v(von)))
+set log_minus = "$&logratio"
+let kelvin_now = v(kelvin)
+set kelvin_value = "$&kelvin_now"
+let drops = 2 * vddc - v(vop) - v(von)
+set drops_low = "$&drops"
+let nbias_now = v(nbias)
+set nbias_low = "$&nbias_now"
+
+* output resistance with the pair on
+alterparam vdiff = 0
+alterparam iinject = $delta
+reset
+op
+let split = v(vop) - v(von)
+set split_on_plus = "$&split"
+alterparam iinject = -$delta
+reset
+op
+let split = v(vop) - v(von)
+set split_on_minus = "$&split"
+
+* and with the pair off (gates at ground), the load alone
+alterparam gates_on = 0
+alterparam iinject = $delta
+reset
+op
+let split = v(vop) - v(von)
+set split_off_plus = "$&split"
+alterparam iinject = -$delta
+reset
+op
+let split = v(vop) - v(von)
+set split_off_minus = "$&split"
+
+* margin high halves the tail and leaves nbias alone
+alterparam gates_on = 1
+alterparam iinject = 0
+alterparam margin = 1
+reset
+op
+let drops = 2 * vddc - v(vop) - v(von)
+set drops_high = "$&drops"
+let nbias_now = v(nbias)
+set nbias_high = "$&nbias_now"
+
+let gmid_loaded = -($log_plus - $log_minus) / (2 * $step)
+let rout_on = ($split_on_plus - $split_on_minus) / (4 * $delta)
+let rout_off = ($split_off_plus - $split_off_minus) / (4 * $delta)
+let gmid_load_factor = rout_off / rout_on
+let gmid = gmid_loaded * gmid_load_factor
+let gmid_t = gmid * $kelvin_value / 300
+* tail currents from the load drops, so the latch's supply current stays out
+let tail_low = $drops_low / rout_off
+let tail_ratio = $drops_high / $drops_low
+let nbias_shift_mv = 1000 * ($nbias_high - $nbias_low)
+let gmid_t_dev_pct = 100 * (gmid_t - gmid_design) / gmid_design
+echo "gmid_loaded = $&gmid_loaded"
+echo "gmid_load_factor = $&gmid_load_factor"
+echo "gmid = $&gmid"
+echo "gmid_t = $&gmid_t"
+let tail_ua = 1e6 * tail_low
+echo "tail_ua = $&tail_ua"
+echo "tail_ratio = $&tail_ratio"
+echo "nbias_shift_mv = $&nbias_shift_mv"
+echo "gmid_t_dev_unchecked_pct = $&gmid_t_dev_pct"
+
+* the figure only when the margin halving holds and the readings are sane
+let shift_limit = 10 * $nbias_low
+let valid = (tail_ratio ge 0.45) and (tail_ratio le 0.55) and (abs(nbias_shift_mv) le shift_limit) and (gmid_loaded gt 0) and (gmid_load_factor ge 1) and (gmid_load_factor lt 2) and (rout_off gt 0)
+if valid
+  echo "gmid_t_dev_pct = $&gmid_t_dev_pct"
+else
+  echo "gmid: margin check or readings failed, no figure"
+end
+.endc
+.end
