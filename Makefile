@@ -14,7 +14,7 @@ spice/array.sp: scripts/gen_array.tcl
 benches/read.sp benches/pattern.sp &: scripts/gen_benches.tcl
 	$(TCLSH) scripts/gen_benches.tcl
 
-benches/gmid_design.inc: scripts/gmid.tcl scripts/gmid_sweep.sp
+benches/gmid_design.inc: scripts/gmid.tcl scripts/gmid_sweep.sp spice/sense_bias.sp spice/sense_amp.sp
 	$(TCLSH) scripts/gmid.tcl
 
 # regenerate from scratch and compare with the committed copies
