@@ -1,0 +1,225 @@
+biorix timing: decoder, replica timing and one real column
+.csparam vddc={vdd}
+
+* supplies, the macro's own and the drivers'
+vdd vdd 0 {vdd}
+vdrive vdrive 0 {vdd}
+
+* 10 ns cycles from 10 ns: idle, then write 0 to row 0, write 1 to row 15,
+* read both, write 1 to row 0, read it, write 0 to row 15, read it
+vclk clk_source 0 pulse(0 {vdd} 10n 100p 100p 4.9n 10n)
+xbuffer_clk clk clk_source vdrive 0 sg13g2_buf_4
+vce ce_source 0 pwl(0 0 16n 0 16.1n {vdd})
+xbuffer_ce ce ce_source vdrive 0 sg13g2_buf_1
+vwe we_source 0 pwl(0 0 16n 0 16.1n {vdd} 36n {vdd} 36.1n 0 56n 0 56.1n {vdd} 66n {vdd} 66.1n 0 76n 0 76.1n {vdd} 86n {vdd} 86.1n 0)
+xbuffer_we we we_source vdrive 0 sg13g2_buf_1
+va a_source 0 pwl(0 0 26n 0 26.1n {vdd} 36n {vdd} 36.1n 0 46n 0 46.1n {vdd} 56n {vdd} 56.1n 0 76n 0 76.1n {vdd})
+xbuffer_a1 a1 a_source vdrive 0 sg13g2_buf_1
+xbuffer_a2 a2 a_source vdrive 0 sg13g2_buf_1
+xbuffer_a3 a3 a_source vdrive 0 sg13g2_buf_1
+xbuffer_a4 a4 a_source vdrive 0 sg13g2_buf_1
+vd d_source 0 pwl(0 0 26n 0 26.1n {vdd} 76n {vdd} 76.1n 0)
+xbuffer_d d d_source vdrive 0 sg13g2_buf_1
+
+* blocks under test
+xtiming clk ce we clki pre_b wlen weq sae vdd 0 replica_timing
+xdecoder a1 a2 a3 a4 clki wlen
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
+
+* one column of the array
+xcell0 bl blb wl0 vdd 0 bitcell
+xcell1 bl blb wl1 vdd 0 bitcell
+xcell2 bl blb wl2 vdd 0 bitcell
+xcell3 bl blb wl3 vdd 0 bitcell
+xcell4 bl blb wl4 vdd 0 bitcell
+xcell5 bl blb wl5 vdd 0 bitcell
+xcell6 bl blb wl6 vdd 0 bitcell
+xcell7 bl blb wl7 vdd 0 bitcell
+xcell8 bl blb wl8 vdd 0 bitcell
+xcell9 bl blb wl9 vdd 0 bitcell
+xcell10 bl blb wl10 vdd 0 bitcell
+xcell11 bl blb wl11 vdd 0 bitcell
+xcell12 bl blb wl12 vdd 0 bitcell
+xcell13 bl blb wl13 vdd 0 bitcell
+xcell14 bl blb wl14 vdd 0 bitcell
+xcell15 bl blb wl15 vdd 0 bitcell
+cw_bl bl 0 30f
+cw_blb blb 0 30f
+
+* word lines, 15 fF of wire and the access gates of the other 15 columns
+.subckt wordline_load wl vss
+cw wl vss 15f
+xgates vss wl vss vss sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0.98u m=30
+.ends
+xload0 wl0 0 wordline_load
+xload1 wl1 0 wordline_load
+xload2 wl2 0 wordline_load
+xload3 wl3 0 wordline_load
+xload4 wl4 0 wordline_load
+xload5 wl5 0 wordline_load
+xload6 wl6 0 wordline_load
+xload7 wl7 0 wordline_load
+xload8 wl8 0 wordline_load
+xload9 wl9 0 wordline_load
+xload10 wl10 0 wordline_load
+xload11 wl11 0 wordline_load
+xload12 wl12 0 wordline_load
+xload13 wl13 0 wordline_load
+xload14 wl14 0 wordline_load
+xload15 wl15 0 wordline_load
+
+* column stand-in: precharge, equaliser, selected mux gate, sense inputs
+xpre_bl bl pre_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xpre_blb blb pre_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xpre_eq bl pre_b blb vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmux_bl_n bl vdd dl 0 sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmux_bl_p bl 0 dl vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmux_blb_n blb vdd dlb 0 sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmux_blb_p blb 0 dlb vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+cw_dl dl 0 5f
+cw_dlb dlb 0 5f
+cs_dl dl 0 20f
+cs_dlb dlb 0 20f
+
+* column stand-in: data flop and write driver, dlb low writes 1
+xflop_d d clki dq dqb vdd 0 dff
+xwrite1_a dlb wlen write1_m1 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xwrite1_b write1_m1 weq write1_m2 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xwrite1_c write1_m2 dq 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xwrite0_a dl wlen write0_m1 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xwrite0_b write0_m1 weq write0_m2 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xwrite0_c write0_m2 dqb 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+
+* the other 15 columns: precharge gates and the column flops on clki
+xpre_others vdd pre_b vdd vdd sg13_lv_pmos w=2.5u l=0.13u ad=0.725p as=0.725p pd=5.58u ps=5.58u m=15
+xflop_a0 0 clki flop_q0 flop_qb0 vdd 0 dff
+xflop_d1 0 clki flop_q1 flop_qb1 vdd 0 dff
+xflop_d2 0 clki flop_q2 flop_qb2 vdd 0 dff
+xflop_d3 0 clki flop_q3 flop_qb3 vdd 0 dff
+xflop_d4 0 clki flop_q4 flop_qb4 vdd 0 dff
+xflop_d5 0 clki flop_q5 flop_qb5 vdd 0 dff
+xflop_d6 0 clki flop_q6 flop_qb6 vdd 0 dff
+xflop_d7 0 clki flop_q7 flop_qb7 vdd 0 dff
+
+* wire between blocks and the inputs they reach
+cw_clki clki 0 25f
+cw_pre_b pre_b 0 35f
+cw_wlen wlen 0 15f
+cs_wlen wlen 0 10f
+cw_weq weq 0 10f
+cw_sae sae 0 25f
+* eight latch clocks, then a real gate
+cs_sae sae 0 40f
+xsae_load sae_load sae vdd 0 sg13g2_inv_1
+
+.save v(clk) v(pre_b) v(sae) v(bl) v(blb) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
++ v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
+.tran 2n 100n
+
+.control
+run
+let half = 0.5 * vddc
+let low = 0.1 * vddc
+let rows_up = (v(wl0) gt low) + (v(wl1) gt low) + (v(wl2) gt low) + (v(wl3) gt low)
+let rows_up = rows_up + (v(wl4) gt low) + (v(wl5) gt low) + (v(wl6) gt low) + (v(wl7) gt low)
+let rows_up = rows_up + (v(wl8) gt low) + (v(wl9) gt low) + (v(wl10) gt low) + (v(wl11) gt low)
+let rows_up = rows_up + (v(wl12) gt low) + (v(wl13) gt low) + (v(wl14) gt low) + (v(wl15) gt low)
+let overlap = (v(pre_b) lt half) * rows_up
+let split = v(bl) - v(blb)
+
+* a failed measure leaves its sentinel, so every figure is checked before it is printed
+let stop = time[length(time) - 1]
+let complete = (stop gt 99.9e-9)
+let overlap_max = -1
+meas tran overlap_max max overlap from=1n to=100n
+let rows_max = -1
+meas tran rows_max max rows_up from=1n to=100n
+
+* rows that must stay low: any but 0 and 15, and each of those outside its own cycles
+let row0_cycles = (time ge 20e-9) * (time lt 30e-9) + (time ge 40e-9) * (time lt 50e-9) + (time ge 60e-9) * (time lt 80e-9)
+let row15_cycles = (time ge 30e-9) * (time lt 40e-9) + (time ge 50e-9) * (time lt 60e-9) + (time ge 80e-9)
+let wrong = rows_up - (v(wl0) gt low) * row0_cycles - (v(wl15) gt low) * row15_cycles
+let wrong_max = -1
+meas tran wrong_max max wrong from=1n to=100n
+
+* word line, every access
+let t_wl = 0
+let t_c2 = -1
+meas tran t_c2 trig v(clk) val=$&half rise=1 td=19n targ v(wl0) val=$&half rise=1 td=19n
+let t_c3 = -1
+meas tran t_c3 trig v(clk) val=$&half rise=1 td=29n targ v(wl15) val=$&half rise=1 td=29n
+let t_c4 = -1
+meas tran t_c4 trig v(clk) val=$&half rise=1 td=39n targ v(wl0) val=$&half rise=1 td=39n
+let t_c5 = -1
+meas tran t_c5 trig v(clk) val=$&half rise=1 td=49n targ v(wl15) val=$&half rise=1 td=49n
+let t_c6 = -1
+meas tran t_c6 trig v(clk) val=$&half rise=1 td=59n targ v(wl0) val=$&half rise=1 td=59n
+let t_c7 = -1
+meas tran t_c7 trig v(clk) val=$&half rise=1 td=69n targ v(wl0) val=$&half rise=1 td=69n
+let t_c8 = -1
+meas tran t_c8 trig v(clk) val=$&half rise=1 td=79n targ v(wl15) val=$&half rise=1 td=79n
+let t_c9 = -1
+meas tran t_c9 trig v(clk) val=$&half rise=1 td=89n targ v(wl15) val=$&half rise=1 td=89n
+let valid_wl = (t_c2 gt 0) * (t_c3 gt 0) * (t_c4 gt 0) * (t_c5 gt 0)
+let valid_wl = valid_wl * (t_c6 gt 0) * (t_c7 gt 0) * (t_c8 gt 0) * (t_c9 gt 0)
+let t_wl = t_c2
+let t_wl = t_wl + (t_c3 - t_wl) * (t_c3 gt t_wl)
+let t_wl = t_wl + (t_c4 - t_wl) * (t_c4 gt t_wl)
+let t_wl = t_wl + (t_c5 - t_wl) * (t_c5 gt t_wl)
+let t_wl = t_wl + (t_c6 - t_wl) * (t_c6 gt t_wl)
+let t_wl = t_wl + (t_c7 - t_wl) * (t_c7 gt t_wl)
+let t_wl = t_wl + (t_c8 - t_wl) * (t_c8 gt t_wl)
+let t_wl = t_wl + (t_c9 - t_wl) * (t_c9 gt t_wl)
+
+* sense enable and split, reads only; the split is signed by the stored value
+let s_c4 = -10
+meas tran s_c4 find split when v(sae)=$&half rise=1 td=39n
+let s_c4 = -s_c4
+let s_c5 = -10
+meas tran s_c5 find split when v(sae)=$&half rise=1 td=49n
+let s_c7 = -10
+meas tran s_c7 find split when v(sae)=$&half rise=1 td=69n
+let s_c9 = -10
+meas tran s_c9 find split when v(sae)=$&half rise=1 td=89n
+let s_c9 = -s_c9
+let e_c4 = -1
+meas tran e_c4 trig v(clk) val=$&half rise=1 td=39n targ v(sae) val=$&half rise=1 td=39n
+let e_c5 = -1
+meas tran e_c5 trig v(clk) val=$&half rise=1 td=49n targ v(sae) val=$&half rise=1 td=49n
+let e_c7 = -1
+meas tran e_c7 trig v(clk) val=$&half rise=1 td=69n targ v(sae) val=$&half rise=1 td=69n
+let e_c9 = -1
+meas tran e_c9 trig v(clk) val=$&half rise=1 td=89n targ v(sae) val=$&half rise=1 td=89n
+let valid_sae = (e_c4 gt 0) * (e_c5 gt 0) * (e_c7 gt 0) * (e_c9 gt 0)
+let t_sae = e_c4
+let t_sae = t_sae + (e_c5 - t_sae) * (e_c5 gt t_sae)
+let t_sae = t_sae + (e_c7 - t_sae) * (e_c7 gt t_sae)
+let t_sae = t_sae + (e_c9 - t_sae) * (e_c9 gt t_sae)
+let split_min = s_c4
+let split_min = split_min + (s_c5 - split_min) * (s_c5 lt split_min)
+let split_min = split_min + (s_c7 - split_min) * (s_c7 lt split_min)
+let split_min = split_min + (s_c9 - split_min) * (s_c9 lt split_min)
+let valid_split = valid_sae * (split_min gt -5)
+
+let t_wl_ns = t_wl * 1e9
+let t_sae_ns = t_sae * 1e9
+let split_mv = split_min * 1e3
+let overlap_ok = (overlap_max lt 0.5)
+let rows_ok = (rows_max lt 1.5) * (wrong_max lt 0.5)
+if valid_wl * complete
+  echo "t_wl_ns = $&t_wl_ns"
+end
+if valid_sae * complete
+  echo "t_sae_ns = $&t_sae_ns"
+end
+if valid_split * complete
+  echo "split_mv = $&split_mv"
+end
+if (overlap_max ge 0) * complete
+  echo "overlap_ok = $&overlap_ok"
+end
+if (rows_max ge 0) * (wrong_max ge 0) * complete
+  echo "rows_ok = $&rows_ok"
+end
+.endc
+.end
