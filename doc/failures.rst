@@ -1,0 +1,67 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix that was made. Figures are from single-corner runs of the block's own testbench (``signoff sim signoff/biorix.toml BENCH --corner C``).
+
+Bitcell and column
+------------------
+
+Cell leakage near the limit
+   The first cell leaked 1.91 nA a bit at ff_hot. The minimum-length pull-up leaks about 1 nA/um there. The pull-up became 0.2/0.2 um, which gives 1.62 nA and lowers the fs_hot read SNM from 192.6 to 183.5 mV.
+
+Smaller NMOS leaked more
+   A cell with 0.3 um pull-down and 0.15 um access devices leaked 1.74 nA and lost read margin (164 mV at fs_hot). In this kit the NMOS leakage per device is lowest near W 0.2 um and rises with length, so every cell NMOS stays at L 0.13 um and W of at least 0.2 um.
+
+Extra butterfly lobes at ff_hot
+   The margin script found four lobes, because leakage holds the high level a few microvolts under VDD and leaves slivers past the stable points. A lobe now has to be closed by a crossing at both ends, and tests/cases/margin_tails.txt keeps the case.
+
+Butterfly file not written
+   ngspice does not expand ``{$plot}.vector`` inside an ``if`` condition, so the snm testbench stopped. The curve is copied into the current plot with ``let`` first.
+
+Negative write time
+   The colio testbench measured -0.53 ns because a cell started at its trip point. ``.nodeset`` was lost when the operating point fell back to gmin stepping, so the checked cells now start from ``.ic``.
+
+Decoder and replica timing
+--------------------------
+
+Old row could fire
+   wlen rose 0.24 ns after clki at tt, while the new predecode lines settled only at 0.36 ns. Word-line enable moved into the row NAND3 behind ungated predecoders, and the release of pre_b (the last input of wlen) is delayed by four inverters of flip-flop size, so the delay tracks the address flip-flops.
+
+Replica never discharged
+   A replica cell cannot be forced to 0 through its ports, because an access device can only write a 0 on its own side. Both access devices of each discharging cell are on the replica bitline, so the side holding 0 discharges it whatever the cell stores.
+
+Split far too large
+   The split at sense enable was 294 mV at tt with six discharging cells and an inverter chain, because each stage costs about 45 ps while the bitline splits at about 1.1 mV/ps. Fourteen discharging cells now drive sense enable through one wide NOR with weq, which gives 145 mV.
+
+Slow sense-enable edge
+   The replica bitline stalls near 0.3 V and the first NOR tripped at about 0.35 V, so sae rose in 150 ps. The NOR got wider PMOS devices and a 0.5 um NMOS.
+
+Slow end of word line
+   A 1 um PMOS on the sae_n input of the enable NAND drove an 18 um inverter. It is now 3 um.
+
+Timing figures from a cut-short run
+   A maximum over a missing span still succeeds, so overlap_ok came out of a run that stopped at 45 ns. Figures are printed only when the transient reached its end.
+
+Sense amplifier and bias
+------------------------
+
+Tail current 1.5 times too large
+   The tail units at L 0.5 um read 29 % high from drain-induced barrier lowering. The tail unit and the bias diode moved to L 2 um.
+
+Systematic offset of 10 mV
+   With no mismatch at all, the NAND SR latch loaded the two StrongARM outputs unequally, depending on its stored state. Equal inverter buffers now drive a NOR SR latch.
+
+Wrong tail current in the gmid testbench
+   The latch drew crowbar current from a metastable operating point. The tail current is now taken from the drops over the load resistors, after a nodeset.
+
+Offset run aborted
+   The failed-measure check tripped on q slightly below zero. The sentinel is -1 and the check is below -0.5.
+
+Bias stuck at zero with a steady supply
+   Injecting into n1 alone left M7 off, so vr floated up and M3 stayed off. A second injector feeds vg.
+
+Time step too small at ss_cold
+   The start-up injectors were too strong at low supply and -40 C with the 100 us ramp. They are now W 0.3 um, L 1 um.
+
+Start-up window with one point
+   The last 4 us of the startup run held one output step. The window is 8 us.
