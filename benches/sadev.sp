@@ -27,7 +27,7 @@ vclk_low clk_low 0 0
 cq q 0 10f
 
 * q starts high, so the first read gives a falling edge
-.nodeset v(xsense.held)=1 v(xsense.heldb)=0
+.ic v(xsense.held)=1 v(xsense.heldb)=0
 
 .save v(q) v(sae)
 .tran 0.2n 10n

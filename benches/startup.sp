@@ -40,13 +40,13 @@ xbuffer_margin margin margin_source vdrive 0 sg13g2_buf_1
 * point, so its current is the corner's expected value without any start-up ramp
 vdd_reference vdd_reference 0 {vdd}
 xreference nbias_reference vdd_reference vdd_reference 0 sense_bias
-.nodeset v(xreference.pg)={vdd-0.55} v(xreference.n1)=0.3 v(xreference.vg)=0.5 v(xreference.st)={vdd}
+.nodeset v(xreference.pg)={vdd-0.5} v(xreference.n1)=0.25 v(xreference.nc)=0.5 v(xreference.vg)=0.4 v(xreference.st)={vdd}
 
 * a third block on a steady supply, held in its zero-current state through the
 * operating point: the ramps alone can start the extractor, this one needs the injector
 vdd_zero vdd_zero 0 {vdd}
 xzero nbias_zero vdd_zero vdd_zero 0 sense_bias
-.ic v(xzero.pg)={vdd} v(xzero.n1)=0 v(xzero.vg)=0 v(xzero.vr)=0 v(nbias_zero)=0
+.ic v(xzero.pg)={vdd} v(xzero.nc)=0 v(xzero.n1)=0 v(xzero.d3)=0 v(xzero.vg)=0 v(xzero.vr)=0 v(nbias_zero)=0
 
 .save i(vdd_bias) i(vdds_bias) i(vdd_reference) i(vdd_zero)
 .tran {tstop/50} {tstop}

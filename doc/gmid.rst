@@ -1,21 +1,41 @@
 Sense-amplifier bias and gm/ID design
 =====================================
 
-The input pair of every sense amplifier is biased at a fixed inversion coefficient by a specific current extractor ("Analog Integrated Circuits Design using the Inversion Coefficient", section 1.2.3). Every NMOS of the extractor is built from one unit device (W 2.5 um, L 0.5 um), so its current Ib follows the specific current per square of that unit. The input pair is sized by ratio from the extractor's M1 at the same length (section 1.2.4), which fixes its inversion coefficient without reference to the threshold voltage. Its gm/ID then follows the continuous expression with velocity saturation of section 1.3.1 and scales as 1/T.
+The input pair of every sense amplifier is biased at a fixed inversion coefficient by a specific current extractor ("Analog Integrated Circuits Design using the Inversion Coefficient", section 1.2.3). Every NMOS of the extractor is built from one unit device (W 6 um, L 0.5 um), so its current Ib follows the specific current per square of that unit. The input pair is sized by ratio from the extractor's M1 at the same length (section 1.2.4), which fixes its inversion coefficient without reference to the threshold voltage. Its gm/ID then follows the continuous expression with velocity saturation of section 1.3.1 and scales as 1/T.
 
 Extractor
 ---------
 
-M1 and M3 (K = 4) work in weak inversion and set VR = UT·ln K across M7. M7 (two strings of four units, A = 2) conducts in its linear region with its gate on the diode M9 (four units in series). For this connection the exact form of section 1.2.3 is
+M1 and M3 (K = 4) work in weak inversion and set VR across M7. M7 (two strings of four units, A = 2) conducts in its linear region with its gate on the diode M9 (four units in series). Solving equations (1.10) and (1.11) of section 1.2.3 for this connection gives
 
    Ib = Ispec9·(A·ln K / 2)²·(1 + sqrt(1 − 1/A))²,
 
-which gives IC9 = 5.6 and tends to Ispec9·(A·ln K)² for large A. A PMOS mirror copies Ib into the bias diode (one tail unit, W 2.5 um, L 2 um), which drives nbias for the eight tail mirrors.
+which tends to Ispec9·(A·ln K)² for large A. A PMOS mirror (W 10 um, L 1 um) copies Ib into the bias diode (one tail unit, W 2.5 um, L 2 um), which drives nbias for the eight tail mirrors.
 
-The start-up circuit is supplied from vdds alone. Two PMOS injectors feed n1 and vg while node st is low. A mirror copy of Ib pulls st high against a weak pull-down (W 0.15 um, L 10 um, under 1 uA at ff_hot), which turns the injectors off. Both gates must be fed, because current into n1 alone leaves M7 off, so vr floats up and M3 never conducts.
+M3 has a cascode, M3c, whose gate is the diode M1c stacked on M1. M1c and M3c are equal (8 units) and carry the same current, so the drain of M3 sits within 30 mV of the drain of M1 at every corner. Without the cascode the drain of M3 followed the supply, and drain-induced barrier lowering at L 0.5 um moved VR from 53 to 60 mV and Ib by 42 % between 1.08 and 1.32 V. With it, VR/UT stays between 1.50 and 1.60 over all corners and temperatures, and Ib moves by ±6 % over the supply range (6.49, 6.95 and 7.36 uA at 1.08, 1.20 and 1.32 V, tt).
 
-Input pair
-----------
+The M1 branch holds two diode drops and the mirror device, one more diode than the headroom rule allows. At ss_cold (1.08 V, −40 °C) the two diodes take 0.64 V, which leaves 0.45 V across the PMOS mirror device against about 0.15 V needed. In the M3 branch the PMOS diode leaves 0.58 V, of which M3c takes 0.28 V and M3 0.27 V against about 0.1 V each needs in weak inversion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node at ss_cold, 1.08 V, −40 °C
+     - V
+   * - n1 (M1 diode)
+     - 0.301
+   * - nc (M1c diode)
+     - 0.635
+   * - d3 (drain of M3)
+     - 0.299
+   * - pg (PMOS diode)
+     - 0.579
+   * - vr
+     - 0.030
+
+The start-up circuit is supplied from vdds alone. Two PMOS injectors feed nc and vg while node st is low. A mirror copy of Ib pulls st high against a weak pull-down (W 0.15 um, L 10 um, 1.9 to 2.6 uA), which turns the injectors off. Ib is at least 3.9 uA (ss_cold), so st rises at every corner. Both gates must be fed, because current into nc alone leaves M7 off, so vr floats up and M3 never conducts.
+
+Preamplifier
+------------
 
 Each input device carries N·Ib with N = 3, and the tail holds 2N = 6 units. MARGIN switches the gates of three units from nbias to VSS through an NMOS pass device and pull-down, so the tail current halves and nbias is not loaded.
 
@@ -25,17 +45,78 @@ Each input device carries N·Ib with N = 3, and the tail holds 2N = 6 units. MAR
    * - Quantity
      - Value
    * - Pair W/L
-     - 7.5 um / 0.5 um = N·(IC1/ICx)·W1/L1 with W1/L1 = 40
-   * - IC1 from the extractor's equations
-     - 0.175
-   * - ICx by geometry, N·IC9·(W9/L9)/(Wx/Lx)
-     - 1.40
+     - 8 um / 0.5 um = N·(IC1/ICx)·W1/L1 with W1/L1 = 96
+   * - Pair IC at tt, 27 °C
+     - 1.87 (IC1 0.10)
    * - Loads
-     - rppd, W 1 um, L 40 um (10.35 kOhm), ID·R 0.245 V at tt
-   * - Tail at tt, 27 C
-     - 47 uA
+     - rppd, W 1 um, L 32 um (8.3 kOhm), ID·R 0.19 V at tt
+   * - Output capacitors
+     - 40 fF on VOP and VON
+   * - Tail at tt, 27 °C
+     - 45.9 uA
+   * - Eight preamplifiers and the bias at tt
+     - 0.40 mA
 
-The pair sits at IC 2.27 at tt instead of 1.40. The extractor's M3 runs with a larger drain voltage than M1 (0.59 V against 0.26 V), and at L 0.5 um its Early voltage is near 1 V, so VR reads 56 mV instead of UT·ln 4 = 36 mV. The tail units see 0.77 V against 0.41 V on the bias diode. The design value of gm/ID·T/300 is therefore taken at the IC that the extractor sets at tt, and the deviation row measures how well that IC holds over corners and temperatures.
+The gates of the pair sit at VDD, so the drain-source voltage of the pair is VGS − ID·R. ID·R is chosen for the largest gain at ff_hot, where VGS is smallest. More load drop puts the pair in triode there, and less lowers the gain at the other corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain VOP−VON over DL−DLB
+     - 1 + gds·R
+   * - tt
+     - 2.49
+     - 1.20
+   * - ss_cold
+     - 2.33
+     - 1.13
+   * - ff_hot
+     - 2.05
+     - 1.35
+   * - sf_hot
+     - 2.11
+     - 1.19
+   * - fs_hot
+     - 2.10
+     - 1.26
+
+StrongARM latch
+---------------
+
+The latch inputs are W 18 um, L 0.3 um, the cross-coupled NMOS W 9 um and the cross-coupled PMOS W 6 um, both at L 0.3 um. Two shorted NMOS devices (W 13.5 um, L 0.13 um) couple each latch input to the opposite drain, so the drain swing of the latch reaches VOP and VON as common mode. Together with the 40 fF output capacitors they bring the latch's share of the input-referred offset at tt from 4.8 to 2.5 mV sigma, because most of the latch's offset came back through its own kickback onto the 8 kOhm outputs. Sense enable to Q, with a 60 mV split, is 0.42 ns at tt and 0.68 ns at ss_cold.
+
+The input-referred offset at ff_hot splits as follows. The sensitivities come from a 5 mV gate shift and a 1 % width step on one device at a time, and the sigmas from the kit's mismatch parameters (3.9 mV·um for the NMOS threshold, 2.2 mV·um for the PMOS, 0.5 and 0.33 %·um for the current factor, 2 nm of length).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair of devices
+     - Offset per mV of threshold
+     - Offset per % of current factor, mV
+     - Sigma, mV
+   * - preamplifier input pair
+     - 1.01
+     - 1.05
+     - 2.9
+   * - latch inputs
+     - 0.68
+     - 0.47
+     - 1.7
+   * - latch cross-coupled NMOS
+     - 0.40
+     - 0.23
+     - 1.4
+   * - latch cross-coupled PMOS
+     - 0.09
+     - 0.23
+     - 0.3
+   * - total
+     -
+     -
+     - 3.6
+
+The 30-sample run at ff_hot gives 4.0 mV, within the spread of a 30-sample estimate.
 
 gm/ID script
 ------------
@@ -51,35 +132,96 @@ Results of ``tclsh scripts/gmid.tcl`` (tt, 27 C):
      - Script (expression)
      - ngspice operating point
    * - n
-     - 1.216
+     - 1.243
      -
    * - Ispec per square
-     - 0.695 uA
+     - 0.767 uA
      -
    * - λc
-     - 0.00 (no measurable velocity saturation at L 0.5 um)
+     - 0.04
      -
    * - Pair IC
-     - 2.27 (ID over Ispec)
-     - 2.30 (from the operating point's gm/ID)
+     - 1.87 (ID over Ispec)
+     - 1.94 (from the operating point's gm/ID)
    * - Pair gm/ID
-     - 15.24 /V
-     - 15.18 /V
+     - 15.89 /V
+     - 15.70 /V
    * - 1 + gds·R of the pair
      -
-     - 1.27
+     - 1.20
    * - Design gm/ID·T/300
-     - 15.25 /V
+     - 15.90 /V
      -
+
+The geometric estimate of the pair's IC (3.15) uses IC9 = 5.6 from the strong-inversion form above. M9 works in moderate inversion, where the exact EKV interpolation gives a smaller IC9, so the design value is taken at the IC the extractor sets at tt.
 
 gmid testbench
 --------------
 
 The testbench ``benches/gmid.sp`` holds the bias block and eight sense amplifiers, with instance 0 measured at balance (both data lines at VDD through a kit resistor and 50 fF) and MARGIN low. gm/ID is −d ln((VDD−VOP)/(VDD−VON))/dVd at Vd = 0 with Vd = v(dl) − v(dlb), from a ±1 mV step. The sign is negative because the dl device drives VON. The loaded value is multiplied by R/Rout, where Rout is the differential resistance at VOP and VON from ±0.2 uA injected with the pair on, and R the same with the pair's gates at ground. The testbench prints gmid_t_dev_pct only when MARGIN high gives a tail ratio of 0.45 to 0.55 and moves nbias by less than 1 %. The tail current is taken from the load drops over R, so the latch's supply current does not enter.
 
+Results
+-------
+
+gmid_t_dev_pct (limit ±15 %), from ``signoff sim signoff/biorix.toml gmid --corner CORNER``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - −40 °C
+     - 27 °C
+     - 85 °C
+   * - tt
+     - −1.6
+     - −1.2
+     - −2.0
+   * - ss_cold
+     - +10.3
+     - +8.1
+     - +6.2
+   * - ff_hot
+     - −9.1
+     - −7.8
+     - −9.1
+   * - sf_hot
+     - +4.5
+     - +3.5
+     - +2.1
+   * - fs_hot
+     - +0.7
+     - +0.5
+     - −0.7
+
+offset_mv, mean ± 3 sigma of 30 samples (limit 15 mV), from ``signoff sim signoff/biorix.toml offset --corner CORNER --samples 30``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma, mV
+     - Worst of mean ± 3 sigma, mV
+   * - tt
+     - 3.06
+     - 9.4
+   * - ss_cold
+     - 2.90
+     - 8.9
+   * - ff_hot
+     - 4.01
+     - 12.2
+   * - sf_hot
+     - 3.24
+     - 9.9
+   * - fs_hot
+     - 3.38
+     - 10.4
+
+The startup testbench settles within 0.34 us at every corner and both temperatures (ss_cold at 85 °C is the slowest), from ``signoff sim signoff/biorix.toml startup --corner CORNER``.
+
 Known deviations
 ----------------
 
-The pair's gds·R is 0.13 to 0.36 at most corners and temperatures, above the 10 % aimed for, because the Early voltage of sg13_lv NMOS at L 0.5 um is about 1 V. The testbench corrects for it, and the correction exceeds 2 at ff_hot and 85 C, where the pair leaves saturation and no figure is printed.
+The preamplifier gain at ff_hot is 2.05, below the 3.3 of the offset budget. With the gates at VDD, the gain is bounded by gm/ID·(VGS − VDS,sat), which is about 2.4 at ff_hot for this pair before its output conductance, and a wider pair lowers VGS faster than it raises gm/ID. The offset at ff_hot is therefore 12.2 mV (3 sigma) rather than 11 mV, set by the 4 um² pair (2.9 mV sigma) and a latch share of 2.2 mV.
 
-The extractor's current rises with the supply, by about 17 % for 0.12 V at tt (5.99, 7.26 and 8.53 uA at 1.08, 1.20 and 1.32 V), because the drain of M3 follows VDD. This moves the pair's IC with the supply and process, and gmid_t_dev_pct leaves the ±15 % limit at ss_cold (+19.5 % at −40 C) and ff_hot (−18.8 % at 27 C, no figure at 85 C).
+The 40 fF output capacitors give VOP and VON a time constant of about 0.4 ns, so the preamplifier lags a bitline split that is still growing at SAE.

@@ -7,9 +7,9 @@ namespace eval gmid {
     variable boltzmann_over_q 8.617333e-5
 
     # unit device and input pair, drawn sizes in um
-    variable unit_w 2.5
+    variable unit_w 6.0
     variable unit_l 0.5
-    variable pair_w 7.5
+    variable pair_w 8.0
     variable pair_l 0.5
 
     # extractor ratios (K, A), pair current over Ib (N), units in series in M9

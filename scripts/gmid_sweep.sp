@@ -9,7 +9,7 @@ gmid sweep: unit device at tt and 27 C, and the input pair's operating point
 * unit device in saturation, drain at half the supply
 vgate gate 0 0
 vdrain drain 0 0.6
-xunit drain gate 0 0 sg13_lv_nmos w=2.5u l=0.5u ad=0.725p as=0.725p pd=5.58u ps=5.58u
+xunit drain gate 0 0 sg13_lv_nmos w=6u l=0.5u ad=1.74p as=1.74p pd=12.58u ps=12.58u
 
 * bias and one sense amplifier at balance, margin low, sense enable low
 vdd vdd 0 {vdd}

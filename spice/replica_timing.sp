@@ -81,12 +81,12 @@ xcell6 rbl rbl rwl vdd vss bitcell
 xcell7 rbl rbl rwl vdd vss bitcell
 xcell8 rbl rbl rwl vdd vss bitcell
 xcell9 rbl rbl rwl vdd vss bitcell
-xcell10 rbl rbl rwl vdd vss bitcell
-xcell11 rbl rbl rwl vdd vss bitcell
-xcell12 rbl rbl rwl vdd vss bitcell
-xcell13 rbl rbl rwl vdd vss bitcell
 
 * idle cells
+xcell10 rbl rblb vss vdd vss bitcell
+xcell11 rbl rblb vss vdd vss bitcell
+xcell12 rbl rblb vss vdd vss bitcell
+xcell13 rbl rblb vss vdd vss bitcell
 xcell14 rbl rblb vss vdd vss bitcell
 xcell15 rbl rblb vss vdd vss bitcell
 

@@ -1,17 +1,18 @@
 .subckt sense_amp dl dlb sae nbias margin q vop von vdd vss
 
-* input pair, N = 3 (each device carries 3 Ib). W/L 15 = N*(IC1/ICx)*W1/L1 with the
-* extractor's M1 (W1/L1 40, IC1 0.175 from its equations), so ICx is 1.4 by geometry;
-* drain-voltage errors in the extractor and mirrors put it at 2.3 at tt. 3.75 um2 each
-* for offset, l 0.5u as M1. gds*R is about 0.27 at tt, which the gmid testbench removes
-xin_dl von dl common vss sg13_lv_nmos w=7.5u l=0.5u ad=2.175p as=2.175p pd=15.58u ps=15.58u
-xin_dlb vop dlb common vss sg13_lv_nmos w=7.5u l=0.5u ad=2.175p as=2.175p pd=15.58u ps=15.58u
+* input pair, N = 3 (each device carries 3 Ib), 4 um2 each and l 0.5u as M1.
+* W/L 16 = N*(IC1/ICx)*W1/L1 with the extractor's M1 (W1/L1 96, IC1 0.10 at tt),
+* so ICx is 1.9. gds*R is about 0.2 at tt, which the gmid testbench removes
+xin_dl von dl common vss sg13_lv_nmos w=8u l=0.5u ad=2.32p as=2.32p pd=16.58u ps=16.58u
+xin_dlb vop dlb common vss sg13_lv_nmos w=8u l=0.5u ad=2.32p as=2.32p pd=16.58u ps=16.58u
 
-* rppd loads, about 10 kohm: ID*R about 0.25 V keeps the pair saturated with its gates at VDD
-xload_p vdd vop vss rppd w=1u l=40u
-xload_n vdd von vss rppd w=1u l=40u
-cvop vop vss 2f
-cvon von vss 2f
+* rppd loads, about 8.3 kohm. ID*R near 0.2 V gives the most gain at ff_hot (2.0):
+* more drop puts the pair in triode there, because its gates sit at VDD
+xload_p vdd vop vss rppd w=1u l=32u
+xload_n vdd von vss rppd w=1u l=32u
+* mim, 40 fF each: halves the latch's kickback onto vop and von (time constant about 0.4 ns)
+xcap_vop vop vss cap_cmim w=5.1u l=5.1u
+xcap_von von vss cap_cmim w=5.1u l=5.1u
 
 * tail, 2N = 6 units of the bias diode (w 2.5u, l 2u), one instance each
 xtail1 common nbias vss vss sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u
@@ -28,14 +29,19 @@ xpass switched marginb nbias vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p
 xoff switched margin vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * strongarm latch, precharged high while sae is low
-xsa_tail sa_common sae vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-* 0.8 um2 each, about 6 mV sigma before the preamplifier gain
-xsa_inp sa_p vop sa_common vss sg13_lv_nmos w=4u l=0.2u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xsa_inn sa_n von sa_common vss sg13_lv_nmos w=4u l=0.2u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xsa_np outm outp sa_p vss sg13_lv_nmos w=2u l=0.3u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xsa_nn outp outm sa_n vss sg13_lv_nmos w=2u l=0.3u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xsa_pp outm outp vdd vdd sg13_lv_pmos w=2u l=0.3u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xsa_pn outp outm vdd vdd sg13_lv_pmos w=2u l=0.3u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xsa_tail sa_common sae vss vss sg13_lv_nmos w=4.5u l=0.13u ad=1.305p as=1.305p pd=9.58u ps=9.58u
+* input devices 5.4 um2 each
+xsa_inp sa_p vop sa_common vss sg13_lv_nmos w=18u l=0.3u ad=5.22p as=5.22p pd=36.58u ps=36.58u
+xsa_inn sa_n von sa_common vss sg13_lv_nmos w=18u l=0.3u ad=5.22p as=5.22p pd=36.58u ps=36.58u
+* neutralization: each input's gate sees the other side's drain through the overlap of
+* a shorted device, so the latch's drain swing couples back as common mode
+xneutral_p sa_n vop sa_n vss sg13_lv_nmos w=13.5u l=0.13u ad=3.915p as=3.915p pd=27.58u ps=27.58u
+xneutral_n sa_p von sa_p vss sg13_lv_nmos w=13.5u l=0.13u ad=3.915p as=3.915p pd=27.58u ps=27.58u
+* cross-coupled pairs l 0.3u, as long as the resolve time at ss_cold allows
+xsa_np outm outp sa_p vss sg13_lv_nmos w=9u l=0.3u ad=2.61p as=2.61p pd=18.58u ps=18.58u
+xsa_nn outp outm sa_n vss sg13_lv_nmos w=9u l=0.3u ad=2.61p as=2.61p pd=18.58u ps=18.58u
+xsa_pp outm outp vdd vdd sg13_lv_pmos w=6u l=0.3u ad=1.74p as=1.74p pd=12.58u ps=12.58u
+xsa_pn outp outm vdd vdd sg13_lv_pmos w=6u l=0.3u ad=1.74p as=1.74p pd=12.58u ps=12.58u
 xpre_outm outm sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 xpre_outp outp sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 xpre_p sa_p sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
