@@ -51,7 +51,7 @@ Each input device carries N·Ib with N = 3, and the tail holds 2N = 6 units. MAR
    * - Loads
      - rppd, W 1 um, L 32 um (8.3 kOhm), ID·R 0.19 V at tt
    * - Output capacitors
-     - 40 fF on VOP and VON
+     - MIM (cap_cmim, 5.1 um square), 40 fF on VOP and VON
    * - Tail at tt, 27 °C
      - 45.9 uA
    * - Eight preamplifiers and the bias at tt

@@ -3,6 +3,8 @@
 # Integrated Circuits Design using the Inversion Coefficient", sections 1.2 and 1.3.1.
 # Usage: tclsh scripts/gmid.tcl (from the project root; needs PDK_ROOT and ngspice)
 
+source [file join [file dirname [file normalize [info script]]] table.tcl]
+
 namespace eval gmid {
     variable boltzmann_over_q 8.617333e-5
 
@@ -26,32 +28,14 @@ proc gmid::thermal_voltage {celsius} {
 
 # sweep file: lines of "vg id" (ngspice wrdata), blank lines and # comments allowed
 proc gmid::read_sweep {path} {
-    if {![file readable $path]} {
-        error "gmid: cannot read sweep file $path"
+    if {[catch {table::read $path 2 "sweep file"} rows]} {
+        error "gmid: $rows"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     set gate {}
     set drain {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2} {
-            error "gmid: $path line $number: expected two columns, got \"$line\""
-        }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                error "gmid: $path line $number: not a number \"$field\""
-            }
-        }
-        lappend gate [lindex $fields 0]
-        lappend drain [lindex $fields 1]
+    foreach row $rows {
+        lappend gate [lindex $row 0]
+        lappend drain [lindex $row 1]
     }
     if {[llength $gate] < 10} {
         error "gmid: $path holds [llength $gate] points, too few for a fit"

@@ -8,35 +8,15 @@
 # margin is the side of the largest square that fits in the smaller lobe.
 # Blank lines are skipped, and any other line that is not four numbers fails.
 
+source [file join [file dirname [file normalize [info script]]] table.tcl]
+
 namespace eval margin {}
 
 proc margin::read_curves {path} {
-    if {![file readable $path]} {
-        error "cannot read butterfly file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
     set first {}
     set second {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 4} {
-            error "$path line $number: expected 4 columns, found [llength $fields]"
-        }
-        foreach field $fields {
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
-                error "$path line $number: not a number: $field"
-            }
-        }
-        lassign $fields in1 out1 in2 out2
+    foreach row [table::read $path 4 "butterfly file"] {
+        lassign $row in1 out1 in2 out2
         lappend first [list $in1 $out1]
         lappend second [list $out2 $in2]
     }

@@ -47,7 +47,7 @@ test gmid-garbled-line {a garbled line fails with its line number} -body {
 test gmid-short-line {a line with one column fails} -body {
     set path [makeFile "0.0 1e-9\n0.01\n" gmid_short.txt]
     gmid::read_sweep $path
-} -returnCodes error -match glob -result {*line 2: expected two columns*}
+} -returnCodes error -match glob -result {*line 2: expected 2 columns*}
 
 test gmid-falling-sweep {a sweep that runs backwards is refused} -body {
     gmid::gm_over_id_curve {0.2 0.1} {1e-6 2e-6}
