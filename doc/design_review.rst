@@ -56,7 +56,7 @@ The plan was reviewed before design work by reading it against the specification
      - No bitcell mismatch run. A three-sigma access device (about 20 mV of threshold) can fail to write at sf, 1.08 V and -40 C, and a weak cell gives less split than the nominal one, while every row used nominal cells.
      - blocks function
      - A fixed-seed mismatch run of one bitcell prints read SNM, write margin and read current, held by rows of the project's own at the corners where each is worst.
-     - cellmc bench; rows cell_read_snm_mismatch, cell_write_margin_mismatch, cell_read_current_mismatch
+     - cellmc bench; rows cell_read_snm_mismatch, cell_write_margin_mismatch, cell_read_current_mismatch_sf and cell_read_current_mismatch_ff (a three-sigma weak cell must still give 60 mV of split)
    * - R2
      - Self-test controller and macro share the rising edge. At the fast corner a stock flip-flop and buffer change the address about 0.2 ns after the edge, inside the macro's 0.3 ns hold, and an unconstrained output path reports false hold slack.
      - blocks self-test
