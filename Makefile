@@ -28,7 +28,7 @@ test:
 
 # one read at the typical corner: access time and bitline split
 read: all
-	$(SIGNOFF) sim $(CONFIG) read --corner tt | grep -E '^(access_ns|split_mv|bits_ok|idd_ma) ='
+	$(SIGNOFF) sim $(CONFIG) read --corner tt --at temp=27 | grep -E '^row (read_access|bitline_split|function_corners|read_supply_current),'
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
