@@ -193,7 +193,7 @@ gmid_t_dev_pct (limit ±15 %), from ``signoff sim signoff/biorix.toml gmid --cor
      - +0.5
      - −0.7
 
-offset_mv, mean ± 3 sigma of 30 samples (limit 15 mV), from ``signoff sim signoff/biorix.toml offset --corner CORNER --samples 30``:
+offset_mv, mean ± 3 sigma of 30 samples (limit 15 mV), from the CI run of 2026-12-24 (``signoff run signoff/biorix.toml`` on commit 06c1ed0); the sigma is the spread of mean ± 3 sigma over six:
 
 .. list-table::
    :header-rows: 1
@@ -202,26 +202,26 @@ offset_mv, mean ± 3 sigma of 30 samples (limit 15 mV), from ``signoff sim signo
      - Sigma, mV
      - Worst of mean ± 3 sigma, mV
    * - tt
-     - 3.06
-     - 9.4
+     - 3.05
+     - 9.2
    * - ss_cold
-     - 2.90
-     - 8.9
+     - 3.01
+     - 9.0
    * - ff_hot
-     - 4.01
-     - 12.2
+     - 3.61
+     - 11.1
    * - sf_hot
+     - 3.18
+     - 9.7
+   * - fs_hot
      - 3.24
      - 9.9
-   * - fs_hot
-     - 3.38
-     - 10.4
 
-The startup testbench settles within 0.34 us at every corner and both temperatures (ss_cold at 85 °C is the slowest), from ``signoff sim signoff/biorix.toml startup --corner CORNER``.
+In the same run the startup testbench settles within 0.31 us at every corner and both temperatures with a 10 ns ramp (ss_cold at 85 °C is the slowest), and with the 100 us ramp the bias has settled when the ramp ends.
 
 Known deviations
 ----------------
 
-The preamplifier gain at ff_hot is 2.05, below the 3.3 of the offset budget. With the gates at VDD, the gain is bounded by gm/ID·(VGS − VDS,sat), which is about 2.4 at ff_hot for this pair before its output conductance, and a wider pair lowers VGS faster than it raises gm/ID. The offset at ff_hot is therefore 12.2 mV (3 sigma) rather than 11 mV, set by the 4 um² pair (2.9 mV sigma) and a latch share of 2.2 mV.
+The preamplifier gain at ff_hot is 2.05, below the 3.3 of the offset budget. With the gates at VDD, the gain is bounded by gm/ID·(VGS − VDS,sat), which is about 2.4 at ff_hot for this pair before its output conductance, and a wider pair lowers VGS faster than it raises gm/ID. The offset at ff_hot is therefore 11.1 mV (3 sigma, CI run of 2026-12-24), over the 8 mV stretch goal, set by the 4 um² pair (2.9 mV sigma) and a latch share of 2.2 mV.
 
 The 40 fF output capacitors give VOP and VON a time constant of about 0.4 ns, so the preamplifier lags a bitline split that is still growing at SAE.

@@ -32,15 +32,43 @@ A, D, WE and CE are captured on the rising clock edge and must be held 0.3 ns af
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI run of 2026-12-24 (`.ci/run` on a clean clone of commit 06c1ed0, which runs `signoff run signoff/biorix.toml`). Every figure comes from the schematic: no block is drawn yet, so none is extracted, and the SystemVerilog model does not exist yet. Each figure is the worst over the corners and temperatures that its row names, at the corner given.
+
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| function_all_words (pattern) | 256 bits | 256 bits | tt | schematic | met |
+| function_corners (read) | 64 bits | 64 bits | all five corners, -40 and 85 C | schematic | met |
+| read_access | at most 4.0 ns | 2.16 ns | ss_cold, -40 C | schematic | met |
+| read_access_stretch | at most 3.0 ns | 2.16 ns | ss_cold, -40 C | schematic | met |
+| bitline_split | at least 60 mV | 107.9 mV | sf_hot, 85 C | schematic | met |
+| sense_offset (3 sigma of 30 samples) | within 15 mV | 11.1 mV | ff_hot | schematic | met |
+| sense_offset_stretch | within 8 mV | 11.1 mV | ff_hot | schematic | missed (stretch; listed in signoff/pending) |
+| gmid_tracking | within 15 % | +10.3 % | ss_cold, -40 C | schematic | met |
+| read_snm | at least 150 mV | 183.5 mV | fs_hot | schematic | met |
+| array_leakage | at most 2.0 nA a bit | 1.62 nA | ff_hot | schematic | met |
+| read_supply_current | at most 1.0 mA | 0.84 mA | tt | schematic | met |
+| bias_startup | at most 5 us | 0.31 us | ss_cold, 85 C, 10 ns ramp | schematic | met |
+| model_access | within 10 % | none | | model | not built yet |
+| bist_bench, bist_reset, bist_setup_slack, bist_hold_slack, bist_route | as specified | none | | | not built yet |
+| cell_read_snm_mismatch (own, 3 sigma of 30 samples) | above 0 mV | 141.1 mV | fs_hot | schematic | met |
+| cell_write_margin_mismatch (own, 3 sigma) | above 0 mV | 214.0 mV | sf_hot, -40 C | schematic | met |
+| cell_read_current_mismatch_sf (own, 3 sigma) | at least 21 uA | 29.8 uA | sf_hot | schematic | met |
+| cell_read_current_mismatch_ff (own, 3 sigma) | at least 54 uA | 77.1 uA | ff_hot | schematic | met |
+| read_margin_high (own, MARGIN high) | 64 bits | 64 bits | tt | schematic | met |
+
+The three planted faults (tail mirror with N units, start-up gate tied to its source, start-up that never lets go) were each caught by their rows in the same run. The verdict of that run is SIGNOFF OPEN: every failing item is a part not built yet, listed in signoff/pending.
+
+Figures that are not rows, from single benches: the preamplifier gain is 2.05 at ff_hot (sadev bench, doc/gmid.rst), under the plan's 3.3, which is why the offset misses the 8 mV stretch. In `signoff sim signoff/biorix.toml timing --corner ss_cold` (2026-12-24, commit 06c1ed0) the word line rises 0.956 ns after the clock, against about 0.9 ns in the plan's budget, and sense enable 1.33 ns after it, with no precharge overlap; the read access there is 2.16 ns, well inside 4.0 ns.
+
+The CI run took 38 minutes of wall time on this machine (8 cores), of which the sign-off's spec group took 2247 s, led by the 256-bit pattern run at tt; its CPU minutes were not measured.
 
 ## Running it
 
 The project needs these tools on the PATH: `signoff` (the sign-off command, which runs the benches at every corner and judges each figure against the specification), ngspice, tclsh with tcllib, make, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
-On a fresh machine with those tools, these two commands simulate one read at the typical corner, printing access time and bitline split, and run the tests:
+On a fresh Debian machine with `signoff`, ngspice and the kit in place, the first command installs the rest and simulates one read at the typical corner, printing its access time, bitline split, bits read and supply current (about 8 CPU minutes); the second runs the tests and ends with a line 'N passed, N failed':
 
-    make read
+    sudo apt-get install -y tcl tcllib make patch && make read
     make test
 
 `make signoff` runs the whole check, and `.ci/run` is what CI runs: it installs its packages, rebuilds the generated files and compares them with the committed ones, runs the tests and `signoff run` on each configuration in signoff/, and prints the open items.
