@@ -91,7 +91,7 @@ Read target printed nothing
    ``make read`` filtered the output of ``signoff sim`` for names that it never prints, so it ended with nothing shown. It now keeps the lines of the read rows.
 
 CI over its CPU budget
-   The CI run of commit bc77ae3 took 194 CPU minutes against about 150. One whole-macro read costs about 9.4 CPU minutes alone, and twelve of them run; the step falls to about 10 ps after each clock edge at reltol 1e-4. A looser reltol moved the figures and KLU saved only 9 %, so the budget is still missed and stands in signoff/pending.
+   The CI run of commit eed0a0c took 170 CPU minutes against about 150. One whole-macro read costs about 9.4 CPU minutes alone, and twelve of them run; the step falls to about 10 ps after each clock edge at reltol 1e-4. A looser reltol moved the figures and KLU saved only 9 %, so the budget is still missed and stands in signoff/pending.
 
 Empty bench entry
    A ``[[bench]]`` table left empty in the configuration made ``signoff validate`` fail. It was removed.
