@@ -69,8 +69,8 @@ Start-up window with one point
 Bias current rose with supply
    The first extractor's current rose by about 40 % from 1.08 to 1.32 V, because the drain of M3 followed the supply and drain-induced barrier lowering at L 0.5 um moved its current. A cascode (M3c, with its diode M1c) now holds that drain at the drain of M1.
 
-Start-up detector near its trip point
-   The detector's weak pull-down draws 1.9 to 2.6 uA, not the under 1 uA that the first comment gave, which is close to the Ib of the first extractor (2.5 um unit device) at ss_cold. The unit device became 6 um wide, so Ib is at least 3.9 uA and the detector copy of 10 um beats the pull-down at every corner; the startup bench gives 0.31 us at its slowest corner in the CI run of 2026-12-24.
+Start-up detector's pull-down misjudged
+   The first comment put the detector's weak pull-down under 1 uA; it draws 1.9 to 2.6 uA, which the detector copy of Ib must beat before the injectors let go. With the unit device widened from 2.5 to 6 um, Ib is at least 3.9 uA (ss_cold) and the detector copy is 10 um wide; the startup bench gives 0.31 us at its slowest corner in the CI run of 2026-12-24.
 
 Input pair in triode at ff_hot
    The preamplifier gain fell to 0.88 at ff_hot with loads of L 40 um: the load drop pushed the pair, whose gates sit at VDD, into triode. The loads became L 32 um, about 8.3 kOhm, and the gain is 2.05 at ff_hot. This is still under the plan's 3.3 and is recorded in the README.
@@ -78,8 +78,8 @@ Input pair in triode at ff_hot
 Latch offset from kickback
    Most of the latch's share of the offset came back through its own kickback onto the 8 kOhm preamplifier outputs. A 40 fF MIM capacitor on each output, cross-coupled neutralising devices and larger latch devices brought that share at tt from 4.8 to 2.5 mV sigma.
 
-Preamplifier operating point lost
-   The sadev bench started from ``.nodeset``, which was dropped when the operating point fell back to gmin stepping, and the latch settled in a crowbar state. It starts from ``.ic`` now.
+Output latch of the sadev bench not set
+   The sadev bench set its output SR latch with ``.nodeset``, which only guides the operating point and is not kept when it falls back to gmin stepping, so q could start low and the first read give no falling edge to time. The latch is set with ``.ic`` now.
 
 Split too small for a weak cell
    With fourteen discharging replica cells the split was 83 mV at tt, and a cell whose devices sit 3 sigma weak gave 59.6 mV at sf_hot, near the offset of the sense amplifier. The replica now has ten discharging cells: the split is 107.9 mV at sf_hot and the access time still 2.16 ns at ss_cold.
