@@ -60,4 +60,4 @@ The three planted faults (tail mirror with N units, start-up gate tied to its so
 
 Figures that are not rows, from single benches: the preamplifier gain is 2.05 at ff_hot (sadev bench, doc/gmid.rst), under the plan's 3.3, which is why the offset misses the 8 mV stretch. In `signoff sim signoff/biorix.toml timing --corner ss_cold` (2026-12-24, commit 06c1ed0) the word line rises 0.956 ns after the clock, against about 0.9 ns in the plan's budget, and sense enable 1.33 ns after it, with no precharge overlap; the read access there is 2.16 ns, well inside 4.0 ns.
 
-The third CI run (commit eed0a0c, 2026-12-25, alone on this machine) took 36 minutes of wall time (8 cores) and 170 CPU minutes (user time of `.ci/run` and all that it started, measured with `/usr/bin/time`), of which the sign-off's spec group took 2072 s of wall time; the second, which shared the machine with other simulations, took 194 CPU minutes. This is over the budget of about 150 CPU minutes, and stands in signoff/pending. The twelve whole-macro read runs cost about 9.4 CPU minutes each when run alone (tt, the sign-off's own deck under `ngspice -b`) and more when eight run at once, and the 256-bit pattern run about 40 in the CI run. With reltol 1e-4 the step falls to about 10 ps in the nanosecond after each clock edge; reltol 1e-3 halved the time of one read but moved its access time by 27 ps and its split by 5 mV at tt, and the KLU solver saved only 9 %, so neither was taken.
+The third CI run (commit eed0a0c, 2026-12-25, alone on this machine) took 36 minutes of wall time (8 cores) and 170 CPU minutes (user time of `.ci/run` and all that it started, measured with `/usr/bin/time`), of which the sign-off's spec group took 2072 s of wall time; the second, which shared the machine with other simulations, took 194 CPU minutes. This is over the budget of about 150 CPU minutes, and stands in signoff/pending. The twelve whole-macro read runs cost about 9.4 CPU minutes each when run alone (tt, the sign-off's own deck under `ngspice -b`) and more when eight run at once, and the 256-bit pattern run about 40 in the CI run. With reltol 1e-4 the step falls to about 10 ps in the nanosecond after each clock edge; reltol 1e-3 halved the time of one read but moved its access time by 27 ps and its split by 5 mV at tt, the KLU solver saved only 9 %, and reltol 3e-4 took 496 CPU seconds a read (two at once) with the access time 9 ps and the split 1.7 mV off, so none was taken.
