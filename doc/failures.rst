@@ -91,7 +91,7 @@ Read target printed nothing
    ``make read`` filtered the output of ``signoff sim`` for names that it never prints, so it ended with nothing shown. It now keeps the lines of the read rows.
 
 CI over its CPU budget
-   The CI run of commit eed0a0c took 170 CPU minutes against about 150. One whole-macro read costs about 9.4 CPU minutes alone, and twelve of them run. The step falls to about 10 ps after each clock edge at reltol 1e-4. Three attempts were made on the typical read. Reltol 1e-3 halved its time but moved the access time by 27 ps and the split by 5 mV, and KLU saved only 9 %. Reltol 3e-4 (``signoff sim signoff/biorix.toml read --corner tt --at temp=27``, 2026-12-25, its two runs at once) took 496 CPU seconds a run and moved the access time by 9 ps and the split by 1.7 mV, about a tenth off the reads' share of CI. None was taken. The savings are small against the moved figures, and reltol 1e-4 with gear is the setting known to get the kit's models past 'timestep too small' stops, while 3e-4 was not run at the other corners. The budget stays missed in signoff/pending.
+   The CI run of commit eed0a0c took 170 CPU minutes against about 150, and that of commit 7784f0f took 207 on another machine of the same kind. One whole-macro read costs about 9.4 CPU minutes alone, and twelve of them run. The step falls to about 10 ps after each clock edge at reltol 1e-4. Three attempts were made on the typical read. Reltol 1e-3 halved its time but moved the access time by 27 ps and the split by 5 mV, and KLU saved only 9 %. Reltol 3e-4 (``signoff sim signoff/biorix.toml read --corner tt --at temp=27``, 2026-12-25, its two runs at once) took 496 CPU seconds a run and moved the access time by 9 ps and the split by 1.7 mV, about a tenth off the reads' share of CI. None was taken. The savings are small against the moved figures, and reltol 1e-4 with gear is the setting known to get the kit's models past 'timestep too small' stops, while 3e-4 was not run at the other corners. The budget stays missed in signoff/pending.
 
 Empty bench entry
    A ``[[bench]]`` table left empty in the configuration made ``signoff validate`` fail. It was removed.

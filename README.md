@@ -32,7 +32,7 @@ A, D, WE and CE are captured on the rising clock edge and must be held 0.3 ns af
 
 ## Results
 
-Figures from the CI run of 2026-12-24 (`.ci/run` on a clean clone of commit 06c1ed0, which runs `signoff run signoff/biorix.toml`); CI runs on commits bc77ae3 and eed0a0c, which changed only documents, texts of the configuration and open items, gave the same figures. Every figure comes from the schematic: no block is drawn yet, so none is extracted, and the SystemVerilog model does not exist yet. Each figure is the worst over the corners and temperatures that its row names, at the corner given.
+Figures from the CI run of 2026-12-24 (`.ci/run` on a clean clone of commit 06c1ed0, which runs `signoff run signoff/biorix.toml`); CI runs on commits bc77ae3, eed0a0c and 7784f0f, which changed only documents, texts of the configuration and open items, gave the same figures. Every figure comes from the schematic: no block is drawn yet, so none is extracted, and the SystemVerilog model does not exist yet. Each figure is the worst over the corners and temperatures that its row names, at the corner given.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -60,4 +60,4 @@ The three planted faults (tail mirror with N units, start-up gate tied to its so
 
 Figures that are not rows, from single benches: the preamplifier gain is 2.05 at ff_hot (sadev bench, doc/gmid.rst), under the plan's 3.3, which is why the offset misses the 8 mV stretch. In `signoff sim signoff/biorix.toml timing --corner ss_cold` (2026-12-24, commit 06c1ed0) the word line rises 0.956 ns after the clock, against about 0.9 ns in the plan's budget, and sense enable 1.33 ns after it, with no precharge overlap; the read access there is 2.16 ns, well inside 4.0 ns.
 
-The third CI run (commit eed0a0c, 2026-12-25, alone on this machine) took 36 minutes of wall time (8 cores) and 170 CPU minutes (user time of `.ci/run` and all that it started, measured with `/usr/bin/time`), of which the sign-off's spec group took 2072 s of wall time; the second, which shared the machine with other simulations, took 194 CPU minutes. This is over the budget of about 150 CPU minutes, and stands in signoff/pending. The twelve whole-macro read runs cost about 9.4 CPU minutes each when run alone (tt, the sign-off's own deck under `ngspice -b`) and more when eight run at once, and the 256-bit pattern run about 40 in the CI run. With reltol 1e-4 the step falls to about 10 ps in the nanosecond after each clock edge; reltol 1e-3 halved the time of one read but moved its access time by 27 ps and its split by 5 mV at tt, the KLU solver saved only 9 %, and reltol 3e-4 took 496 CPU seconds a read (two at once) with the access time 9 ps and the split 1.7 mV off, so none was taken.
+The third CI run (commit eed0a0c, 2026-12-25, alone on this machine) took 36 minutes of wall time (8 cores) and 170 CPU minutes (user time of `.ci/run` and all that it started, measured with `/usr/bin/time`), of which the sign-off's spec group took 2072 s of wall time; the second, which shared the machine with other simulations, took 194 CPU minutes. The run of commit 7784f0f (2026-12-25, alone on a newly started machine of the same kind) took 43 minutes of wall time and 207 CPU minutes, its spec group 2516 s, with the same figures, so the same work runs about a fifth slower on that machine. This is over the budget of about 150 CPU minutes, and stands in signoff/pending. The twelve whole-macro read runs cost about 9.4 CPU minutes each when run alone (tt, the sign-off's own deck under `ngspice -b`) and more when eight run at once, and the 256-bit pattern run about 40 in the CI run. With reltol 1e-4 the step falls to about 10 ps in the nanosecond after each clock edge; reltol 1e-3 halved the time of one read but moved its access time by 27 ps and its split by 5 mV at tt, the KLU solver saved only 9 %, and reltol 3e-4 took 496 CPU seconds a read (two at once) with the access time 9 ps and the split 1.7 mV off, so none was taken.
