@@ -22,7 +22,9 @@ vd d_source 0 pwl(0 0 26n 0 26.1n {vdd} 76n {vdd} 76.1n 0)
 xbuffer_d d d_source vdrive 0 sg13g2_buf_1
 
 * blocks under test
-xtiming clk ce we clki pre_b wlen weq sae vdd 0 replica_timing
+xtiming clk ce we clki pre_b wlen weq sae nbias vdd 0 replica_timing
+xbias nbias vdd vdd 0 sense_bias
+cw_nbias nbias 0 25f
 xdecoder a1 a2 a3 a4 clki wlen
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 

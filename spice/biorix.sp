@@ -3,7 +3,7 @@
 + q0 q1 q2 q3 q4 q5 q6 q7 margin vdd vss
 
 * timing and enables
-xtiming clk ce we clki pre_b wlen weq sae vdd vss replica_timing
+xtiming clk ce we clki pre_b wlen weq sae nbias vdd vss replica_timing
 
 * rows
 xdecoder a1 a2 a3 a4 clki wlen

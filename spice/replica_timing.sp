@@ -1,5 +1,5 @@
 * clock buffer, enables, precharge and replica sense timing
-.subckt replica_timing clk ce we clki pre_b wlen weq sae vdd vss
+.subckt replica_timing clk ce we clki pre_b wlen weq sae nbias vdd vss
 
 * clock buffer, 15 flop clocks and 25 fF of wire
 xclock1_p clk_n clk vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
@@ -48,7 +48,19 @@ xen2_n wlen wlen_n vss vss sg13_lv_nmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u
 * replica word line, a copy of the row driver and its load
 xrrow rwl vdd vdd wlen vdd vss replica_driver
 cw_rwl rwl vss 15f
-xrwl_load vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0.98u m=4 $ 28 access gates of the cells, 4 here
+* 32 access gates on a real word line: 20 in the replica cells, 12 here
+xrwl_load1 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0.98u
+xrwl_load2 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0.98u
+xrwl_load3 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0.98u
+xrwl_load4 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0.98u
+xrwl_load5 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0.98u
+xrwl_load6 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0.98u
+xrwl_load7 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0.98u
+xrwl_load8 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0.98u
+xrwl_load9 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0.98u
+xrwl_load10 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0.98u
+xrwl_load11 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0.98u
+xrwl_load12 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0.98u
 
 * replica column precharge
 xrpre_bl rbl pre_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
@@ -64,23 +76,32 @@ xrmux_blb_n rblb vdd rdlb vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.5
 xrmux_blb_p rblb vss rdlb vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 cw_rdl rdl vss 5f
 cw_rdlb rdlb vss 5f
-cs_rdl rdl vss 20f
-cs_rdlb rdlb vss 20f
 
-* discharging cells, both access devices on rbl
-* A cell cannot be tied to 0 through its ports, because an access device
-* only ever writes a 0 on its own side. With both sides on rbl the side
-* holding 0 discharges the line whatever the cell stores.
-xcell0 rbl rbl rwl vdd vss bitcell
-xcell1 rbl rbl rwl vdd vss bitcell
-xcell2 rbl rbl rwl vdd vss bitcell
-xcell3 rbl rbl rwl vdd vss bitcell
-xcell4 rbl rbl rwl vdd vss bitcell
-xcell5 rbl rbl rwl vdd vss bitcell
-xcell6 rbl rbl rwl vdd vss bitcell
-xcell7 rbl rbl rwl vdd vss bitcell
-xcell8 rbl rbl rwl vdd vss bitcell
-xcell9 rbl rbl rwl vdd vss bitcell
+* sense input, a copy of the preamplifier's pair, loads and tail
+* The tail runs only while precharge is off, to save 40 uA; a read sees it on.
+xrin_dl rvon rdl rcommon vss sg13_lv_nmos w=8u l=0.5u ad=2.32p as=2.32p pd=16.58u ps=16.58u
+xrin_dlb rvop rdlb rcommon vss sg13_lv_nmos w=8u l=0.5u ad=2.32p as=2.32p pd=16.58u ps=16.58u
+xrload_p vdd rvop vss rppd w=1u l=28u
+xrload_n vdd rvon vss rppd w=1u l=28u
+xrtail_on rcommon pre_b rtail vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xrtail1 rtail nbias vss vss sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u
+xrtail2 rtail nbias vss vss sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u
+xrtail3 rtail nbias vss vss sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u
+xrtail4 rtail nbias vss vss sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u
+xrtail5 rtail nbias vss vss sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u
+xrtail6 rtail nbias vss vss sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u
+
+* discharging cells, each holding 0 on rbl
+xcell0 rbl rblb rwl vdd vss replica_cell
+xcell1 rbl rblb rwl vdd vss replica_cell
+xcell2 rbl rblb rwl vdd vss replica_cell
+xcell3 rbl rblb rwl vdd vss replica_cell
+xcell4 rbl rblb rwl vdd vss replica_cell
+xcell5 rbl rblb rwl vdd vss replica_cell
+xcell6 rbl rblb rwl vdd vss replica_cell
+xcell7 rbl rblb rwl vdd vss replica_cell
+xcell8 rbl rblb rwl vdd vss replica_cell
+xcell9 rbl rblb rwl vdd vss replica_cell
 
 * idle cells
 xcell10 rbl rblb vss vdd vss bitcell
@@ -90,13 +111,34 @@ xcell13 rbl rblb vss vdd vss bitcell
 xcell14 rbl rblb vss vdd vss bitcell
 xcell15 rbl rblb vss vdd vss bitcell
 
-* replica done and sense enable, one gated inverter
-* A chain of inverters after the trip would add 40 ps a stage while the real
-* bitline keeps splitting, so rbl drives sae through one wide nor gate. weq
-* holds sae low in writes.
+* replica bitline done, gated by weq in writes
+* One wide nor trips on the stalling replica bitline; its wide pmos devices
+* set the trip point and keep the edge sharp.
+xdone_pa done_mid weq vdd vdd sg13_lv_pmos w=24u l=0.13u ad=6.96p as=6.96p pd=48.58u ps=48.58u
+xdone_pb done rbl done_mid vdd sg13_lv_pmos w=16u l=0.13u ad=4.64p as=4.64p pd=32.58u ps=32.58u
+xdone_na done rbl vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xdone_nb done weq vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+
+* preamplifier replica
+* Sense enable waits for a copy of one preamplifier output: the same mim, latch
+* input, neutralising device and pair drain, charged through a quarter of the
+* preamplifier's rppd load. The inverter trips near half the supply, so the wait
+* follows the preamplifier's time constant at every corner, resistor corners
+* included.
+xrc_load done rc_node vss rppd w=1u l=7u
+xrc_cap rc_node vss cap_cmim w=5.1u l=5.1u
+xrc_latch rc_latch_drain rc_node rc_latch_source vss sg13_lv_nmos w=18u l=0.3u ad=5.22p as=5.22p pd=36.58u ps=36.58u
+xrc_latch_pre rc_latch_drain vss vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xrc_latch_tail rc_latch_source vss vss vss sg13_lv_nmos w=4.5u l=0.13u ad=1.305p as=1.305p pd=9.58u ps=9.58u
+xrc_neutral vdd rc_node vdd vss sg13_lv_nmos w=13.5u l=0.13u ad=3.915p as=3.915p pd=27.58u ps=27.58u
+xrc_pair rc_node vss vss vss sg13_lv_nmos w=8u l=0.5u ad=2.32p as=2.32p pd=16.58u ps=16.58u
+
+* sense enable
+xrc_sense_p rc_late rc_node vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xrc_sense_n rc_late rc_node vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xsae_pa sae_mid weq vdd vdd sg13_lv_pmos w=24u l=0.13u ad=6.96p as=6.96p pd=48.58u ps=48.58u
-xsae_pb sae rbl sae_mid vdd sg13_lv_pmos w=16u l=0.13u ad=4.64p as=4.64p pd=32.58u ps=32.58u
-xsae_na sae rbl vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xsae_pb sae rc_late sae_mid vdd sg13_lv_pmos w=16u l=0.13u ad=4.64p as=4.64p pd=32.58u ps=32.58u
+xsae_na sae rc_late vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xsae_nb sae weq vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * end of read for wlen
@@ -114,4 +156,16 @@ xpb wl_n low vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.5
 xpc wl_n high vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xpo wl wl_n vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xno wl wl_n vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+.ends
+
+* bitcell with its right storage node tied to vdd, so it holds 0 on bl
+* A cell with both access devices on rbl has no defined state: its operating
+* point can settle with both nodes equal, and then it never discharges rbl.
+.subckt replica_cell bl blb wl vdd vss
+xpd_l q vdd vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
+xpd_r vdd q vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u
+xpu_l q vdd vdd vdd sg13_lv_pmos w=0.2u l=0.2u ad=0.058p as=0.058p pd=0.98u ps=0.98u
+xpu_r vdd q vdd vdd sg13_lv_pmos w=0.2u l=0.2u ad=0.058p as=0.058p pd=0.98u ps=0.98u
+xpg_l bl wl q vss sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0.98u
+xpg_r blb wl vdd vss sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0.98u
 .ends

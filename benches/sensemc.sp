@@ -1,0 +1,189 @@
+biorix sensemc: sensing margin of one sampled sense amplifier under the read's own timing
+.csparam vddc={vdd}
+
+* supplies, the slice's own and the drivers'
+vdd vdd 0 {vdd}
+vdrive vdrive 0 {vdd}
+
+* one read of word 0 (row 0, even column), clock edge at 0.2 ns
+vclk clk_source 0 pwl(0 0 0.2n 0 0.3n {vdd})
+xbuffer_clk clk clk_source vdrive 0 sg13g2_buf_4
+vhigh high_source 0 {vdd}
+vlow low_source 0 0
+xbuffer_high tied_high high_source vdrive 0 sg13g2_buf_1
+xbuffer_low tied_low low_source vdrive 0 sg13g2_buf_1
+
+* timing path and a copy of the row driver, its address inputs settled
+xtiming clk tied_high tied_low clki pre_b wlen weq sae nbias vdd 0 replica_timing
+xrow wl vdd vdd wlen vdd 0 replica_driver
+
+* the selected column of 16 cells and the other column of the pair
+xcell0 bl blb wl vdd 0 bitcell
+xcell1 bl blb 0 vdd 0 bitcell
+xcell2 bl blb 0 vdd 0 bitcell
+xcell3 bl blb 0 vdd 0 bitcell
+xcell4 bl blb 0 vdd 0 bitcell
+xcell5 bl blb 0 vdd 0 bitcell
+xcell6 bl blb 0 vdd 0 bitcell
+xcell7 bl blb 0 vdd 0 bitcell
+xcell8 bl blb 0 vdd 0 bitcell
+xcell9 bl blb 0 vdd 0 bitcell
+xcell10 bl blb 0 vdd 0 bitcell
+xcell11 bl blb 0 vdd 0 bitcell
+xcell12 bl blb 0 vdd 0 bitcell
+xcell13 bl blb 0 vdd 0 bitcell
+xcell14 bl blb 0 vdd 0 bitcell
+xcell15 bl blb 0 vdd 0 bitcell
+xcell_odd bl_odd blb_odd wl vdd 0 bitcell
+cbl bl 0 30f
+cblb blb 0 30f
+cbl_odd bl_odd 0 30f
+cblb_odd blb_odd 0 30f
+xcolumn bl blb bl_odd blb_odd dl dlb tied_low tied_low tied_high tied_high clki pre_b vdd 0 column_slice
+
+* word line: 15 fF of wire and the access gates of the other 14 columns
+cwl wl 0 15f
+xwl_gates 0 wl 0 0 sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0.98u m=28
+
+* Search source: a static voltage in series with dl at the amplifier's input,
+* against the stored 0 being read. It stands for extra offset of the sample, so
+* the largest value that still reads 0 is the sample's margin in split.
+vsearch dl_sense dl 0
+xbias nbias vdd vdd 0 sense_bias
+xsense dl_sense dlb sae nbias tied_low q vop von vdd 0 sense_amp
+
+* the other seven columns and sense amplifiers, as loads on the shared nets
+xpre_others vdd pre_b vdd vdd sg13_lv_pmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u m=7
+xclock_loads_p vdd clki vdd vdd sg13_lv_pmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u
+xclock_loads_n 0 clki 0 0 sg13_lv_nmos w=3.6u l=0.13u ad=1.044p as=1.044p pd=7.78u ps=7.78u
+xsae_tails 0 sae 0 0 sg13_lv_nmos w=4.5u l=0.13u ad=1.305p as=1.305p pd=9.58u ps=9.58u m=7
+xsae_precharge vdd sae vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=7
+cw_clki clki 0 25f
+cw_pre_b pre_b 0 35f
+cw_wlen wlen 0 15f
+cw_weq weq 0 10f
+cw_sae sae 0 25f
+cw_nbias nbias 0 25f
+
+* output load: a kit gate and 10 fF
+xload_q load_q q vdrive 0 sg13g2_inv_1
+cq q 0 10f
+
+* cell 0 holds 0, the others 1 (their leakage pulls blb down)
+.ic v(xcell0.q)=0 v(xcell0.qb)={vdd}
+.ic v(xcell1.q)={vdd} v(xcell1.qb)=0 v(xcell2.q)={vdd} v(xcell2.qb)=0
+.ic v(xcell3.q)={vdd} v(xcell3.qb)=0 v(xcell4.q)={vdd} v(xcell4.qb)=0
+.ic v(xcell5.q)={vdd} v(xcell5.qb)=0 v(xcell6.q)={vdd} v(xcell6.qb)=0
+.ic v(xcell7.q)={vdd} v(xcell7.qb)=0 v(xcell8.q)={vdd} v(xcell8.qb)=0
+.ic v(xcell9.q)={vdd} v(xcell9.qb)=0 v(xcell10.q)={vdd} v(xcell10.qb)=0
+.ic v(xcell11.q)={vdd} v(xcell11.qb)=0 v(xcell12.q)={vdd} v(xcell12.qb)=0
+.ic v(xcell13.q)={vdd} v(xcell13.qb)=0 v(xcell14.q)={vdd} v(xcell14.qb)=0
+.ic v(xcell15.q)={vdd} v(xcell15.qb)=0 v(xcell_odd.q)={vdd} v(xcell_odd.qb)=0
+
+.save v(sae) v(dl) v(dlb) v(vop) v(von) v(xsense.outp) v(xsense.outm)
+
+.control
+let half = 0.5 * vddc
+let run = 0
+let valid = 1
+let split_first = -1
+let output_first = 0
+let strength = 0
+let search = 0
+let last_search = 0
+let last_strength = 0
+let right = 0
+let right_strength = 0
+let right_weight = 0
+let have_right = 0
+let wrong = 0
+let wrong_strength = 0
+let wrong_weight = 0
+let have_wrong = 0
+let side = 0
+
+* Decision strength: outm - outp where the first latch output falls through half
+* the supply, positive for a right read and monotonic in the search source. Its
+* zero is found in four reads: the first at zero, the second where the
+* preamplifier's own output at sense enable would cross zero plus a tenth, then
+* secant or regula falsi (Illinois) steps.
+stop when v(xsense.outp) < $&half
+stop when v(xsense.outm) < $&half
+while valid and (run lt 4)
+  alter vsearch dc = $&search
+  tran 72p 3.5n
+  let gap = v(xsense.outm) - v(xsense.outp)
+  let cross_p = 10
+  let cross_m = 10
+  let strength_p = 10
+  let strength_m = 10
+  meas tran cross_p when v(xsense.outp)=$&half fall=1
+  meas tran cross_m when v(xsense.outm)=$&half fall=1
+  meas tran strength_p find gap when v(xsense.outp)=$&half fall=1
+  meas tran strength_m find gap when v(xsense.outm)=$&half fall=1
+  let valid = (cross_p lt 5) or (cross_m lt 5)
+  let strength = strength_p * (cross_p le cross_m) + strength_m * (cross_m lt cross_p)
+  if run eq 0
+    let split = v(dlb) - v(dl)
+    let preamplifier = v(vop) - v(von)
+    let split_sae = -1
+    let output_sae = 10
+    meas tran split_sae find split when v(sae)=$&half rise=1
+    meas tran output_sae find preamplifier when v(sae)=$&half rise=1
+    let split_first = split_sae
+    let output_first = output_sae
+    let valid = valid and (split_first gt 0) and (output_sae lt 5)
+  end
+  destroy all
+
+  * bracket, halving the weight of an end kept twice in a row
+  if strength gt 0
+    let right = search
+    let right_strength = strength
+    let right_weight = strength
+    let have_right = 1
+    if side eq 1
+      let wrong_weight = wrong_weight / 2
+    end
+    let side = 1
+  else
+    let wrong = search
+    let wrong_strength = strength
+    let wrong_weight = strength
+    let have_wrong = 1
+    if side eq -1
+      let right_weight = right_weight / 2
+    end
+    let side = -1
+  end
+
+  * next source value
+  if have_right and have_wrong
+    let next = right + (wrong - right) * right_weight / (right_weight - wrong_weight)
+  else
+    if run eq 0
+      let next = -1.1 * output_first
+    else
+      let slope = (strength - last_strength) / (search - last_search)
+      let valid = valid and (slope lt 0)
+      let next = search - strength / (slope - 1e-3 * (slope ge 0))
+    end
+  end
+  let last_search = search
+  let last_strength = strength
+  let search = next
+  let run = run + 1
+end
+
+* the margin is the zero of the strength between the last right and wrong reads
+if valid and have_right and have_wrong
+  let margin = right + (wrong - right) * right_strength / (right_strength - wrong_strength)
+  let margin_mv = 1000 * margin
+  let split_mv = 1000 * split_first
+  echo "split_mv = $&split_mv"
+  echo "margin_mv = $&margin_mv"
+else
+  echo "sensemc: a read did not decide, or four reads did not bracket the margin, no figure"
+end
+.endc
+.end
