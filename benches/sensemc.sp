@@ -104,9 +104,9 @@ let side = 0
 
 * Decision strength: outm - outp where the first latch output falls through half
 * the supply, positive for a right read and monotonic in the search source. Its
-* zero is found in four reads: the first at zero, the second where the
-* preamplifier's own output at sense enable would cross zero plus a tenth, then
-* secant or regula falsi (Illinois) steps.
+* zero is found in four reads: the first at zero, the second at 1.1 times the size
+* of the preamplifier's output at sense enable in the first, then secant or regula
+* falsi (Illinois) steps.
 stop when v(xsense.outp) < $&half
 stop when v(xsense.outm) < $&half
 while valid and (run lt 4)

@@ -42,6 +42,18 @@ Slow end of word line
 Timing figures from a cut-short run
    A maximum over a missing span still succeeds, so overlap_ok came out of a run that stopped at 45 ns. Figures are printed only when the transient reached its end.
 
+Sense enable ahead of the preamplifier
+   Sense enable came from the replica bitline alone, so it tracked the cells and not the preamplifier's RC, its 8.3 kOhm loads into the MIM capacitor, latch input and neutralising device. At ff_hot the bitline had about 0.15 ns to split before the latch fired. The sensemc slice on the previous circuit (commit 97c0f18, 85 C) gave a nominal margin of only 17.1 mV at a split of 168 mV, under twice the 8.7 mV three-sigma offset of the input pair. Sense enable now waits for a replica of one preamplifier output, charged through a quarter of its load resistor, so the wait follows R and C at every corner. The nominal margin at ff_hot is 105.1 mV (85 C) and 91.4 mV (-40 C).
+
+Replica cells with no defined state
+   With both access devices of each discharging replica cell on rbl, the operating point at ss_cold in the sensemc slice settled with both storage nodes equal. rbl then fell only to 1.02 V and recovered, and sense enable never rose. The discharging cells are now a replica cell with its right storage node tied to VDD, so each holds 0 on rbl from the start and still reads through its own pull-down.
+
+Light replica word line
+   The replica word line carried 24 access gates against 32 on a real word line, while its comment counted 28, so it rose early. Twelve single gate loads now bring it to 32.
+
+Sense input of the replica an ideal capacitor
+   The replica data lines were loaded by ideal 20 fF capacitors. They now carry a copy of the preamplifier's input pair with its loads and a tail from nbias, switched on while precharge is off.
+
 Sense amplifier and bias
 ------------------------
 
@@ -89,6 +101,18 @@ gm/ID sweep lost its capacitor models
 
 Read target printed nothing
    ``make read`` filtered the output of ``signoff sim`` for names that it never prints, so it ended with nothing shown. It now keeps the lines of the read rows.
+
+Input pair near triode at the resistor crossing
+   At ff, 1.32 V, 85 C with high-side resistors the 8.3 kOhm loads left the input pair 118 mV of drain-source voltage and a gain of 1.64, against 2.04 at ff_hot. The loads are now 7.3 kOhm. At that crossing the pair has 147 mV and a gain of 1.99 (``signoff sim crossings/biorix.toml preamp --corner ff_hot_rhigh``), equal to ff_hot, and the gain at tt fell from 2.49 to 2.24.
+
+MARGIN switch made before it broke
+   The pull-down of the switched tail units took MARGIN on its gate and the pass device its inverse, so on a rising MARGIN the pull-down turned on one inverter delay before the pass device turned off and shorted nbias to VSS, the opposite of what its comment said. Cross-coupled NOR gates now drive both, so either turns on only after the other is off, on both edges.
+
+Sensing search over its CPU budget
+   A bisection on the search source needed nine reads of the sensemc slice a sample, 33 CPU seconds at ff_hot, about 17 CPU minutes for 30 samples. The search now runs a regula falsi on the latch's decision strength, which is continuous in the source, and needs four reads. Thirty samples at ff_hot, -40 C took 351 CPU seconds (``signoff sim signoff/biorix.toml sensemc --corner ff_hot --at temp=-40 --samples 30``).
+
+Search values lost between reads
+   Vectors made after a transient belong to its plot, and ``destroy all`` removed them with it, so the search lost its bracket after the first read. Every value kept across reads is now made before the first analysis.
 
 CI over its CPU budget
    The CI run of commit eed0a0c took 170 CPU minutes against about 150, and that of commit 7784f0f took 207 on another machine of the same kind. One whole-macro read costs about 9.4 CPU minutes alone, and twelve of them run. The step falls to about 10 ps after each clock edge at reltol 1e-4. Three attempts were made on the typical read. Reltol 1e-3 halved its time but moved the access time by 27 ps and the split by 5 mV, and KLU saved only 9 %. Reltol 3e-4 (``signoff sim signoff/biorix.toml read --corner tt --at temp=27``, 2026-12-25, its two runs at once) took 496 CPU seconds a run and moved the access time by 9 ps and the split by 1.7 mV, about a tenth off the reads' share of CI. None was taken. The savings are small against the moved figures, and reltol 1e-4 with gear is the setting known to get the kit's models past 'timestep too small' stops, while 3e-4 was not run at the other corners. The budget stays missed in signoff/pending.

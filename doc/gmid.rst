@@ -37,7 +37,7 @@ The start-up circuit is supplied from vdds alone. Two PMOS injectors feed nc and
 Preamplifier
 ------------
 
-Each input device carries N·Ib with N = 3, and the tail holds 2N = 6 units. MARGIN switches the gates of three units from nbias to VSS through an NMOS pass device and pull-down, so the tail current halves and nbias is not loaded.
+Each input device carries N·Ib with N = 3, and the tail holds 2N = 6 units. MARGIN switches the gates of three units from nbias to VSS through an NMOS pass device and pull-down, so the tail current halves. Two cross-coupled NOR gates drive the pass device and the pull-down, so on either edge of MARGIN one of them turns on only after the other is off, and nbias is never shorted to VSS.
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +49,7 @@ Each input device carries N·Ib with N = 3, and the tail holds 2N = 6 units. MAR
    * - Pair IC at tt, 27 °C
      - 1.87 (IC1 0.10)
    * - Loads
-     - rppd, W 1 um, L 32 um (8.3 kOhm), ID·R 0.19 V at tt
+     - rppd, W 1 um, L 28 um (7.3 kOhm), ID·R 0.17 V at tt
    * - Output capacitors
      - MIM (cap_cmim, 5.1 um square), 40 fF on VOP and VON
    * - Tail at tt, 27 °C
@@ -57,29 +57,39 @@ Each input device carries N·Ib with N = 3, and the tail holds 2N = 6 units. MAR
    * - Eight preamplifiers and the bias at tt
      - 0.40 mA
 
-The gates of the pair sit at VDD, so the drain-source voltage of the pair is VGS − ID·R. ID·R is chosen for the largest gain at ff_hot, where VGS is smallest. More load drop puts the pair in triode there, and less lowers the gain at the other corners.
+The gates of the pair sit at VDD, so the drain-source voltage of the pair is VGS − ID·R. The load drop is set by the crossing of fast transistors with the kit's high-side resistors (ff, 1.32 V, 85 °C, res wcs), where VGS is smallest and R largest. The 8.3 kOhm loads of the first circuit left the pair 118 mV there and a gain of 1.64. With 7.3 kOhm the gain at that crossing equals the gain at ff_hot, and more drop would lower it again. The figures below come from ``signoff sim signoff/biorix.toml preamp --corner CORNER`` (operating point at balance, gain from ±10 mV of split) and, for the crossing, from ``signoff sim crossings/biorix.toml preamp --corner ff_hot_rhigh``. The load factor is printed by the gmid bench at the corner's own temperature.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Gain VOP−VON over DL−DLB
+     - Pair VDS, mV
      - 1 + gds·R
    * - tt
-     - 2.49
-     - 1.20
+     - 2.24
+     - 255
+     - 1.17
    * - ss_cold
-     - 2.33
-     - 1.13
+     - 2.07
+     - 350
+     - 1.12
    * - ff_hot
-     - 2.05
-     - 1.35
+     - 1.99
+     - 186
+     - 1.23
    * - sf_hot
-     - 2.11
-     - 1.19
+     - 1.90
+     - 244
+     - 1.16
    * - fs_hot
-     - 2.10
-     - 1.26
+     - 1.95
+     - 195
+     - 1.20
+   * - ff_hot_rhigh (crossing, not in CI)
+     - 1.99
+     - 147
+     -
 
 StrongARM latch
 ---------------
@@ -116,7 +126,36 @@ The input-referred offset at ff_hot splits as follows. The sensitivities come fr
      -
      - 3.6
 
-The 30-sample run at ff_hot gives 4.0 mV, within the spread of a 30-sample estimate.
+These sensitivities were taken with the earlier 8.3 kOhm loads and were not repeated. With the 7.3 kOhm loads the 30-sample run at ff_hot gives a sigma of 4.08 mV.
+
+Sense enable
+------------
+
+The preamplifier's outputs settle through the load resistor into the MIM capacitor, the latch input and the neutralising device. That time constant does not shrink at the fast corner, while the time the bitline has to split before the latch fires does. Sense enable therefore waits for a replica of one preamplifier output, placed in the replica timing block. The replica bitline's done signal (a NOR with weq) charges a copy of that node, with the same MIM capacitor, latch input device, neutralising device and pair drain, through an rppd of a quarter of the load's length (W 1 um, L 7 um). An inverter near half the supply then fires sense enable through the NOR that holds it low in writes. The wait follows the resistor and capacitor corners together with the transistors, and adds about 0.3 ns at ff_hot and 0.5 ns at ss_cold.
+
+The replica column's data lines carry a copy of the input pair with its loads and a tail from nbias, switched on while precharge is off. Its discharging cells hold their right storage node at VDD, so each holds 0 on the replica bitline from power-up, and its word line carries the 32 access gates of a real word line.
+
+Two rows of the project's own hold the decision at the read's own timing.
+
+sense_input (read bench, every corner at −40 and 85 °C)
+   A nominal reference amplifier in the read deck, with sense enable low, sees a split that closes from 1 V to none over the run, slowly against its time constant, so its output is the settled output for any split. For each of the 64 timed bits, the preamplifier's output at sense enable is looked up on that curve, and the split that settles to it is the input the amplifier sees when it fires. The worst over the bits must be at least 15 mV, the limit of sense_offset, so that any amplifier within the static offset limit decides the right way. Because the reference split falls, its lag makes the looked-up input low. The deck also prints share_min, the preamplifier's output at sense enable over the settled output for the split at sense enable.
+
+sense_margin_mismatch (sensemc bench, 30 samples at ff_hot, −40 °C)
+   A column slice (replica timing, a copy of the row driver, a column of 16 cells and the odd column's cell, one column_slice of the column I/O, the bias and one sense amplifier, with the other columns' loads on the shared nets) reads a stored 0 once from power-up, with every device sampled. A static search source in series with dl at the amplifier's input stands for added offset. The margin is the source at which the latch's decision strength (outm − outp where the first output falls through half the supply) crosses zero, found in four reads by regula falsi. The split at sense enable minus this margin is the split the sample needs. Mean minus three sigma must stay above zero. The per-sample margin and its sigma, printed by ``signoff sim signoff/biorix.toml sensemc --corner C --samples 30``, give the Gaussian offset of the timed model.
+
+Nominal figures of the sensemc bench (``signoff sim signoff/biorix.toml sensemc --corner C``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Split at sense enable, mV
+     - Margin, mV
+SMC_TABLE
+
+Thirty samples at ff_hot, −40 °C, where the nominal margin is least, give a margin of MC_RANGE, a sigma of MC_SIGMA and a mean minus three sigma of MC_3S (351 CPU seconds). The same slice on the circuit before the replica of the preamplifier (commit 97c0f18) gives a nominal margin of 17.1 mV at ff_hot, 85 °C, OLD_MC.
+
+READ_TEXT
 
 gm/ID script
 ------------
@@ -163,7 +202,7 @@ The testbench ``benches/gmid.sp`` holds the bias block and eight sense amplifier
 Results
 -------
 
-gmid_t_dev_pct (limit ±15 %), from ``signoff sim signoff/biorix.toml gmid --corner CORNER``:
+gmid_t_dev_pct (limit ±15 %), from ``signoff sim signoff/biorix.toml gmid --corner CORNER --at temp=T`` with the 7.3 kOhm loads:
 
 .. list-table::
    :header-rows: 1
@@ -175,25 +214,25 @@ gmid_t_dev_pct (limit ±15 %), from ``signoff sim signoff/biorix.toml gmid --cor
    * - tt
      - −1.6
      - −1.2
-     - −2.0
+     - −1.7
    * - ss_cold
-     - +10.3
-     - +8.1
+     - +10.4
+     - +8.0
      - +6.2
    * - ff_hot
      - −9.1
-     - −7.8
-     - −9.1
+     - −7.5
+     - −7.6
    * - sf_hot
      - +4.5
-     - +3.5
-     - +2.1
+     - +3.4
+     - +2.2
    * - fs_hot
      - +0.7
-     - +0.5
-     - −0.7
+     - +0.6
+     - 0.0
 
-offset_mv, mean ± 3 sigma of 30 samples (limit 15 mV), from the CI run of 2026-12-24 (``signoff run signoff/biorix.toml`` on commit 06c1ed0); the sigma is the spread of mean ± 3 sigma over six:
+offset_mv, mean ± 3 sigma of 30 samples (limit 15 mV), from ``signoff sim signoff/biorix.toml offset --corner CORNER --samples 30`` with the 7.3 kOhm loads:
 
 .. list-table::
    :header-rows: 1
@@ -202,26 +241,25 @@ offset_mv, mean ± 3 sigma of 30 samples (limit 15 mV), from the CI run of 2026-
      - Sigma, mV
      - Worst of mean ± 3 sigma, mV
    * - tt
-     - 3.05
-     - 9.2
+     - 3.39
+     - 10.6
    * - ss_cold
-     - 3.01
-     - 9.0
+     - 3.21
+     - 10.1
    * - ff_hot
-     - 3.61
-     - 11.1
+     - 4.08
+     - 12.6
    * - sf_hot
-     - 3.18
-     - 9.7
+     - 3.58
+     - 11.2
    * - fs_hot
-     - 3.24
-     - 9.9
+     - 3.69
+     - 11.5
 
-In the same run the startup testbench settles within 0.31 us at every corner and both temperatures with a 10 ns ramp (ss_cold at 85 °C is the slowest), and with the 100 us ramp the bias has settled when the ramp ends.
+In the CI run of 2026-12-24 (``signoff run signoff/biorix.toml`` on commit 06c1ed0) the startup testbench settles within 0.31 us at every corner and both temperatures with a 10 ns ramp (ss_cold at 85 °C is the slowest), and with the 100 us ramp the bias has settled when the ramp ends.
 
 Known deviations
 ----------------
 
-The preamplifier gain at ff_hot is 2.05, below the 3.3 of the offset budget. With the gates at VDD, the gain is bounded by gm/ID·(VGS − VDS,sat), which is about 2.4 at ff_hot for this pair before its output conductance, and a wider pair lowers VGS faster than it raises gm/ID. The offset at ff_hot is therefore 11.1 mV (3 sigma, CI run of 2026-12-24), over the 8 mV stretch goal, set by the 4 um² pair (2.9 mV sigma) and a latch share of 2.2 mV.
+The preamplifier gain at ff_hot is 1.99, below the 3.3 of the offset budget. With the gates at VDD, the gain is bounded by gm/ID·(VGS − VDS,sat), which is about 2.4 at ff_hot for this pair before its output conductance, and a wider pair lowers VGS faster than it raises gm/ID. The offset at ff_hot is therefore 12.6 mV (3 sigma of 30 samples), over the 8 mV stretch goal, set by the 4 um² pair (2.9 mV sigma) and the latch. The 7.3 kOhm loads, which keep the pair out of triode at the resistor crossing, lowered the gain at the other corners by up to 10 % and raised the offset sigma by about 11 % (ff_hot 3.61 to 4.08 mV, tt 3.05 to 3.39 mV).
 
-The 40 fF output capacitors give VOP and VON a time constant of about 0.4 ns, so the preamplifier lags a bitline split that is still growing at SAE.

@@ -142,7 +142,7 @@ proc deck {title cycles idd_from idd_to {reference 0}} {
     set written [dict create]
     lappend lines "let bits_ok = 0" "let access = 0" "let split = 10"
     if {$reference} {
-        lappend lines "let share = 10" "let shares_ok = 1"
+        lappend lines "let share = 10" "let sense = 10" "let shares_ok = 1"
     }
     set index 0
     foreach cycle $cycles {
@@ -173,13 +173,16 @@ proc deck {title cycles idd_from idd_to {reference 0}} {
                 if {$reference && $measured == 2} {
                     # output at sense enable over the settled output for the same split
                     set sign [expr {$level ? "" : "-"}]
-                    lappend lines "let o_$name = -10" "let r_$name = -10" \
+                    # and the split whose settled output that is, the input seen at sense enable
+                    lappend lines "let o_$name = -10" "let r_$name = -10" "let e_$name = -10" \
                         "meas tran o_$name find output$bit when v(xdut.sae)=half rise=1 td=[format %.2fn $start]" \
                         "let o_$name = ${sign}o_$name" \
                         "meas tran r_$name find reference_output when reference_split=\$&s_$name" \
-                        "let shares_ok = shares_ok * (o_$name gt -5) * (r_$name gt 0.001)" \
+                        "meas tran e_$name find reference_split when reference_output=\$&o_$name" \
+                        "let shares_ok = shares_ok * (o_$name gt 0.001) * (r_$name gt 0.001) * (e_$name gt 0)" \
                         "let share_$name = o_$name / (r_$name + 1 - (r_$name gt 0.001))" \
-                        "let share = share + (share_$name - share) * (share_$name lt share)"
+                        "let share = share + (share_$name - share) * (share_$name lt share)" \
+                        "let sense = sense + (e_$name - sense) * (e_$name lt sense)"
                 }
                 lappend lines "let bits_ok = bits_ok + good * (overlap$index lt 0.5) * (overlap$writer lt 0.5)" \
                     "let split = split + (s_$name - split) * (s_$name lt split)"
@@ -223,7 +226,8 @@ foreach {word value} {1 0x55 0 0xaa 31 0x55 30 0xaa} {
     lappend read [list r $word $value 2]
 }
 set read_lines [deck "biorix read: access, split and supply current over words 0, 1, 30 and 31" $read 13 17 1]
-lappend read_lines "if shares_ok" "  echo \"share_min = \$&share\"" "else" \
+lappend read_lines "let sense_mv = sense * 1e3" "if shares_ok" "  echo \"share_min = \$&share\"" \
+    "  echo \"sense_mv = \$&sense_mv\"" "else" \
     "  echo \"read: a share of the settled output was not measured, no share figure\"" "end"
 set read_lines [finish $read_lines {bits_ok access_ns split_mv idd_ma}]
 

@@ -78,7 +78,7 @@ cw_rdl rdl vss 5f
 cw_rdlb rdlb vss 5f
 
 * sense input, a copy of the preamplifier's pair, loads and tail
-* The tail runs only while precharge is off, to save 40 uA; a read sees it on.
+* The tail runs only while precharge is off, which saves about 20 uA at tt.
 xrin_dl rvon rdl rcommon vss sg13_lv_nmos w=8u l=0.5u ad=2.32p as=2.32p pd=16.58u ps=16.58u
 xrin_dlb rvop rdlb rcommon vss sg13_lv_nmos w=8u l=0.5u ad=2.32p as=2.32p pd=16.58u ps=16.58u
 xrload_p vdd rvop vss rppd w=1u l=28u
@@ -112,8 +112,8 @@ xcell14 rbl rblb vss vdd vss bitcell
 xcell15 rbl rblb vss vdd vss bitcell
 
 * replica bitline done, gated by weq in writes
-* One wide nor trips on the stalling replica bitline; its wide pmos devices
-* set the trip point and keep the edge sharp.
+* The nor's wide pmos devices keep its trip point high, where the replica
+* bitline still falls fast, since the line stalls near 0.3 V.
 xdone_pa done_mid weq vdd vdd sg13_lv_pmos w=24u l=0.13u ad=6.96p as=6.96p pd=48.58u ps=48.58u
 xdone_pb done rbl done_mid vdd sg13_lv_pmos w=16u l=0.13u ad=4.64p as=4.64p pd=32.58u ps=32.58u
 xdone_na done rbl vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
