@@ -131,7 +131,7 @@ These sensitivities were taken with the earlier 8.3 kOhm loads and were not repe
 Sense enable
 ------------
 
-The preamplifier's outputs settle through the load resistor into the MIM capacitor, the latch input and the neutralising device. That time constant does not shrink at the fast corner, while the time the bitline has to split before the latch fires does. Sense enable therefore waits for a replica of one preamplifier output, placed in the replica timing block. The replica bitline's done signal (a NOR with weq) charges a copy of that node, with the same MIM capacitor, latch input device, neutralising device and pair drain, through an rppd of a quarter of the load's length (W 1 um, L 7 um). An inverter near half the supply then fires sense enable through the NOR that holds it low in writes. The wait follows the resistor and capacitor corners together with the transistors, and adds about 0.3 ns at ff_hot and 0.5 ns at ss_cold.
+The preamplifier's outputs settle through the load resistor into the MIM capacitor, the latch input and the neutralising device. That time constant does not shrink at the fast corner, while the time the bitline has to split before the latch fires does. Sense enable therefore waits for a replica of one preamplifier output, placed in the replica timing block. The replica bitline's done signal (a NOR with weq) charges a copy of that node, with the same MIM capacitor, latch input device, neutralising device and pair drain, through an rppd of a quarter of the load's length (W 1 um, L 7 um). An inverter near half the supply then fires sense enable through the NOR that holds it low in writes. The wait follows the resistor and capacitor corners together with the transistors. In the timing bench (``signoff sim signoff/biorix.toml timing --corner C``) sense enable now comes 0.81 ns after the clock at ff_hot, 1.11 ns at tt and 1.78 ns at ss_cold, against 0.60 ns at ff_hot and 1.33 ns at ss_cold before.
 
 The replica column's data lines carry a copy of the input pair with its loads and a tail from nbias, switched on while precharge is off. Its discharging cells hold their right storage node at VDD, so each holds 0 on the replica bitline from power-up, and its word line carries the 32 access gates of a real word line.
 
@@ -141,9 +141,9 @@ sense_input (read bench, every corner at −40 and 85 °C)
    A nominal reference amplifier in the read deck, with sense enable low, sees a split that closes from 1 V to none over the run, slowly against its time constant, so its output is the settled output for any split. For each of the 64 timed bits, the preamplifier's output at sense enable is looked up on that curve, and the split that settles to it is the input the amplifier sees when it fires. The worst over the bits must be at least 15 mV, the limit of sense_offset, so that any amplifier within the static offset limit decides the right way. Because the reference split falls, its lag makes the looked-up input low. The deck also prints share_min, the preamplifier's output at sense enable over the settled output for the split at sense enable.
 
 sense_margin_mismatch (sensemc bench, 30 samples at ff_hot, −40 °C)
-   A column slice (replica timing, a copy of the row driver, a column of 16 cells and the odd column's cell, one column_slice of the column I/O, the bias and one sense amplifier, with the other columns' loads on the shared nets) reads a stored 0 once from power-up, with every device sampled. A static search source in series with dl at the amplifier's input stands for added offset. The margin is the source at which the latch's decision strength (outm − outp where the first output falls through half the supply) crosses zero, found in four reads by regula falsi. The split at sense enable minus this margin is the split the sample needs. Mean minus three sigma must stay above zero. The per-sample margin and its sigma, printed by ``signoff sim signoff/biorix.toml sensemc --corner C --samples 30``, give the Gaussian offset of the timed model.
+   A column slice (replica timing, a copy of the row driver, a column of 16 cells and the odd column's cell, one column_slice of the column I/O, the bias and one sense amplifier, with the other columns' loads on the shared nets) reads a stored 0 once from power-up, with every device sampled. A static search source in series with dl at the amplifier's input stands for added offset. The margin is the source at which the latch's decision strength (outm − outp where the first output falls through half the supply) crosses zero, found in four reads by regula falsi. The split at sense enable minus this margin is the split the sample needs. Mean minus three sigma must stay above zero. The per-sample margin and its sigma give the Gaussian offset of the timed model. ``signoff sim signoff/biorix.toml sensemc --corner C`` prints them for the row's 30 samples at −40 °C, and ``--at temp=T`` moves the temperature.
 
-Nominal figures of the sensemc bench (``signoff sim signoff/biorix.toml sensemc --corner C``, schematic):
+Nominal figures of the sensemc bench (``signoff sim signoff/biorix.toml sensemc --corner C --at temp=T --samples 0``, schematic):
 
 .. list-table::
    :header-rows: 1
@@ -151,11 +151,58 @@ Nominal figures of the sensemc bench (``signoff sim signoff/biorix.toml sensemc 
    * - Corner
      - Split at sense enable, mV
      - Margin, mV
-SMC_TABLE
+   * - tt, 27 °C
+     - 355
+     - 115.7
+   * - ss_cold, −40 °C
+     - 316
+     - 151.8
+   * - ff_hot, 85 °C
+     - 367
+     - 105.1
+   * - ff_hot, −40 °C
+     - 433
+     - 91.4
+   * - sf_hot, 85 °C
+     - 266
+     - 116.7
+   * - fs_hot, 85 °C
+     - 293
+     - 125.1
 
-Thirty samples at ff_hot, −40 °C, where the nominal margin is least, give a margin of MC_RANGE, a sigma of MC_SIGMA and a mean minus three sigma of MC_3S (351 CPU seconds). The same slice on the circuit before the replica of the preamplifier (commit 97c0f18) gives a nominal margin of 17.1 mV at ff_hot, 85 °C, OLD_MC.
+Thirty samples at ff_hot, −40 °C, where the nominal margin is least, give margins from 80.5 to 116.1 mV, a sigma of 9.45 mV and a mean minus three sigma of 62.7 mV, in 351 CPU seconds. Thirty samples at tt, −40 °C give 99.0 to 135.7 mV with a sigma of 9.14 mV. The sigma holds the spread of the split at sense enable (20.8 mV sigma at ff_hot, −40 °C) as well as the amplifier's offset, because every device of the slice is sampled. The same slice on the circuit before the replica of the preamplifier (commit 97c0f18) gives a nominal margin of 17.1 mV at ff_hot, 85 °C, and over 30 samples there a mean of 13.4 mV, a sigma of 3.67 mV and a mean minus three sigma of 2.4 mV.
 
-READ_TEXT
+Whole-macro read (``signoff sim signoff/biorix.toml read --corner C --at temp=T``, schematic), with the figures of the CI run of 2026-12-24 on commit 06c1ed0 for the circuit before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Read access, ns
+     - Split at sense enable, mV
+     - sense_input, mV
+     - share_min
+     - Supply current, mA
+   * - ff_hot, 85 °C
+     - 1.13 (0.99 before)
+     - 360
+     - 51.8
+     - 0.28
+     -
+   * - ss_cold, −40 °C
+     - 2.49 (2.16 before)
+     - 303
+     - 48.9
+     - 0.51
+     -
+   * - tt, 27 °C
+     - 1.56
+     - 346
+     - 51.7
+     - 0.37
+     - TT_IDD (0.84 before)
+
+The wait costs 0.33 ns of read access at ss_cold, which still meets the 3.0 ns stretch, and TT_COST mA of supply current at tt, mostly from the longer bitline swing, the replica node and the replica's sense input. The reads at the other corners and temperatures were not run with this circuit.
 
 gm/ID script
 ------------

@@ -82,11 +82,12 @@ proc deck {title cycles idd_from idd_to {reference 0}} {
     if {$reference} {
         # a nominal preamplifier whose data lines close from 1 V of split to none
         # over the run, slowly against its time constant, so that its output is
-        # the settled output for any split; falling, so its lag errs high
-        lappend lines "* settled preamplifier output against the split, from a reference amplifier" \
-            "xbias_reference nbias_reference vdd vdd 0 sense_bias" \
+        # the settled output for any split; falling, so its lag errs high.
+        # It runs from the drivers' supply, out of the macro's current.
+        lappend lines "* settled preamplifier output against the split, from a reference amplifier on the drivers' supply" \
+            "xbias_reference nbias_reference vdrive vdrive 0 sense_bias" \
             "xsense_reference dl_reference dlb_reference sae_reference nbias_reference margin" \
-            "+ q_reference vop_reference von_reference vdd 0 sense_amp" \
+            "+ q_reference vop_reference von_reference vdrive 0 sense_amp" \
             "vdl_reference dl_reference_source 0 pwl(0 {vdd-1} [format %.2fn $stop] {vdd})" \
             "vdlb_reference dlb_reference_source 0 {vdd}" \
             "xrdl_reference dl_reference_source dl_reference 0 rppd w=1u l=10u" \
