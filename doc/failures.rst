@@ -43,7 +43,7 @@ Timing figures from a cut-short run
    A maximum over a missing span still succeeds, so overlap_ok came out of a run that stopped at 45 ns. Figures are printed only when the transient reached its end.
 
 Sense enable ahead of the preamplifier
-   Sense enable came from the replica bitline alone, so it tracked the cells and not the preamplifier's RC, its 8.3 kOhm loads into the MIM capacitor, latch input and neutralising device. At ff_hot the bitline had about 0.15 ns to split before the latch fired. The sensemc slice on the previous circuit (commit 97c0f18, 85 C) gave a nominal margin of only 17.1 mV at a split of 168 mV, under twice the 8.7 mV three-sigma offset of the input pair. Sense enable now waits for a replica of one preamplifier output, charged through a quarter of its load resistor, so the wait follows R and C at every corner. The nominal margin at ff_hot is 105.1 mV (85 C) and 91.4 mV (-40 C).
+   Sense enable came from the replica bitline alone, so it tracked the cells and not the preamplifier's RC, its 8.3 kOhm loads into the MIM capacitor, latch input and neutralising device. At ff_hot the bitline had about 0.15 ns to split before the latch fired. The sensemc slice on the previous circuit (commit 97c0f18, 85 C) gave a nominal margin of only 17.1 mV at a split of 168 mV, under twice the 8.7 mV three-sigma offset of the input pair. Sense enable now waits for a replica of one preamplifier output, charged through a quarter of its load resistor, so the wait follows R and C at every corner. The nominal margin at ff_hot is 105.1 mV (85 C) and 91.4 mV (-40 C). The wait costs read access, 2.49 ns against 2.16 ns at ss_cold, -40 C, and 1.13 ns against 0.99 ns at ff_hot, 85 C, and supply current, 0.90 mA against 0.84 mA at tt (``signoff sim signoff/biorix.toml read --corner C --at temp=T``, against the CI run of commit 06c1ed0).
 
 Replica cells with no defined state
    With both access devices of each discharging replica cell on rbl, the operating point at ss_cold in the sensemc slice settled with both storage nodes equal. rbl then fell only to 1.02 V and recovered, and sense enable never rose. The discharging cells are now a replica cell with its right storage node tied to VDD, so each holds 0 on rbl from the start and still reads through its own pull-down.
@@ -113,6 +113,9 @@ Sensing search over its CPU budget
 
 Search values lost between reads
    Vectors made after a transient belong to its plot, and ``destroy all`` removed them with it, so the search lost its bracket after the first read. Every value kept across reads is now made before the first analysis.
+
+Reference amplifier in the supply current
+   The read bench's reference amplifier and its bias first ran from the macro's supply, so the tt read gave 0.98 mA of supply current, of which about 0.08 mA was the bench's own. They now run from the drivers' supply, and the same read gives 0.90 mA.
 
 CI over its CPU budget
    The CI run of commit eed0a0c took 170 CPU minutes against about 150, and that of commit 7784f0f took 207 on another machine of the same kind. One whole-macro read costs about 9.4 CPU minutes alone, and twelve of them run. The step falls to about 10 ps after each clock edge at reltol 1e-4. Three attempts were made on the typical read. Reltol 1e-3 halved its time but moved the access time by 27 ps and the split by 5 mV, and KLU saved only 9 %. Reltol 3e-4 (``signoff sim signoff/biorix.toml read --corner tt --at temp=27``, 2026-12-25, its two runs at once) took 496 CPU seconds a run and moved the access time by 9 ps and the split by 1.7 mV, about a tenth off the reads' share of CI. None was taken. The savings are small against the moved figures, and reltol 1e-4 with gear is the setting known to get the kit's models past 'timestep too small' stops, while 3e-4 was not run at the other corners. The budget stays missed in signoff/pending.

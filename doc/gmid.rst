@@ -200,9 +200,9 @@ Whole-macro read (``signoff sim signoff/biorix.toml read --corner C --at temp=T`
      - 346
      - 51.7
      - 0.37
-     - TT_IDD (0.84 before)
+     - 0.90 (0.84 before)
 
-The wait costs 0.33 ns of read access at ss_cold, which still meets the 3.0 ns stretch, and TT_COST mA of supply current at tt, mostly from the longer bitline swing, the replica node and the replica's sense input. The reads at the other corners and temperatures were not run with this circuit.
+The wait costs 0.33 ns of read access at ss_cold, which still meets the 3.0 ns stretch, and 0.06 mA of supply current at tt, mostly from the longer bitline swing, the replica node and the replica's sense input. The reads at the other corners and temperatures were not run with this circuit.
 
 gm/ID script
 ------------
