@@ -1,4 +1,4 @@
-biorix timing: decoder, replica timing and one real column
+biorix timing: decoder, replica timing, column i/o and the sense-amplifier row
 .csparam vddc={vdd}
 
 * supplies, the macro's own and the drivers'
@@ -23,35 +23,82 @@ xbuffer_d d d_source vdrive 0 sg13g2_buf_1
 
 * blocks under test
 xtiming clk ce we clki pre_b wlen weq sae nbias vdd 0 replica_timing
-xbias nbias vdd vdd 0 sense_bias
 cw_nbias nbias 0 25f
 xdecoder a1 a2 a3 a4 clki wlen
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 
-* one column of the array
-xcell0 bl blb wl0 vdd 0 bitcell
-xcell1 bl blb wl1 vdd 0 bitcell
-xcell2 bl blb wl2 vdd 0 bitcell
-xcell3 bl blb wl3 vdd 0 bitcell
-xcell4 bl blb wl4 vdd 0 bitcell
-xcell5 bl blb wl5 vdd 0 bitcell
-xcell6 bl blb wl6 vdd 0 bitcell
-xcell7 bl blb wl7 vdd 0 bitcell
-xcell8 bl blb wl8 vdd 0 bitcell
-xcell9 bl blb wl9 vdd 0 bitcell
-xcell10 bl blb wl10 vdd 0 bitcell
-xcell11 bl blb wl11 vdd 0 bitcell
-xcell12 bl blb wl12 vdd 0 bitcell
-xcell13 bl blb wl13 vdd 0 bitcell
-xcell14 bl blb wl14 vdd 0 bitcell
-xcell15 bl blb wl15 vdd 0 bitcell
-cw_bl bl 0 30f
-cw_blb blb 0 30f
+* columns 0 and 1 of the array, data bit 0, with their wire
+xcell0_0 bl0 blb0 wl0 vdd 0 bitcell
+xcell0_1 bl0 blb0 wl1 vdd 0 bitcell
+xcell0_2 bl0 blb0 wl2 vdd 0 bitcell
+xcell0_3 bl0 blb0 wl3 vdd 0 bitcell
+xcell0_4 bl0 blb0 wl4 vdd 0 bitcell
+xcell0_5 bl0 blb0 wl5 vdd 0 bitcell
+xcell0_6 bl0 blb0 wl6 vdd 0 bitcell
+xcell0_7 bl0 blb0 wl7 vdd 0 bitcell
+xcell0_8 bl0 blb0 wl8 vdd 0 bitcell
+xcell0_9 bl0 blb0 wl9 vdd 0 bitcell
+xcell0_10 bl0 blb0 wl10 vdd 0 bitcell
+xcell0_11 bl0 blb0 wl11 vdd 0 bitcell
+xcell0_12 bl0 blb0 wl12 vdd 0 bitcell
+xcell0_13 bl0 blb0 wl13 vdd 0 bitcell
+xcell0_14 bl0 blb0 wl14 vdd 0 bitcell
+xcell0_15 bl0 blb0 wl15 vdd 0 bitcell
+xcell1_0 bl1 blb1 wl0 vdd 0 bitcell
+xcell1_1 bl1 blb1 wl1 vdd 0 bitcell
+xcell1_2 bl1 blb1 wl2 vdd 0 bitcell
+xcell1_3 bl1 blb1 wl3 vdd 0 bitcell
+xcell1_4 bl1 blb1 wl4 vdd 0 bitcell
+xcell1_5 bl1 blb1 wl5 vdd 0 bitcell
+xcell1_6 bl1 blb1 wl6 vdd 0 bitcell
+xcell1_7 bl1 blb1 wl7 vdd 0 bitcell
+xcell1_8 bl1 blb1 wl8 vdd 0 bitcell
+xcell1_9 bl1 blb1 wl9 vdd 0 bitcell
+xcell1_10 bl1 blb1 wl10 vdd 0 bitcell
+xcell1_11 bl1 blb1 wl11 vdd 0 bitcell
+xcell1_12 bl1 blb1 wl12 vdd 0 bitcell
+xcell1_13 bl1 blb1 wl13 vdd 0 bitcell
+xcell1_14 bl1 blb1 wl14 vdd 0 bitcell
+xcell1_15 bl1 blb1 wl15 vdd 0 bitcell
+cw_bl0 bl0 0 30f
+cw_blb0 blb0 0 30f
+cw_bl1 bl1 0 30f
+cw_blb1 blb1 0 30f
 
-* word lines, 15 fF of wire and the access gates of the other 15 columns
+* the other fourteen columns: bitline wire only, their cells are not read
+cw_bl2 bl2 0 30f
+cw_blb2 blb2 0 30f
+cw_bl3 bl3 0 30f
+cw_blb3 blb3 0 30f
+cw_bl4 bl4 0 30f
+cw_blb4 blb4 0 30f
+cw_bl5 bl5 0 30f
+cw_blb5 blb5 0 30f
+cw_bl6 bl6 0 30f
+cw_blb6 blb6 0 30f
+cw_bl7 bl7 0 30f
+cw_blb7 blb7 0 30f
+cw_bl8 bl8 0 30f
+cw_blb8 blb8 0 30f
+cw_bl9 bl9 0 30f
+cw_blb9 blb9 0 30f
+cw_bl10 bl10 0 30f
+cw_blb10 blb10 0 30f
+cw_bl11 bl11 0 30f
+cw_blb11 blb11 0 30f
+cw_bl12 bl12 0 30f
+cw_blb12 blb12 0 30f
+cw_bl13 bl13 0 30f
+cw_blb13 blb13 0 30f
+cw_bl14 bl14 0 30f
+cw_blb14 blb14 0 30f
+cw_bl15 bl15 0 30f
+cw_blb15 blb15 0 30f
+
+* word lines, 15 fF of wire and the access gates of the other 14 columns
 .subckt wordline_load wl vss
 cw wl vss 15f
-xgates vss wl vss vss sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0.98u m=30
+xgates vss wl vss vss sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0.98u m=28
 .ends
 xload0 wl0 0 wordline_load
 xload1 wl1 0 wordline_load
@@ -70,51 +117,33 @@ xload13 wl13 0 wordline_load
 xload14 wl14 0 wordline_load
 xload15 wl15 0 wordline_load
 
-* column stand-in: precharge, equaliser, selected mux gate, sense inputs
-xpre_bl bl pre_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xpre_blb blb pre_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xpre_eq bl pre_b blb vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmux_bl_n bl vdd dl 0 sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xmux_bl_p bl 0 dl vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xmux_blb_n blb vdd dlb 0 sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xmux_blb_p blb 0 dlb vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-cw_dl dl 0 5f
-cw_dlb dlb 0 5f
-cs_dl dl 0 20f
-cs_dlb dlb 0 20f
+* the real column i/o, column 0 of each pair selected while a0 is low
+xcolumns bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
++ dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dlb0 dlb1 dlb2 dlb3 dlb4 dlb5 dlb6 dlb7
++ d 0 0 0 0 0 0 0 0 clki pre_b wlen weq vdd 0 column_io
 
-* column stand-in: data flop and write driver, dlb low writes 1
-xflop_d d clki dq dqb vdd 0 dff
-xwrite1_a dlb wlen write1_m1 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xwrite1_b write1_m1 weq write1_m2 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xwrite1_c write1_m2 dq 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xwrite0_a dl wlen write0_m1 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xwrite0_b write0_m1 weq write0_m2 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xwrite0_c write0_m2 dqb 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* the sense-amplifier row loads sense enable and the data lines
+xsense dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dlb0 dlb1 dlb2 dlb3 dlb4 dlb5 dlb6 dlb7 sae 0
++ q0 q1 q2 q3 q4 q5 q6 q7 vop0 vop1 vop2 vop3 vop4 vop5 vop6 vop7
++ von0 von1 von2 von3 von4 von5 von6 von7 nbias vdd vdd 0 sense_row
+cq0 q0 0 10f
+cq1 q1 0 10f
+cq2 q2 0 10f
+cq3 q3 0 10f
+cq4 q4 0 10f
+cq5 q5 0 10f
+cq6 q6 0 10f
+cq7 q7 0 10f
 
-* the other 15 columns: precharge gates and the column flops on clki
-xpre_others vdd pre_b vdd vdd sg13_lv_pmos w=2.5u l=0.13u ad=0.725p as=0.725p pd=5.58u ps=5.58u m=15
-xflop_a0 0 clki flop_q0 flop_qb0 vdd 0 dff
-xflop_d1 0 clki flop_q1 flop_qb1 vdd 0 dff
-xflop_d2 0 clki flop_q2 flop_qb2 vdd 0 dff
-xflop_d3 0 clki flop_q3 flop_qb3 vdd 0 dff
-xflop_d4 0 clki flop_q4 flop_qb4 vdd 0 dff
-xflop_d5 0 clki flop_q5 flop_qb5 vdd 0 dff
-xflop_d6 0 clki flop_q6 flop_qb6 vdd 0 dff
-xflop_d7 0 clki flop_q7 flop_qb7 vdd 0 dff
-
-* wire between blocks and the inputs they reach
+* wire between blocks, as in the top level
 cw_clki clki 0 25f
-cw_pre_b pre_b 0 35f
+cw_pre_b pre_b 0 20f
 cw_wlen wlen 0 15f
-cs_wlen wlen 0 10f
 cw_weq weq 0 10f
 cw_sae sae 0 25f
-* eight latch clocks, then a real gate
-cs_sae sae 0 40f
-xsae_load sae_load sae vdd 0 sg13g2_inv_1
 
-.save v(clk) v(pre_b) v(sae) v(bl) v(blb) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
+.save v(clk) v(pre_b) v(sae) v(dl0) v(dlb0) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
 + v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 .tran 2n 100n
 
@@ -127,7 +156,7 @@ let rows_up = rows_up + (v(wl4) gt low) + (v(wl5) gt low) + (v(wl6) gt low) + (v
 let rows_up = rows_up + (v(wl8) gt low) + (v(wl9) gt low) + (v(wl10) gt low) + (v(wl11) gt low)
 let rows_up = rows_up + (v(wl12) gt low) + (v(wl13) gt low) + (v(wl14) gt low) + (v(wl15) gt low)
 let overlap = (v(pre_b) lt half) * rows_up
-let split = v(bl) - v(blb)
+let split = v(dl0) - v(dlb0)
 
 * a failed measure leaves its sentinel, so every figure is checked before it is printed
 let stop = time[length(time) - 1]
