@@ -57,6 +57,15 @@ cq q 0 10f
 iinject_p 0 vop {iinject}
 iinject_n von 0 {iinject}
 
+* copy of the bias diode, held at the bias line's voltage to read Ib
+vprobe probe 0 0
+xprobe probe probe 0 0 sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u
+
+* unit device of the extractor, swept for the corner's specific current
+vunit_gate unit_gate 0 0
+vunit_drain unit_drain 0 0.6
+xunit unit_drain unit_gate 0 0 sg13_lv_nmos w=6u l=0.5u ad=1.74p as=1.74p pd=12.58u ps=12.58u
+
 .control
 set step = 1m
 set delta = 0.2u
@@ -145,5 +154,19 @@ if valid
 else
   echo "gmid: margin check or readings failed, no figure"
 end
+
+* Ib and the unit's sweep for scripts/gmid.tcl, which prints Ib over Ispec
+alter vprobe dc = $nbias_low
+op
+let ib = -i(vprobe)
+let ib_ua = 1e6 * ib
+let celsius = $kelvin_value - 273.15
+echo "ib $&ib" > bias_values.txt
+echo "celsius $&celsius" >> bias_values.txt
+echo "ib_ua = $&ib_ua"
+dc vunit_gate 0 1.2 2m
+let unit_id = -i(vunit_drain)
+set wr_singlescale
+wrdata unit_sweep.txt unit_id
 .endc
 .end

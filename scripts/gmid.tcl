@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # Inversion-coefficient design of the sense-amplifier input pair, after "Analog
 # Integrated Circuits Design using the Inversion Coefficient", sections 1.2 and 1.3.1.
-# Usage: tclsh scripts/gmid.tcl (from the project root; needs PDK_ROOT and ngspice)
+# Usage: tclsh scripts/gmid.tcl, or tclsh scripts/gmid.tcl bias RUN_FOLDER after a gmid testbench run
+# (from the project root; the design run needs PDK_ROOT and ngspice)
 
 source [file join [file dirname [file normalize [info script]]] table.tcl]
 
@@ -99,10 +100,18 @@ proc gmid::gm_over_id_curve {gate drain} {
 # ln(gm/ID) over moderate and strong inversion
 proc gmid::fit {gate drain celsius} {
     set curve [gm_over_id_curve $gate $drain]
-    set peak 0.0
+
+    # plateau from a running median of five, so that one noisy step at a
+    # few hundred picoamperes (near abstol) cannot set n
+    set ratios {}
     foreach {id ratio} $curve {
-        if {$ratio > $peak} {
-            set peak $ratio
+        lappend ratios $ratio
+    }
+    set peak 0.0
+    for {set i 2} {$i < [llength $ratios] - 2} {incr i} {
+        set middle [lindex [lsort -real [lrange $ratios [expr {$i - 2}] [expr {$i + 2}]]] 2]
+        if {$middle > $peak} {
+            set peak $middle
         }
     }
     if {$peak <= 0} {
@@ -189,6 +198,27 @@ proc gmid::load_factor {gds resistance} {
     return [expr {1.0 + $gds * $resistance}]
 }
 
+# Ib over the unit's Ispec at one corner, from the gmid testbench's run folder
+proc gmid::bias_report {folder} {
+    variable unit_w
+    variable unit_l
+    set values [read_values [file join $folder bias_values.txt]]
+    foreach key {ib celsius} {
+        if {![dict exists $values $key]} {
+            error "gmid: $key missing from [file join $folder bias_values.txt]"
+        }
+    }
+    set ib [dict get $values ib]
+    if {$ib <= 0} {
+        error "gmid: Ib is $ib A, the bias is off"
+    }
+    lassign [read_sweep [file join $folder unit_sweep.txt]] gate drain
+    set unit [fit $gate $drain [dict get $values celsius]]
+    set ispec [dict get $unit ispec]
+    return [dict create ib $ib ispec $ispec ratio [expr {$ib / $ispec}] n [dict get $unit n] \
+        ispec_square [expr {$ispec / ($unit_w / $unit_l)}]]
+}
+
 proc gmid::run_ngspice {work deck} {
     global env
     if {![info exists env(PDK_ROOT)]} {
@@ -271,9 +301,23 @@ proc gmid::main {} {
     puts [format "gmid_t_design = %.4f" $design]
 }
 
+# with "bias FOLDER", the testbench's post step; with no argument, the design run
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {gmid::main} message]} {
-        puts stderr $message
+    if {[llength $argv] == 2 && [lindex $argv 0] eq "bias"} {
+        if {[catch {gmid::bias_report [lindex $argv 1]} report]} {
+            puts stderr $report
+            exit 1
+        }
+        puts [format "unit_n = %.4f" [dict get $report n]]
+        puts [format "ispec_unit_ua = %.4f" [expr {1e6 * [dict get $report ispec]}]]
+        puts [format "ib_over_ispec = %.4f" [dict get $report ratio]]
+    } elseif {[llength $argv] == 0} {
+        if {[catch {gmid::main} message]} {
+            puts stderr $message
+            exit 1
+        }
+    } else {
+        puts stderr "usage: tclsh scripts/gmid.tcl \[bias RUN_FOLDER\]"
         exit 1
     }
 }

@@ -53,4 +53,33 @@ test gmid-falling-sweep {a sweep that runs backwards is refused} -body {
     gmid::gm_over_id_curve {0.2 0.1} {1e-6 2e-6}
 } -returnCodes error -result {gmid: gate voltage must rise through the sweep}
 
+# one step 3 % high in weak inversion would read n 3 % low from a plain maximum
+test gmid-fit-spike {a single noisy step does not set n} -body {
+    lassign [gmid::read_sweep [file join $cases gmid_ekv_spike.txt]] gate drain
+    set result [gmid::fit $gate $drain 27]
+    list [near [dict get $result n] 1.3 0.01] [near [dict get $result ispec] 4e-6 0.1]
+} -result {1 1}
+
+# Ib 2 uA against the curve's Ispec of 4 uA
+test gmid-bias-ratio {Ib over Ispec from a run folder} -body {
+    set report [gmid::bias_report [file join $cases gmid_bias]]
+    list [near [dict get $report ratio] 0.5 0.05] [near [dict get $report ispec] 4e-6 0.05] \
+        [near [dict get $report ispec_square] [expr {4e-6 / 12.0}] 0.05]
+} -result {1 1 1}
+
+test gmid-bias-no-ib {a values file without Ib fails} -body {
+    gmid::bias_report [file join $cases gmid_bias_no_ib]
+} -returnCodes error -match glob -result {*ib missing from*}
+
+test gmid-bias-missing-folder {a run folder without its files fails} -body {
+    gmid::bias_report [file join $cases gmid_no_such_run]
+} -returnCodes error -match glob -result {*cannot read operating-point file*}
+
+test gmid-bias-off {a bias with no current fails} -body {
+    set folder [file join [temporaryDirectory] gmid_bias_off]
+    file mkdir $folder
+    makeFile "ib -1e-12\ncelsius 27\n" bias_values.txt $folder
+    gmid::bias_report $folder
+} -returnCodes error -match glob -result {*the bias is off*}
+
 cleanupTests
