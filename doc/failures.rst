@@ -60,11 +60,17 @@ Offset run aborted
 Bias stuck at zero with a steady supply
    Injecting into n1 alone left M7 off, so vr floated up and M3 stayed off. A second injector feeds vg.
 
+Extractor current followed the threshold corner
+   The gmid testbench at 27 °C gave gm/ID·T/300 from +8.1 % (ss_cold) to −7.8 % (ff_hot), with Ib/Ispec 17 % low and 16 % high against tt. The corner supplies through the PMOS mirror, mirror ratios that move by about 3 % between corners, and M9 in moderate inversion, which multiplies every error in VR and in the ratios, are the causes (doc/gmid.rst, Ib against the specific current). A candidate with A = 3, M9 of fifteen units in series, a mirror of L 4 um and stacked cascodes brought the 27 °C figures to +4.1 and −3.3 %, but its tracking over temperature at tt spread from −3.8 to +1.3 %, its settling after a 10 ns ramp grew to 3.2 us, and at fs_hot, −40 °C with the 100 us ramp its start-up run stopped on 'timestep too small' at node nc (``signoff sim build/exp/c1.toml startup -j 1``, a copy of the configuration pointing at the candidate). The extractor was left as it was, and the finding stays open.
+
 Time step too small at ss_cold
    The start-up injectors were too strong at low supply and -40 C with the 100 us ramp. They are now W 0.3 um, L 1 um.
 
 Start-up window with one point
    The last 4 us of the startup run held one output step. The window is 8 us.
+
+n read low from one noisy step
+   The gm/ID fit took n from the highest point of gm/ID over the whole sweep. In one sweep at ss_cold, 27 °C a single step at 0.5 nA, where the current is a few hundred times ngspice's abstol, read 32.5 /V against a plateau of 31.8 /V, so n came out 1.190 instead of 1.216 and Ispec 7.91 instead of 8.46 uA. The same device gave the other value in a deck with more circuits. The plateau is now the largest running median of five points, and tests/cases/gmid_ekv_spike.txt keeps the case. The design value at tt moved from 15.8961 to 15.8960 /V.
 
 Bias current rose with supply
    The first extractor's current rose by about 40 % from 1.08 to 1.32 V, because the drain of M3 followed the supply and drain-induced barrier lowering at L 0.5 um moved its current. A cascode (M3c, with its diode M1c) now holds that drain at the drain of M1.
@@ -91,7 +97,10 @@ Read target printed nothing
    ``make read`` filtered the output of ``signoff sim`` for names that it never prints, so it ended with nothing shown. It now keeps the lines of the read rows.
 
 CI over its CPU budget
-   The CI run of commit eed0a0c took 170 CPU minutes against about 150, and that of commit 7784f0f took 207 on another machine of the same kind. One whole-macro read costs about 9.4 CPU minutes alone, and twelve of them run. The step falls to about 10 ps after each clock edge at reltol 1e-4. Three attempts were made on the typical read. Reltol 1e-3 halved its time but moved the access time by 27 ps and the split by 5 mV, and KLU saved only 9 %. Reltol 3e-4 (``signoff sim signoff/biorix.toml read --corner tt --at temp=27``, 2026-12-25, its two runs at once) took 496 CPU seconds a run and moved the access time by 9 ps and the split by 1.7 mV, about a tenth off the reads' share of CI. None was taken. The savings are small against the moved figures, and reltol 1e-4 with gear is the setting known to get the kit's models past 'timestep too small' stops, while 3e-4 was not run at the other corners. The budget stays missed in signoff/pending.
+   The CI run of commit eed0a0c took 170 CPU minutes against about 150, and that of commit 7784f0f took 207 on another machine of the same kind. One whole-macro read costs 450 to 620 CPU seconds at reltol 1e-4, and twelve of them run, because the step falls to about 10 ps after each clock edge. Three attempts on the typical read were not taken: reltol 1e-3 at tt alone (27 ps and 5 mV moved), KLU (9 % saved) and reltol 3e-4 (496 CPU seconds a run). A fourth attempt ran every read at every corner and temperature. Trapezoidal integration at reltol 1e-3 stopped at ss_cold, 85 °C (next entry). Gear at reltol 1e-3 ran every corner with all bits right, at 210 to 285 CPU seconds a read, and moved the access times by 17 to 43 ps and the splits by 2.4 to 5.7 mV, the whole table being in doc/simulation.rst. The read and pattern decks now carry it, and the twelve reads cost 47.8 CPU minutes against 98.0.
+
+Time step too small with trapezoidal integration
+   ``.options method=trap reltol=1e-3`` in a copy of the read deck stopped at ss_cold, 85 °C with 'timestep too small' on an internal node of the input clock buffer at 11.9 ns, so the run gave no figures (``signoff sim build/exp/trap3.toml read -j 2``, 2026-12-25). The same setting read tt at −40 and 85 °C and ss_cold at −40 °C correctly. Gear at the same reltol is used instead.
 
 Empty bench entry
    A ``[[bench]]`` table left empty in the configuration made ``signoff validate`` fail. It was removed.

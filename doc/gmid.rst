@@ -34,6 +34,123 @@ The M1 branch holds two diode drops and the mirror device, one more diode than t
 
 The start-up circuit is supplied from vdds alone. Two PMOS injectors feed nc and vg while node st is low. A mirror copy of Ib pulls st high against a weak pull-down (W 0.15 um, L 10 um, 1.9 to 2.6 uA), which turns the injectors off. Ib is at least 3.9 uA (ss_cold), so st rises at every corner. Both gates must be fed, because current into nc alone leaves M7 off, so vr floats up and M3 never conducts.
 
+
+Ib against the specific current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gmid testbench reads Ib as the current of a copy of the bias diode held at the bias line's voltage, and sweeps one unit device (drain at 0.6 V) at the same corner and temperature. ``tclsh scripts/gmid.tcl bias RUN_FOLDER`` runs after each testbench run, fits the sweep as the design run does, and prints the unit's n, its Ispec (ispec_unit_ua) and ib_over_ispec. The extractor's aim is a constant ib_over_ispec. The figures below come from ``signoff sim signoff/biorix.toml gmid -j 1`` (schematic, 2026-12-25, design of commit 97c0f18):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - Ib, uA
+     - Ispec of the unit, uA
+     - n
+     - Ib/Ispec
+     - gm/ID·T/300 against design, %
+   * - tt, −40 °C
+     - 5.55
+     - 7.88
+     - 1.260
+     - 0.704
+     - −1.6
+   * - tt, 27 °C
+     - 6.97
+     - 9.20
+     - 1.243
+     - 0.758
+     - −1.2
+   * - tt, 85 °C
+     - 7.66
+     - 9.67
+     - 1.241
+     - 0.792
+     - −2.0
+   * - ss_cold, −40 °C
+     - 4.00
+     - 7.18
+     - 1.227
+     - 0.557
+     - +10.3
+   * - ss_cold, 27 °C
+     - 5.32
+     - 8.46
+     - 1.216
+     - 0.629
+     - +8.1
+   * - ss_cold, 85 °C
+     - 6.09
+     - 8.93
+     - 1.217
+     - 0.682
+     - +6.2
+   * - ff_hot, −40 °C
+     - 7.09
+     - 8.40
+     - 1.269
+     - 0.845
+     - −9.1
+   * - ff_hot, 27 °C
+     - 8.56
+     - 9.75
+     - 1.251
+     - 0.878
+     - −7.8
+   * - ff_hot, 85 °C
+     - 9.06
+     - 10.28
+     - 1.251
+     - 0.881
+     - −9.1
+   * - sf_hot, −40 °C
+     - 4.75
+     - 7.51
+     - 1.243
+     - 0.632
+     - +4.5
+   * - sf_hot, 27 °C
+     - 6.15
+     - 8.82
+     - 1.230
+     - 0.698
+     - +3.5
+   * - sf_hot, 85 °C
+     - 6.92
+     - 9.29
+     - 1.229
+     - 0.745
+     - +2.1
+   * - fs_hot, −40 °C
+     - 5.36
+     - 8.14
+     - 1.265
+     - 0.659
+     - +0.7
+   * - fs_hot, 27 °C
+     - 6.80
+     - 9.47
+     - 1.247
+     - 0.718
+     - +0.5
+   * - fs_hot, 85 °C
+     - 7.39
+     - 9.95
+     - 1.245
+     - 0.743
+     - −0.7
+
+At 27 °C Ib/Ispec therefore runs from −17 % (ss_cold) to +16 % (ff_hot) of its tt value, while the unit's Ispec itself moves by −8 % and +6 %. Note that holding Ib/Ispec exactly would not hold gm/ID exactly either, because n moves with the corner (1.216 at ss_cold against 1.243 at tt, which alone raises gm/ID at a fixed inversion coefficient by about 2 %).
+
+The departure was split into its parts at 27 °C with test decks that are not part of the project (extractor alone, operating points read with ``--schematic``):
+
+* Supply through the PMOS mirror. The same extractor at 1.2 V gives 5.76 uA at ss_cold and 8.16 uA at ff_hot, so the corners' own supplies account for about −8 % and +5 %.
+* Mirror ratios at a fixed supply. The copies into M1, M9 and the bias diode are 2 to 3 % above the M3 current at tt (L 1 um, drains 0.3 V apart), from 0.5 to 1.4 % above at ss_cold to 3.6 % above at ff_hot.
+* M9 in moderate inversion. M9 works at IC about 2.6 rather than the 5.6 of the strong-inversion form, where Ib is several times more sensitive to VR and to the mirror ratios. With exact current copies (controlled sources in place of the PMOS mirror) this core still gives −6 % at ss_cold and +6 % at ff_hot, from VR/UT between 1.51 and 1.57. A core with A = 3 (M7 three strings of fifteen units, M9 fifteen units in series, IC9 about 12) gives −1.1 to 0 % over the same corners with exact copies.
+* The cascode. The drain of M3c is the PMOS diode's node, whose level follows the corner and the supply (0.59 V at ss_cold, 0.89 V at ff_hot). Drain-induced barrier lowering in M3c passes it to the drain of M3 and so to VR: at tt, moving that drain from 1.2 to 0.6 V lowers the drain of M3 by 18 mV, VR/UT from 1.563 to 1.531 and Ib by 5 %.
+
+A candidate with the A = 3 core, a PMOS mirror of W 40 um, L 4 um and cascodes of two units in series gave, at 27 °C, Ib/Ispec of 0.744 (tt), 0.716 (ss_cold), 0.760 (ff_hot), 0.731 (sf_hot) and 0.723 (fs_hot), and gm/ID·T/300 of −0.6, +4.1, −3.3, +2.1 and +0.3 %. It was not adopted. Its temperature tracking was worse (tt −3.8, −0.6 and +1.3 % at −40, 27 and 85 °C, ff_hot −7.1 % at −40 °C), it settled in 1.8 to 3.2 us rather than 0.31 us after a 10 ns ramp, and its start-up run at fs_hot, −40 °C with the 100 us ramp stopped on 'timestep too small' (doc/failures.rst). Longer mirror devices alone (L 8 um) did no better than L 4 um.
+
 Preamplifier
 ------------
 
@@ -121,7 +238,7 @@ The 30-sample run at ff_hot gives 4.0 mV, within the spread of a 30-sample estim
 gm/ID script
 ------------
 
-``tclsh scripts/gmid.tcl`` runs ngspice on ``scripts/gmid_sweep.sp`` at tt and 27 C: a gate sweep of the unit device with its drain at 0.6 V, and the operating point of one input pair at balance with the bias block. It extracts n from the weak-inversion plateau of gm/ID, then Ispec and λc by least squares of the normalized gm/ID against the continuous expression between 0.15 and 0.9 of the plateau. It writes ``benches/gmid_design.inc``. The procedures ``gmid::read_sweep``, ``gmid::fit``, ``gmid::gm_over_id``, ``gmid::output_conductance`` and ``gmid::load_factor`` are tested by ``tests/gmid.test`` on synthetic curves and on bad input.
+``tclsh scripts/gmid.tcl`` runs ngspice on ``scripts/gmid_sweep.sp`` at tt and 27 C: a gate sweep of the unit device with its drain at 0.6 V, and the operating point of one input pair at balance with the bias block. It extracts n from the weak-inversion plateau of gm/ID (the largest running median of five points, so that one noisy step cannot set it), then Ispec and λc by least squares of the normalized gm/ID against the continuous expression between 0.15 and 0.9 of the plateau. It writes ``benches/gmid_design.inc``. The procedures ``gmid::read_sweep``, ``gmid::fit``, ``gmid::gm_over_id``, ``gmid::output_conductance``, ``gmid::load_factor`` and ``gmid::bias_report`` are tested by ``tests/gmid.test`` on synthetic curves and on bad input.
 
 Results of ``tclsh scripts/gmid.tcl`` (tt, 27 C):
 
