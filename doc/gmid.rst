@@ -149,7 +149,7 @@ The departure was split into its parts at 27 °C with test decks that are not pa
 * M9 in moderate inversion. M9 works at IC about 2.6 rather than the 5.6 of the strong-inversion form, where Ib is several times more sensitive to VR and to the mirror ratios. With exact current copies (controlled sources in place of the PMOS mirror) this core still gives −6 % at ss_cold and +6 % at ff_hot, from VR/UT between 1.51 and 1.57. A core with A = 3 (M7 three strings of fifteen units, M9 fifteen units in series, IC9 about 12) gives −1.1 to 0 % over the same corners with exact copies.
 * The cascode. The drain of M3c is the PMOS diode's node, whose level follows the corner and the supply (0.59 V at ss_cold, 0.89 V at ff_hot). Drain-induced barrier lowering in M3c passes it to the drain of M3 and so to VR: at tt, moving that drain from 1.2 to 0.6 V lowers the drain of M3 by 18 mV, VR/UT from 1.563 to 1.531 and Ib by 5 %.
 
-A candidate with the A = 3 core, a PMOS mirror of W 40 um, L 4 um and cascodes of two units in series gave, at 27 °C, Ib/Ispec of 0.744 (tt), 0.716 (ss_cold), 0.760 (ff_hot), 0.731 (sf_hot) and 0.723 (fs_hot), and gm/ID·T/300 of −0.6, +4.1, −3.3, +2.1 and +0.3 %. It was not adopted. Its temperature tracking was worse (tt −3.8, −0.6 and +1.3 % at −40, 27 and 85 °C, ff_hot −7.1 % at −40 °C), it settled in 1.8 to 3.2 us rather than 0.31 us after a 10 ns ramp, and its start-up run at fs_hot, −40 °C with the 100 us ramp stopped on 'timestep too small' (doc/failures.rst). Longer mirror devices alone (L 8 um) did no better than L 4 um.
+A candidate with the A = 3 core, a PMOS mirror of W 40 um, L 4 um and cascodes of two units in series gave, at 27 °C, Ib/Ispec of 0.744 (tt), 0.716 (ss_cold), 0.760 (ff_hot), 0.731 (sf_hot) and 0.723 (fs_hot), and gm/ID·T/300 of −0.6, +4.1, −3.3, +2.1 and +0.3 %. It was not adopted. Its temperature tracking was worse (tt −3.8, −0.6 and +1.3 % at −40, 27 and 85 °C, ff_hot −7.1 % at −40 °C), it settled in 1.8 to 3.2 us rather than 0.31 us after a 10 ns ramp, and its start-up run at fs_hot, −40 °C with the 100 us ramp stopped on 'timestep too small' (doc/failures.rst). Longer mirror devices alone (L 8 um) did no better than L 4 um, and a core with A = 2.5 (M9 eight units in series, M7 five strings of sixteen) with the same mirror and cascodes gave −4.9 to −1.7 % at tt over temperature and −8.7 % at ff_hot, −40 °C.
 
 Preamplifier
 ------------
