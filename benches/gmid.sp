@@ -10,22 +10,18 @@ vdrive vdrive 0 {vdd}
 * die temperature in kelvin for T/300
 btemperature kelvin 0 v=temper+273.15
 
-* bias with its eight tail mirrors, instance 0 measured
-xbias nbias vdd vdd 0 sense_bias
-xsense0 dl dlb sae nbias margin q vop von vdd 0 sense_amp
-xsense1 dl_other dlb_other sae nbias margin q1 vop1 von1 vdd 0 sense_amp
+* the row: the bias with its eight tail mirrors, amplifier 3 measured
+xrow dl_other dl_other dl_other dl dl_other dl_other dl_other dl_other
++ dlb_other dlb_other dlb_other dlb dlb_other dlb_other dlb_other dlb_other sae margin
++ q0 q1 q2 q q4 q5 q6 q7
++ vop0 vop1 vop2 vop vop4 vop5 vop6 vop7
++ von0 von1 von2 von von4 von5 von6 von7 nbias vdd vdd 0 sense_row
+cq0 q0 0 10f
 cq1 q1 0 10f
-xsense2 dl_other dlb_other sae nbias margin q2 vop2 von2 vdd 0 sense_amp
 cq2 q2 0 10f
-xsense3 dl_other dlb_other sae nbias margin q3 vop3 von3 vdd 0 sense_amp
-cq3 q3 0 10f
-xsense4 dl_other dlb_other sae nbias margin q4 vop4 von4 vdd 0 sense_amp
 cq4 q4 0 10f
-xsense5 dl_other dlb_other sae nbias margin q5 vop5 von5 vdd 0 sense_amp
 cq5 q5 0 10f
-xsense6 dl_other dlb_other sae nbias margin q6 vop6 von6 vdd 0 sense_amp
 cq6 q6 0 10f
-xsense7 dl_other dlb_other sae nbias margin q7 vop7 von7 vdd 0 sense_amp
 cq7 q7 0 10f
 
 * data lines through a kit resistor and the bitline's 50 fF
@@ -46,7 +42,7 @@ vmargin margin_source 0 {margin*vdd}
 xbuffer_margin margin margin_source vdrive 0 sg13g2_buf_1
 
 * start the operating point with the sr latch decided, so it draws no crowbar current
-.nodeset v(xsense0.held)=0 v(xsense0.heldb)=1
+.nodeset v(xrow.xamp3.held)=0 v(xrow.xamp3.heldb)=1
 
 * output load: a kit flip-flop input and 10 fF
 xload_ff load_q load_qb clk_low q vdrive vdrive 0 sg13g2_dfrbp_1

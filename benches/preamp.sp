@@ -4,8 +4,21 @@ biorix preamp: operating point and gain of one preamplifier at balance
 vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}
 
-xbias nbias vdd vdd 0 sense_bias
-xsense dl dlb sae nbias margin q vop von vdd 0 sense_amp
+* the row, amplifier 3 measured, the others at balance
+xrow dl_other dl_other dl_other dl dl_other dl_other dl_other dl_other
++ dl_other dl_other dl_other dlb dl_other dl_other dl_other dl_other sae margin
++ q0 q1 q2 q q4 q5 q6 q7
++ vop0 vop1 vop2 vop vop4 vop5 vop6 vop7
++ von0 von1 von2 von von4 von5 von6 von7 nbias vdd vdd 0 sense_row
+cq0 q0 0 10f
+cq1 q1 0 10f
+cq2 q2 0 10f
+cq4 q4 0 10f
+cq5 q5 0 10f
+cq6 q6 0 10f
+cq7 q7 0 10f
+vother other_source 0 {vdd}
+xrother other_source dl_other 0 rppd w=1u l=10u
 
 * data lines through a kit resistor and the bitline's 50 fF
 vdl dl_source 0 {vdd}
@@ -31,7 +44,7 @@ let gain = 0
 
 * at balance, then 10 mV of split each way
 op
-let pair_vds_mv = 1000 * (v(von) - v(xsense.common))
+let pair_vds_mv = 1000 * (v(von) - v(xrow.xamp3.common))
 let load_drop_mv = 1000 * (vddc - v(von))
 alter vdl dc = $&raised
 alter vdlb dc = $&lowered

@@ -4,8 +4,21 @@ biorix sadev: one sense amplifier reads both values with a 60 mV split
 vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}
 
-xbias nbias vdd vdd 0 sense_bias
-xsense dl dlb sae nbias margin q vop von vdd 0 sense_amp
+* the row, amplifier 3 read, the others at balance
+xrow dl_other dl_other dl_other dl dl_other dl_other dl_other dl_other
++ dl_other dl_other dl_other dlb dl_other dl_other dl_other dl_other sae margin
++ q0 q1 q2 q q4 q5 q6 q7
++ vop0 vop1 vop2 vop vop4 vop5 vop6 vop7
++ von0 von1 von2 von von4 von5 von6 von7 nbias vdd vdd 0 sense_row
+cq0 q0 0 10f
+cq1 q1 0 10f
+cq2 q2 0 10f
+cq4 q4 0 10f
+cq5 q5 0 10f
+cq6 q6 0 10f
+cq7 q7 0 10f
+vother other_source 0 {vdd}
+xrother other_source dl_other 0 rppd w=1u l=10u
 
 * dl low by 60 mV in the first read, dlb low in the second
 vdl dl_source 0 pwl(0 {vdd} 0.5n {vdd} 1.5n {vdd-0.06} 4.5n {vdd-0.06} 5n {vdd} 10n {vdd})
@@ -27,7 +40,7 @@ vclk_low clk_low 0 0
 cq q 0 10f
 
 * q starts high, so the first read gives a falling edge
-.ic v(xsense.held)=1 v(xsense.heldb)=0
+.ic v(xrow.xamp3.held)=1 v(xrow.xamp3.heldb)=0
 
 .save v(q) v(sae)
 .tran 0.2n 10n

@@ -49,15 +49,26 @@ xwl_gates 0 wl 0 0 sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0
 * against the stored 0 being read. It stands for extra offset of the sample, so
 * the largest value that still reads 0 is the sample's margin in split.
 vsearch dl_sense dl 0
-xbias nbias vdd vdd 0 sense_bias
-xsense dl_sense dlb sae nbias tied_low q vop von vdd 0 sense_amp
+* the sense-amplifier row, amplifier 3 on this column, the others at balance
+xsense dl_other dl_other dl_other dl_sense dl_other dl_other dl_other dl_other
++ dl_other dl_other dl_other dlb dl_other dl_other dl_other dl_other sae tied_low
++ q0 q1 q2 q q4 q5 q6 q7
++ vop0 vop1 vop2 vop vop4 vop5 vop6 vop7
++ von0 von1 von2 von von4 von5 von6 von7 nbias vdd vdd 0 sense_row
+cq0 q0 0 10f
+cq1 q1 0 10f
+cq2 q2 0 10f
+cq4 q4 0 10f
+cq5 q5 0 10f
+cq6 q6 0 10f
+cq7 q7 0 10f
+vother other_source 0 {vdd}
+xrother other_source dl_other 0 rppd w=1u l=10u
 
-* the other seven columns and sense amplifiers, as loads on the shared nets
+* the other seven columns, as loads on the shared nets
 xpre_others vdd pre_b vdd vdd sg13_lv_pmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u m=7
 xclock_loads_p vdd clki vdd vdd sg13_lv_pmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u
 xclock_loads_n 0 clki 0 0 sg13_lv_nmos w=3.6u l=0.13u ad=1.044p as=1.044p pd=7.78u ps=7.78u
-xsae_tails 0 sae 0 0 sg13_lv_nmos w=4.5u l=0.13u ad=1.305p as=1.305p pd=9.58u ps=9.58u m=7
-xsae_precharge vdd sae vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=7
 cw_clki clki 0 25f
 cw_pre_b pre_b 0 35f
 cw_wlen wlen 0 15f
@@ -80,7 +91,7 @@ cq q 0 10f
 .ic v(xcell13.q)={vdd} v(xcell13.qb)=0 v(xcell14.q)={vdd} v(xcell14.qb)=0
 .ic v(xcell15.q)={vdd} v(xcell15.qb)=0 v(xcell_odd.q)={vdd} v(xcell_odd.qb)=0
 
-.save v(sae) v(dl) v(dlb) v(vop) v(von) v(xsense.outp) v(xsense.outm)
+.save v(sae) v(dl) v(dlb) v(vop) v(von) v(xsense.xamp3.outp) v(xsense.xamp3.outm)
 
 .control
 let half = 0.5 * vddc
@@ -107,20 +118,20 @@ let side = 0
 * zero is found in four reads: the first at zero, the second at 1.1 times the size
 * of the preamplifier's output at sense enable in the first, then secant or regula
 * falsi (Illinois) steps.
-stop when v(xsense.outp) < $&half
-stop when v(xsense.outm) < $&half
+stop when v(xsense.xamp3.outp) < $&half
+stop when v(xsense.xamp3.outm) < $&half
 while valid and (run lt 4)
   alter vsearch dc = $&search
   tran 72p 3.5n
-  let gap = v(xsense.outm) - v(xsense.outp)
+  let gap = v(xsense.xamp3.outm) - v(xsense.xamp3.outp)
   let cross_p = 10
   let cross_m = 10
   let strength_p = 10
   let strength_m = 10
-  meas tran cross_p when v(xsense.outp)=$&half fall=1
-  meas tran cross_m when v(xsense.outm)=$&half fall=1
-  meas tran strength_p find gap when v(xsense.outp)=$&half fall=1
-  meas tran strength_m find gap when v(xsense.outm)=$&half fall=1
+  meas tran cross_p when v(xsense.xamp3.outp)=$&half fall=1
+  meas tran cross_m when v(xsense.xamp3.outm)=$&half fall=1
+  meas tran strength_p find gap when v(xsense.xamp3.outp)=$&half fall=1
+  meas tran strength_m find gap when v(xsense.xamp3.outm)=$&half fall=1
   let valid = (cross_p lt 5) or (cross_m lt 5)
   let strength = strength_p * (cross_p le cross_m) + strength_m * (cross_m lt cross_p)
   if run eq 0

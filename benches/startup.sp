@@ -5,30 +5,26 @@ biorix startup: bias settling after a supply ramp, against a reference bias held
 .csparam ramp_end={tramp}
 .csparam stop_time={tstop}
 
-* ramped supplies: the bias block, its start-up branch and the eight sense amplifiers
-vdd_bias vdd_bias 0 pwl(0 0 {tramp} {vdd})
-vdds_bias vdds_bias 0 pwl(0 0 {tramp} {vdd})
-vdd_load vdd_load 0 pwl(0 0 {tramp} {vdd})
+* ramped supplies: the row, with its bias and eight sense amplifiers, and the
+* start-up branch
+vdd_row vdd_row 0 pwl(0 0 {tramp} {vdd})
+vdds_row vdds_row 0 pwl(0 0 {tramp} {vdd})
 vdrive vdrive 0 {vdd}
 
-xbias nbias vdds_bias vdd_bias 0 sense_bias
-xload0 load_in load_in sae nbias margin q0 vop0 von0 vdd_load 0 sense_amp
+xrow load_in load_in load_in load_in load_in load_in load_in load_in
++ load_in load_in load_in load_in load_in load_in load_in load_in sae margin
++ q0 q1 q2 q3 q4 q5 q6 q7
++ vop0 vop1 vop2 vop3 vop4 vop5 vop6 vop7
++ von0 von1 von2 von3 von4 von5 von6 von7 nbias vdd_row vdds_row 0 sense_row
 cq0 q0 0 10f
-xload1 load_in load_in sae nbias margin q1 vop1 von1 vdd_load 0 sense_amp
 cq1 q1 0 10f
-xload2 load_in load_in sae nbias margin q2 vop2 von2 vdd_load 0 sense_amp
 cq2 q2 0 10f
-xload3 load_in load_in sae nbias margin q3 vop3 von3 vdd_load 0 sense_amp
 cq3 q3 0 10f
-xload4 load_in load_in sae nbias margin q4 vop4 von4 vdd_load 0 sense_amp
 cq4 q4 0 10f
-xload5 load_in load_in sae nbias margin q5 vop5 von5 vdd_load 0 sense_amp
 cq5 q5 0 10f
-xload6 load_in load_in sae nbias margin q6 vop6 von6 vdd_load 0 sense_amp
 cq6 q6 0 10f
-xload7 load_in load_in sae nbias margin q7 vop7 von7 vdd_load 0 sense_amp
 cq7 q7 0 10f
-xrload vdd_load load_in 0 rppd w=1u l=10u
+xrload vdd_row load_in 0 rppd w=1u l=10u
 
 * sense enable and margin low through kit buffers
 vsae sae_source 0 0
@@ -36,25 +32,35 @@ xbuffer_sae sae sae_source vdrive 0 sg13g2_buf_1
 vmargin margin_source 0 0
 xbuffer_margin margin margin_source vdrive 0 sg13g2_buf_1
 
-* reference: a second bias block on a steady supply, started by the operating
+* reference: a second row on a steady supply, started by the operating
 * point, so its current is the corner's expected value without any start-up ramp
 vdd_reference vdd_reference 0 {vdd}
-xreference nbias_reference vdd_reference vdd_reference 0 sense_bias
-.nodeset v(xreference.pg)={vdd-0.5} v(xreference.n1)=0.25 v(xreference.nc)=0.5 v(xreference.vg)=0.4 v(xreference.st)={vdd}
+xreference in_reference in_reference in_reference in_reference in_reference in_reference in_reference in_reference
++ in_reference in_reference in_reference in_reference in_reference in_reference in_reference in_reference sae margin
++ reference_q0 reference_q1 reference_q2 reference_q3 reference_q4 reference_q5 reference_q6 reference_q7
++ reference_vop0 reference_vop1 reference_vop2 reference_vop3 reference_vop4 reference_vop5 reference_vop6 reference_vop7
++ reference_von0 reference_von1 reference_von2 reference_von3 reference_von4 reference_von5 reference_von6 reference_von7 nbias_reference vdd_reference vdd_reference 0 sense_row
+xrreference vdd_reference in_reference 0 rppd w=1u l=10u
+.nodeset v(xreference.xbias.pg)={vdd-0.5} v(xreference.xbias.n1)=0.25 v(xreference.xbias.nc)=0.5 v(xreference.xbias.vg)=0.4 v(xreference.xbias.st)={vdd}
 
-* a third block on a steady supply, held in its zero-current state through the
+* a third row on a steady supply, held in its zero-current state through the
 * operating point: the ramps alone can start the extractor, this one needs the injector
 vdd_zero vdd_zero 0 {vdd}
-xzero nbias_zero vdd_zero vdd_zero 0 sense_bias
-.ic v(xzero.pg)={vdd} v(xzero.nc)=0 v(xzero.n1)=0 v(xzero.d3)=0 v(xzero.vg)=0 v(xzero.vr)=0 v(nbias_zero)=0
+xzero in_zero in_zero in_zero in_zero in_zero in_zero in_zero in_zero
++ in_zero in_zero in_zero in_zero in_zero in_zero in_zero in_zero sae margin
++ zero_q0 zero_q1 zero_q2 zero_q3 zero_q4 zero_q5 zero_q6 zero_q7
++ zero_vop0 zero_vop1 zero_vop2 zero_vop3 zero_vop4 zero_vop5 zero_vop6 zero_vop7
++ zero_von0 zero_von1 zero_von2 zero_von3 zero_von4 zero_von5 zero_von6 zero_von7 nbias_zero vdd_zero vdd_zero 0 sense_row
+xrzero vdd_zero in_zero 0 rppd w=1u l=10u
+.ic v(xzero.xbias.pg)={vdd} v(xzero.xbias.nc)=0 v(xzero.xbias.n1)=0 v(xzero.xbias.d3)=0 v(xzero.xbias.vg)=0 v(xzero.xbias.vr)=0 v(nbias_zero)=0
 
-.save i(vdd_bias) i(vdds_bias) i(vdd_reference) i(vdd_zero)
+.save i(vdd_row) i(vdds_row) i(vdd_reference) i(vdd_zero)
 .tran {tstop/50} {tstop}
 
 .control
 run
-let supply = -i(vdd_bias)
-let startup_branch = -i(vdds_bias)
+let supply = -i(vdd_row)
+let startup_branch = -i(vdds_row)
 let reference = -i(vdd_reference)
 
 * final values over the last 8 us
@@ -66,8 +72,9 @@ let reference_final = mean(reference * tail_window) * length(supply) / points
 let zero_final = mean(-i(vdd_zero) * tail_window) * length(supply) / points
 let zero_ratio = zero_final / reference_final
 
-* Ib is at least a fifth of the reference block's current (four mirror branches and the detector)
-let ib_low = reference_final / 5
+* the reference row draws about 53 Ib (five branches of the bias and 48 tail
+* units), so a 60th of its current is a low estimate of Ib
+let ib_low = reference_final / 60
 let final_ratio = final / reference_final
 let startup_fraction = startup_final / ib_low
 

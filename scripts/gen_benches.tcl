@@ -33,6 +33,30 @@ proc pwl {levels} {
     return "pwl([join $points { }])"
 }
 
+# one subcircuit of a netlist under a new name, for a nominal copy in a deck:
+# a bench that holds the drawn row gets its extraction, and a copy of the
+# amplifier outside the row must keep the schematic
+proc subcircuit {path name rename} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp "^\\.subckt $name " $line]} {
+            set inside 1
+            set line [regsub "^\\.subckt $name " $line ".subckt $rename "]
+        }
+        if {$inside} {
+            lappend lines $line
+            if {[string match ".ends*" $line]} {
+                return $lines
+            }
+        }
+    }
+    error "$path: no subcircuit $name"
+}
+
 # cycles are {op word data measured}; op is r or w
 proc deck {title cycles idd_from idd_to {reference 0}} {
     set count [llength $cycles]
@@ -89,9 +113,9 @@ proc deck {title cycles idd_from idd_to {reference 0}} {
         # the settled output for any split; falling, so its lag errs high.
         # It runs from the drivers' supply, out of the macro's current.
         lappend lines "* settled preamplifier output against the split, from a reference amplifier on the drivers' supply" \
-            "xbias_reference nbias_reference vdrive vdrive 0 sense_bias" \
+            "xbias_reference nbias_reference vdrive vdrive 0 reference_bias" \
             "xsense_reference dl_reference dlb_reference sae_reference nbias_reference margin" \
-            "+ q_reference vop_reference von_reference vdrive 0 sense_amp" \
+            "+ q_reference vop_reference von_reference vdrive 0 reference_amp" \
             "vdl_reference dl_reference_source 0 pwl(0 {vdd-1} [format %.2fn $stop] {vdd})" \
             "vdlb_reference dlb_reference_source 0 {vdd}" \
             "xrdl_reference dl_reference_source dl_reference 0 rppd w=1u l=10u" \
@@ -100,6 +124,8 @@ proc deck {title cycles idd_from idd_to {reference 0}} {
             "vsae_reference sae_reference_source 0 0" \
             "xbuffer_sae_reference sae_reference sae_reference_source vdrive 0 sg13g2_buf_1" \
             "xload_reference load_reference q_reference vdrive 0 sg13g2_inv_1" ""
+        lappend lines {*}[subcircuit spice/sense_row.sp sense_amp reference_amp] "" \
+            {*}[subcircuit spice/sense_row.sp sense_bias reference_bias] ""
     }
 
     lappend lines "* output loads, a kit flip-flop input and 10 fF of wire"
