@@ -1,12 +1,14 @@
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/biorix.toml
 
 generated := spice/array.sp benches/read.sp benches/pattern.sp benches/gmid_design.inc
 
-.PHONY: all check-generated test read signoff clean
+.PHONY: all layout check-generated test read signoff clean
 
-all: $(generated)
+all: $(generated) layout
 
 spice/array.sp: scripts/gen_array.tcl
 	$(TCLSH) scripts/gen_array.tcl
@@ -16,6 +18,14 @@ benches/read.sp benches/pattern.sp &: scripts/gen_benches.tcl
 
 benches/gmid_design.inc: scripts/gmid.tcl scripts/gmid_sweep.sp spice/sense_bias.sp spice/sense_amp.sp
 	$(TCLSH) scripts/gmid.tcl
+
+# the drawn sense-amplifier row, redrawn on every call because a planted
+# fault patches its scripts; Magic leaves out EXTBlock over the rppd bodies
+layout:
+	rm -rf build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sense_row.tcl < /dev/null
+	test -s build/layout/sense_row_magic.gds
+	$(TCLSH) layout/extblock.tcl build/layout/sense_row_magic.gds build/layout/sense_row.gds
 
 # regenerate from scratch and compare with the committed copies
 check-generated:

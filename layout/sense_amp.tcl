@@ -1,0 +1,88 @@
+# device       type  w     l     fingers units nets (drain gate source; resistor ends; tap)
+set sense_amp_sizes {
+    in_dl          nmos  8     0.5   1  4  {von dl common}
+    in_dlb         nmos  8     0.5   1  4  {vop dlb common}
+    in_dummy       nmos  4     0.5   1  2  {vss vss vss}
+    load_p         rppd  1     32    1  4  {vdd vop}
+    load_n         rppd  1     32    1  4  {vdd von}
+    load_dummy_l   rppd  1     8     1  1  {vss vss}
+    load_dummy_r   rppd  1     8     1  1  {vss vss}
+    tail_bias      nmos  7.5   2     1  3  {common nbias vss}
+    tail_switched  nmos  7.5   2     1  3  {common switched vss}
+    tail_dummy     nmos  5     2     1  2  {vss vss vss}
+    margin_p       pmos  0.5   0.13  1  1  {marginb margin vdd}
+    margin_n       nmos  0.3   0.13  1  1  {marginb margin vss}
+    pass           nmos  0.5   0.13  1  1  {switched marginb nbias}
+    off            nmos  0.5   0.13  1  1  {switched margin vss}
+    sa_tail        nmos  4.5   0.13  1  1  {sa_common sae vss}
+    sa_inp         nmos  18    0.3   2  2  {sa_p vop sa_common}
+    sa_inn         nmos  18    0.3   2  2  {sa_n von sa_common}
+    neutral_p      nmos  13.5  0.13  3  1  {sa_n vop sa_n}
+    neutral_n      nmos  13.5  0.13  3  1  {sa_p von sa_p}
+    sa_np          nmos  9     0.3   2  1  {outm outp sa_p}
+    sa_nn          nmos  9     0.3   2  1  {outp outm sa_n}
+    sa_pp          pmos  6     0.3   2  1  {outm outp vdd}
+    sa_pn          pmos  6     0.3   2  1  {outp outm vdd}
+    pre_outm       pmos  0.5   0.13  1  1  {outm sae vdd}
+    pre_outp       pmos  0.5   0.13  1  1  {outp sae vdd}
+    pre_p          pmos  0.5   0.13  1  1  {sa_p sae vdd}
+    pre_n          pmos  0.5   0.13  1  1  {sa_n sae vdd}
+    buffer_m_p     pmos  0.5   0.13  1  1  {set outm vdd}
+    buffer_m_n     nmos  0.3   0.13  1  1  {set outm vss}
+    buffer_p_p     pmos  0.5   0.13  1  1  {reset outp vdd}
+    buffer_p_n     nmos  0.3   0.13  1  1  {reset outp vss}
+    set_pa         pmos  1     0.13  1  1  {set_mid set vdd}
+    set_pb         pmos  1     0.13  1  1  {heldb held set_mid}
+    set_na         nmos  0.3   0.13  1  1  {heldb set vss}
+    set_nb         nmos  0.3   0.13  1  1  {heldb held vss}
+    reset_pa       pmos  1     0.13  1  1  {reset_mid reset vdd}
+    reset_pb       pmos  1     0.13  1  1  {held heldb reset_mid}
+    reset_na       nmos  0.3   0.13  1  1  {held reset vss}
+    reset_nb       nmos  0.3   0.13  1  1  {held heldb vss}
+    out_p          pmos  1     0.13  1  1  {q heldb vdd}
+    out_n          nmos  0.5   0.13  1  1  {q heldb vss}
+    cap_vop        cap   5.1   5.1   1  1  {vop vss}
+    cap_von        cap   5.1   5.1   1  1  {von vss}
+    ptap           ptap  0.46  2     1  8  vss
+    ntap           ntap  1     2     1  2  vdd
+}
+
+set sense_amp_ports {dl dlb sae nbias margin q vop von vdd vss}
+
+# rows, bottom first: tails, common-centroid input pair, interdigitated
+# loads, latch, logic and the pmos row
+set sense_amp_rows {
+    {ptap.0 tail_dummy.0 tail_bias.0 tail_switched.0 tail_bias.1 tail_switched.1
+     tail_bias.2 tail_switched.2 tail_dummy.1 pass off margin_n ptap.1}
+    {ptap.2 in_dummy.0 in_dl.0 in_dlb.0 in_dlb.1 in_dl.1 in_dl.2 in_dlb.2 in_dlb.3 in_dl.3
+     in_dummy.1 ptap.3}
+    {load_dummy_l load_p.0 load_n.0 load_n.1 load_p.1 load_p.2 load_n.2 load_n.3 load_p.3
+     load_dummy_r}
+    {ptap.4 sa_inp.0 sa_inn.0 sa_inn.1 sa_inp.1 neutral_p neutral_n sa_np sa_nn sa_tail ptap.5}
+    {ptap.6 buffer_m_n buffer_p_n set_na set_nb reset_na reset_nb out_n ptap.7}
+    {ntap.0 sa_pp sa_pn pre_outm pre_outp pre_p pre_n buffer_m_p buffer_p_p
+     set_pa set_pb reset_pa reset_pb out_p margin_p ntap.1}
+}
+
+proc draw_sense_amp {{overrides {}}} {
+    global sense_amp_sizes sense_amp_rows sense_amp_ports
+    set units [rows::expand $sense_amp_sizes]
+    set info [rows::build sense_amp $units $sense_amp_rows $sense_amp_ports {} $overrides]
+
+    # the two output capacitors side by side above the rows
+    set caps [lmap {name type w l fingers count nets} $sense_amp_sizes {
+        if {$type ne "cap"} continue
+        list $name $w $l $nets
+    }]
+    set width [dict get $info width]
+    set top [dict get $info height]
+    set centre [expr {$width / 2 - 2.2 * ([llength $caps] - 1)}]
+    set level 0
+    foreach cap $caps {
+        lassign $cap name w l nets
+        set info [rows::draw_cap $info $centre $top $w $l {*}$nets $level]
+        set centre [expr {$centre + 4.4 + $w}]
+        incr level
+    }
+    return $info
+}

@@ -1,0 +1,77 @@
+set here [file dirname [file normalize [info script]]]
+source $here/rows.tcl
+source $here/sense_amp.tcl
+source $here/sense_bias.tcl
+
+set amplifiers 8
+set buses {vss vdd sae margin nbias vdds}
+
+file mkdir build/layout/cells
+cd build/layout/cells
+
+# a planted fault passes unit overrides through this variable
+if {![info exists amp_overrides]} {set amp_overrides {}}
+set amp [draw_sense_amp $amp_overrides]
+set bias [draw_sense_bias]
+
+# the amplifiers abut at their own width, the bias at the left end
+load sense_row
+set margin 0.5
+set pitch [rows::snap [expr {[dict get $amp width] + 2 * $margin}]]
+set start [rows::snap [expr {[dict get $bias width] + 3.0}]]
+box 0um 0um 0um 0um
+getcell sense_bias child 0 0 parent ${margin}um 0um
+for {set i 0} {$i < $amplifiers} {incr i} {
+    set x [rows::snap [expr {$start + $margin + $i * $pitch}]]
+    getcell sense_amp child 0 0 parent ${x}um 0um
+}
+set right [expr {$start + $amplifiers * $pitch}]
+
+# supplies, sense enable, margin and the bias line run along the bottom on Metal4
+set level 0.8
+foreach net $buses {
+    set drops {}
+    if {[dict exists [dict get $bias trunks] $net]} {
+        lappend drops [expr {$margin + [dict get $bias trunks $net]}]
+    }
+    if {[dict exists [dict get $amp trunks] $net]} {
+        for {set i 0} {$i < $amplifiers} {incr i} {
+            lappend drops [expr {$start + $margin + $i * $pitch + [dict get $amp trunks $net]}]
+        }
+    }
+    rows::rect metal4 0.2 [expr {$level - 0.25}] [expr {$right - 0.2}] [expr {$level + 0.25}]
+    foreach x $drops {rows::via via3 $x $level}
+    dict set bus_level $net $level
+    set level [expr {$level + 1.0}]
+}
+
+# ports in the order of the schematic
+set ports {}
+foreach base {dl dlb} {for {set i 0} {$i < $amplifiers} {incr i} {lappend ports $base$i}}
+lappend ports sae margin
+foreach base {q vop von} {for {set i 0} {$i < $amplifiers} {incr i} {lappend ports $base$i}}
+lappend ports vdd vdds vss
+
+set index 1
+set top [expr {[dict get $amp rows_height] - 0.3}]
+foreach port $ports {
+    if {[regexp {^([a-z]+)(\d)$} $port -> base i] && $base ni $buses} {
+        set x [expr {$start + $margin + $i * $pitch + [dict get $amp trunks $base]}]
+        rows::rect metal3 [expr {$x - 0.15}] [expr {$top - 0.6}] [expr {$x + 0.15}] $top
+        box [rows::snap [expr {$x - 0.15}]]um [rows::snap [expr {$top - 0.6}]]um [rows::snap [expr {$x + 0.15}]]um [rows::snap $top]um
+        label $port c metal3
+    } else {
+        set y [dict get $bus_level $port]
+        rows::rect metal4 0.2 [expr {$y - 0.25}] 1.2 [expr {$y + 0.25}]
+        box 0.2um [rows::snap [expr {$y - 0.25}]]um 1.2um [rows::snap [expr {$y + 0.25}]]um
+        label $port c metal4
+    }
+    port make $index
+    incr index
+}
+
+# written first after Magic starts, or the rppd bodies lose their pSD
+select top cell
+save sense_row
+gds write ../sense_row_magic.gds
+quit -noprompt
