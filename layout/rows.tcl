@@ -180,10 +180,11 @@ proc rows::expand {devices} {
     return $units
 }
 
-# places the rows (bottom first) in the current cell and wires them;
-# well gives the bulk of a pmos unit where it is not vdd. Returns the
-# trunk of every net that has one, and the cell's outline
-proc rows::build {parent units rows globals {wells {}} {overrides {}}} {
+# places the rows (bottom first) in cell parent and wires them; globals
+# get a trunk whatever their tracks, wells give the bulk of a pmos unit
+# where it is not vdd. Returns the trunk of every net that has one, and the
+# cell's outline
+proc rows::build {parent units rows globals down {wells {}}} {
     variable track_pitch
     variable trunk_pitch
     variable gap
@@ -230,7 +231,7 @@ proc rows::build {parent units rows globals {wells {}} {overrides {}}} {
             foreach item [lindex $placed [expr {$k - 1}]] {
                 lassign $item unit cell origin bbox terminals nets
                 foreach t $terminals {
-                    if {[lindex $t 3] eq "up"} {lappend lower [net_of $unit [lindex $t 0] $nets $overrides]}
+                    if {[lindex $t 3] eq "up"} {lappend lower [dict get $nets [lindex $t 0]]}
                 }
             }
         }
@@ -238,7 +239,7 @@ proc rows::build {parent units rows globals {wells {}} {overrides {}}} {
             foreach item [lindex $placed $k] {
                 lassign $item unit cell origin bbox terminals nets
                 foreach t $terminals {
-                    if {[lindex $t 3] eq "down"} {lappend upper [net_of $unit [lindex $t 0] $nets $overrides]}
+                    if {[lindex $t 3] eq "down"} {lappend upper [dict get $nets [lindex $t 0]]}
                 }
             }
         }
@@ -291,7 +292,7 @@ proc rows::build {parent units rows globals {wells {}} {overrides {}}} {
             }
             foreach t $terminals {
                 lassign $t role tx ty direction
-                set net [net_of $unit $role $nets $overrides]
+                set net [dict get $nets $role]
                 set x [expr {$ox + $tx}]
                 set y0 [expr {$base + $ty}]
                 if {$direction eq "down"} {
@@ -340,14 +341,33 @@ proc rows::build {parent units rows globals {wells {}} {overrides {}}} {
     dict for {net keys} $tracks_of {
         if {[llength $keys] > 1 || $net in $globals} {lappend trunk_nets $net}
     }
+    # each trunk takes the free column nearest the mean of its terminals,
+    # the nets with most terminals first
+    set columns [expr {int(($width - 1.0) / $trunk_pitch) + 1}]
+    if {$columns < [llength $trunk_nets]} {error "$parent: [llength $trunk_nets] trunks in $columns columns"}
+    set wanted {}
+    foreach net $trunk_nets {
+        set xs [concat {*}[lmap key [dict get $tracks_of $net] {dict get $spans $key}]]
+        set total 0.0
+        foreach x $xs {set total [expr {$total + $x}]}
+        lappend wanted [list $net [expr {$total / [llength $xs]}] [llength $xs]]
+    }
+    set taken {}
     set trunks [dict create]
-    set ordered [concat [lmap n $globals {if {$n in $trunk_nets} {set n} else continue}] \
-        [lmap n $trunk_nets {if {$n ni $globals} {set n} else continue}]]
-    set spacing [expr {max($trunk_pitch, ($width - 1.0) / max(1, [llength $ordered]))}]
-    set i 0
-    foreach net $ordered {
-        dict set trunks $net [snap [expr {0.5 + $spacing * ($i + 0.5)}]]
-        incr i
+    foreach item [lsort -integer -decreasing -index 2 $wanted] {
+        lassign $item net mean
+        set best ""
+        for {set c 0} {$c < $columns} {incr c} {
+            if {$c in $taken} continue
+            set distance [expr {abs(0.5 + $c * $trunk_pitch - $mean)}]
+            if {$best eq "" || $distance < $best_distance} {
+                set best $c
+                set best_distance $distance
+            }
+        }
+        if {$best eq ""} {error "no free trunk column for $net"}
+        lappend taken $best
+        dict set trunks $net [snap [expr {0.5 + $best * $trunk_pitch}]]
     }
 
     dict for {key xs} $spans {
@@ -359,18 +379,17 @@ proc rows::build {parent units rows globals {wells {}} {overrides {}}} {
         rect metal2 $x1 [expr {$yt - 0.15}] $x2 [expr {$yt + 0.15}]
         if {[dict exists $trunks $net]} {via via2 [dict get $trunks $net] $yt}
     }
+    # trunks of the nets in down reach the bottom, where the level above
+    # runs its buses
+    set trunk_span [dict create]
     dict for {net x} $trunks {
         set ys [lmap key [dict get $tracks_of $net] {dict get $track_y $key}]
-        if {$net in $globals} {
-            set y1 0.2
-            set y2 [expr {$height - 0.2}]
-        } else {
-            set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
-            set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
-        }
+        set y1 [expr {$net in $down ? 0.2 : [tcl::mathfunc::min {*}$ys] - 0.15}]
+        set y2 [expr {max([tcl::mathfunc::max {*}$ys] + 0.15, $y1 + 1.2)}]
         rect metal3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+        dict set trunk_span $net [list $y1 $y2]
     }
-    return [dict create cell $parent trunks $trunks width $width height $height rows_height $height track_y $track_y]
+    return [dict create cell $parent trunks $trunks trunk_span $trunk_span width $width height $height]
 }
 
 # a cap_cmim above the rows at x centre; the top plate leaves through
@@ -398,14 +417,9 @@ proc rows::draw_cap {info centre top w l plate bottom level} {
         via via4 $centre $ypos
         set xt [dict get $trunks $net]
         rect metal4 [expr {min($centre, $xt) - 0.2}] [expr {$ypos - 0.2}] [expr {max($centre, $xt) + 0.2}] [expr {$ypos + 0.2}]
-        rect metal3 [expr {$xt - 0.15}] [expr {$top - 0.5}] [expr {$xt + 0.15}] [expr {$ypos + 0.15}]
+        rect metal3 [expr {$xt - 0.15}] [lindex [dict get $info trunk_span $net] 0] [expr {$xt + 0.15}] [expr {$ypos + 0.15}]
         via via3 $xt $ypos
     }
     dict set info height [expr {max([dict get $info height], $yv + 1.0 + 0.7 * $level)}]
     return $info
-}
-
-proc rows::net_of {unit role nets overrides} {
-    if {[dict exists $overrides $unit $role]} {return [dict get $overrides $unit $role]}
-    return [dict get $nets $role]
 }

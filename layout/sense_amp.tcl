@@ -9,7 +9,7 @@ set sense_amp_sizes {
     load_dummy_r   rppd  1     8     1  1  {vss vss}
     tail_bias      nmos  7.5   2     1  3  {common nbias vss}
     tail_switched  nmos  7.5   2     1  3  {common switched vss}
-    tail_dummy     nmos  5     2     1  2  {vss vss vss}
+    tail_dummy     nmos  10    2     1  4  {vss vss vss}
     margin_p       pmos  0.5   0.13  1  1  {marginb margin vdd}
     margin_n       nmos  0.3   0.13  1  1  {marginb margin vss}
     pass           nmos  0.5   0.13  1  1  {switched marginb nbias}
@@ -43,31 +43,33 @@ set sense_amp_sizes {
     out_n          nmos  0.5   0.13  1  1  {q heldb vss}
     cap_vop        cap   5.1   5.1   1  1  {vop vss}
     cap_von        cap   5.1   5.1   1  1  {von vss}
-    ptap           ptap  0.46  2     1  8  vss
-    ntap           ntap  1     2     1  2  vdd
+    ptap           ptap  0.46  2     1  12 vss
+    ntap           ntap  1     2     1  4  vdd
 }
 
 set sense_amp_ports {dl dlb sae nbias margin q vop von vdd vss}
+set sense_amp_buses {sae nbias margin vdd vss}
 
-# rows, bottom first: tails, common-centroid input pair, interdigitated
-# loads, latch, logic and the pmos row
+# rows, bottom first: tail units in two rows, the common-centroid input
+# pair, the interdigitated loads, the latch, its pmos, then the sr latch
+# with the output and margin logic, kept narrow to keep the wires short
 set sense_amp_rows {
-    {ptap.0 tail_dummy.0 tail_bias.0 tail_switched.0 tail_bias.1 tail_switched.1
-     tail_bias.2 tail_switched.2 tail_dummy.1 pass off margin_n ptap.1}
-    {ptap.2 in_dummy.0 in_dl.0 in_dlb.0 in_dlb.1 in_dl.1 in_dl.2 in_dlb.2 in_dlb.3 in_dl.3
-     in_dummy.1 ptap.3}
+    {ptap.0 tail_dummy.0 tail_bias.0 tail_switched.0 tail_bias.1 tail_dummy.1 ptap.1}
+    {ptap.2 tail_dummy.2 tail_switched.1 tail_bias.2 tail_switched.2 tail_dummy.3 ptap.3}
+    {in_dummy.0 in_dl.0 in_dlb.0 in_dlb.1 in_dl.1 in_dl.2 in_dlb.2 in_dlb.3 in_dl.3 in_dummy.1}
     {load_dummy_l load_p.0 load_n.0 load_n.1 load_p.1 load_p.2 load_n.2 load_n.3 load_p.3
      load_dummy_r}
-    {ptap.4 sa_inp.0 sa_inn.0 sa_inn.1 sa_inp.1 neutral_p neutral_n sa_np sa_nn sa_tail ptap.5}
-    {ptap.6 buffer_m_n buffer_p_n set_na set_nb reset_na reset_nb out_n ptap.7}
-    {ntap.0 sa_pp sa_pn pre_outm pre_outp pre_p pre_n buffer_m_p buffer_p_p
-     set_pa set_pb reset_pa reset_pb out_p margin_p ntap.1}
+    {ptap.4 sa_inp.0 sa_inn.0 sa_inn.1 sa_inp.1 sa_tail ptap.5}
+    {ptap.6 neutral_p sa_np sa_nn neutral_n ptap.7}
+    {ntap.0 sa_pp sa_pn pre_outm pre_outp pre_p pre_n ntap.1}
+    {ptap.8 buffer_m_n buffer_p_n set_na set_nb reset_na reset_nb out_n margin_n pass off ptap.9}
+    {ntap.2 buffer_m_p buffer_p_p set_pa set_pb reset_pa reset_pb out_p margin_p ntap.3}
 }
 
-proc draw_sense_amp {{overrides {}}} {
-    global sense_amp_sizes sense_amp_rows sense_amp_ports
+proc draw_sense_amp {} {
+    global sense_amp_sizes sense_amp_rows sense_amp_ports sense_amp_buses
     set units [rows::expand $sense_amp_sizes]
-    set info [rows::build sense_amp $units $sense_amp_rows $sense_amp_ports {} $overrides]
+    set info [rows::build sense_amp $units $sense_amp_rows $sense_amp_ports $sense_amp_buses]
 
     # the two output capacitors side by side above the rows
     set caps [lmap {name type w l fingers count nets} $sense_amp_sizes {

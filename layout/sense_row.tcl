@@ -9,9 +9,7 @@ set buses {vss vdd sae margin nbias vdds}
 file mkdir build/layout/cells
 cd build/layout/cells
 
-# a planted fault passes unit overrides through this variable
-if {![info exists amp_overrides]} {set amp_overrides {}}
-set amp [draw_sense_amp $amp_overrides]
+set amp [draw_sense_amp]
 set bias [draw_sense_bias]
 
 # the amplifiers abut at their own width, the bias at the left end
@@ -53,12 +51,13 @@ foreach base {q vop von} {for {set i 0} {$i < $amplifiers} {incr i} {lappend por
 lappend ports vdd vdds vss
 
 set index 1
-set top [expr {[dict get $amp rows_height] - 0.3}]
 foreach port $ports {
     if {[regexp {^([a-z]+)(\d)$} $port -> base i] && $base ni $buses} {
         set x [expr {$start + $margin + $i * $pitch + [dict get $amp trunks $base]}]
-        rows::rect metal3 [expr {$x - 0.15}] [expr {$top - 0.6}] [expr {$x + 0.15}] $top
-        box [rows::snap [expr {$x - 0.15}]]um [rows::snap [expr {$top - 0.6}]]um [rows::snap [expr {$x + 0.15}]]um [rows::snap $top]um
+        lassign [dict get $amp trunk_span $base] y1 y2
+        set y [expr {($y1 + $y2) / 2}]
+        rows::rect metal3 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+        box [rows::snap [expr {$x - 0.15}]]um [rows::snap [expr {$y - 0.3}]]um [rows::snap [expr {$x + 0.15}]]um [rows::snap [expr {$y + 0.3}]]um
         label $port c metal3
     } else {
         set y [dict get $bus_level $port]
