@@ -48,6 +48,34 @@ proc rows::read_mag {cell} {
     return $shapes
 }
 
+# tracks of a channel, bottom first: the two nets of a pair at mirrored
+# places from the outside in, other nets between them with the axis nets
+# in the middle, so that both nets of a pair see the same neighbours
+proc rows::order {nets pairs axis} {
+    set outer {}
+    set inner {}
+    foreach pair $pairs {
+        lassign $pair a b
+        if {$a in $nets && $b in $nets} {
+            lappend outer $a
+            set inner [linsert $inner 0 $b]
+        }
+    }
+    set rest [lmap net $nets {
+        if {$net in $outer || $net in $inner || $net in $axis} continue
+        set net
+    }]
+    set middle [expr {[llength $rest] / 2}]
+    set centre [concat [lrange $rest 0 [expr {$middle - 1}]] \
+        [lmap net $axis {if {$net in $nets} {set net} else continue}] [lrange $rest $middle end]]
+    return [concat $outer $centre $inner]
+}
+
+proc rows::column {index columns width} {
+    variable trunk_pitch
+    return [snap [expr {$width / 2 + ($index - ($columns - 1) / 2.0) * $trunk_pitch}]]
+}
+
 proc rows::bounds {rects} {
     set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
     foreach r $rects {
@@ -113,7 +141,8 @@ proc rows::unit_cell {type w l fingers} {
                 incr index
             }
             set gates [lsort -real -index 0 [dict get $shapes polycont]]
-            lassign [lindex $gates [expr {[llength $gates] / 2}]] x1 y1 x2 y2
+            lassign [lindex $gates 0] x1 y1
+            lassign [lindex $gates end] - - x2 y2
             lappend terminals [list g [expr {($x1 + $x2) / 2}] $y2 up]
         }
         rppd {
@@ -181,10 +210,11 @@ proc rows::expand {devices} {
 }
 
 # places the rows (bottom first) in cell parent and wires them; globals
-# get a trunk whatever their tracks, wells give the bulk of a pmos unit
-# where it is not vdd. Returns the trunk of every net that has one, and the
+# get a trunk whatever their tracks, the two nets of each pair get mirrored
+# trunks and tracks of equal length, axis nets sit on the cell's axis,
+# wells give the bulk of a pmos unit where it is not vdd. Returns the trunk of every net that has one, and the
 # cell's outline
-proc rows::build {parent units rows globals down {wells {}}} {
+proc rows::build {parent units rows globals down {pairs {}} {axis {}} {wells {}}} {
     variable track_pitch
     variable trunk_pitch
     variable gap
@@ -243,7 +273,7 @@ proc rows::build {parent units rows globals down {wells {}}} {
                 }
             }
         }
-        lappend channels [list [lsort -unique $lower] [lsort -unique $upper]]
+        lappend channels [list [order [lsort -unique $lower] $pairs $axis] [order [lsort -unique $upper] $pairs $axis]]
     }
 
     # heights
@@ -290,8 +320,11 @@ proc rows::build {parent units rows globals down {wells {}}} {
             if {$bulk ne ""} {
                 lappend wellboxes [list $bulk [expr {$ox + $bx1}] [expr {$base + $by1}] [expr {$ox + $bx2}] [expr {$base + $by2}]]
             }
+            # a unit right of the axis is wired as the mirror of its partner
+            set flip [expr {$ox + ($bx1 + $bx2) / 2 > $width / 2 + 0.01}]
             foreach t $terminals {
                 lassign $t role tx ty direction
+                if {$flip && $role in {s d}} {set role [dict get {s d d s} $role]}
                 set net [dict get $nets $role]
                 set x [expr {$ox + $tx}]
                 set y0 [expr {$base + $ty}]
@@ -342,52 +375,117 @@ proc rows::build {parent units rows globals down {wells {}}} {
         if {[llength $keys] > 1 || $net in $globals} {lappend trunk_nets $net}
     }
     # each trunk takes the free column nearest the mean of its terminals,
-    # the nets with most terminals first
+    # the nets with most terminals first; the columns lie symmetric about
+    # the cell's axis, so that a pair takes two mirrored columns
     set columns [expr {int(($width - 1.0) / $trunk_pitch) + 1}]
     if {$columns < [llength $trunk_nets]} {error "$parent: [llength $trunk_nets] trunks in $columns columns"}
-    set wanted {}
+    set partner [dict create]
+    foreach pair $pairs {
+        lassign $pair a b
+        if {$a in $trunk_nets && $b in $trunk_nets} {
+            dict set partner $a $b
+            dict set partner $b $a
+        }
+    }
+    set mean [dict create]
+    set weight {}
     foreach net $trunk_nets {
         set xs [concat {*}[lmap key [dict get $tracks_of $net] {dict get $spans $key}]]
         set total 0.0
         foreach x $xs {set total [expr {$total + $x}]}
-        lappend wanted [list $net [expr {$total / [llength $xs]}] [llength $xs]]
+        dict set mean $net [expr {$total / [llength $xs]}]
+        lappend weight [list $net [llength $xs]]
     }
     set taken {}
     set trunks [dict create]
-    foreach item [lsort -integer -decreasing -index 2 $wanted] {
-        lassign $item net mean
+    foreach net $axis {
+        if {$net ni $trunk_nets} continue
+        set centre [expr {$columns / 2}]
+        lappend taken $centre
+        dict set trunks $net [column $centre $columns $width]
+    }
+    foreach item [lsort -integer -decreasing -index 1 $weight] {
+        set net [lindex $item 0]
+        if {[dict exists $trunks $net]} continue
         set best ""
         for {set c 0} {$c < $columns} {incr c} {
+            set mirror [expr {$columns - 1 - $c}]
             if {$c in $taken} continue
-            set distance [expr {abs(0.5 + $c * $trunk_pitch - $mean)}]
+            set distance [expr {abs([column $c $columns $width] - [dict get $mean $net])}]
+            if {[dict exists $partner $net]} {
+                if {$mirror in $taken || $mirror == $c} continue
+                set other [dict get $partner $net]
+                set distance [expr {$distance + abs([column $mirror $columns $width] - [dict get $mean $other])}]
+            }
             if {$best eq "" || $distance < $best_distance} {
                 set best $c
                 set best_distance $distance
             }
         }
-        if {$best eq ""} {error "no free trunk column for $net"}
+        if {$best eq ""} {error "$parent: no free trunk column for $net"}
         lappend taken $best
-        dict set trunks $net [snap [expr {0.5 + $best * $trunk_pitch}]]
+        dict set trunks $net [column $best $columns $width]
+        if {[dict exists $partner $net]} {
+            set mirror [expr {$columns - 1 - $best}]
+            lappend taken $mirror
+            dict set trunks [dict get $partner $net] [column $mirror $columns $width]
+        }
     }
 
+    # track extents, the two tracks of a pair in one channel made mirror images
+    set extent [dict create]
     dict for {key xs} $spans {
         lassign [split $key ,] k direction net
-        set yt [dict get $track_y $key]
         if {[dict exists $trunks $net]} {lappend xs [dict get $trunks $net]}
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
         set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.6)}]
+        dict set extent $key [list $x1 $x2]
+    }
+    foreach net $axis {
+        dict for {key range} $extent {
+            if {[lindex [split $key ,] 2] ne $net} continue
+            lassign $range x1 x2
+            dict set extent $key [list [expr {min($x1, $width - $x2)}] [expr {max($x2, $width - $x1)}]]
+        }
+    }
+    foreach pair $pairs {
+        lassign $pair a b
+        dict for {key range} $extent {
+            lassign [split $key ,] k direction net
+            if {$net ne $a || ![dict exists $extent $k,$direction,$b]} continue
+            lassign $range a1 a2
+            lassign [dict get $extent $k,$direction,$b] b1 b2
+            set x1 [expr {min($a1, $width - $b2)}]
+            set x2 [expr {max($a2, $width - $b1)}]
+            dict set extent $key [list $x1 $x2]
+            dict set extent $k,$direction,$b [list [expr {$width - $x2}] [expr {$width - $x1}]]
+        }
+    }
+
+    dict for {key range} $extent {
+        lassign [split $key ,] k direction net
+        set yt [dict get $track_y $key]
+        lassign $range x1 x2
         rect metal2 $x1 [expr {$yt - 0.15}] $x2 [expr {$yt + 0.15}]
         if {[dict exists $trunks $net]} {via via2 [dict get $trunks $net] $yt}
     }
     # trunks of the nets in down reach the bottom, where the level above
-    # runs its buses
+    # runs its buses; the trunks of a pair span the same height
     set trunk_span [dict create]
     dict for {net x} $trunks {
         set ys [lmap key [dict get $tracks_of $net] {dict get $track_y $key}]
         set y1 [expr {$net in $down ? 0.2 : [tcl::mathfunc::min {*}$ys] - 0.15}]
         set y2 [expr {max([tcl::mathfunc::max {*}$ys] + 0.15, $y1 + 1.2)}]
-        rect metal3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
         dict set trunk_span $net [list $y1 $y2]
+    }
+    dict for {net other} $partner {
+        lassign [dict get $trunk_span $net] a1 a2
+        lassign [dict get $trunk_span $other] b1 b2
+        dict set trunk_span $net [list [expr {min($a1, $b1)}] [expr {max($a2, $b2)}]]
+    }
+    dict for {net span} $trunk_span {
+        set x [dict get $trunks $net]
+        rect metal3 [expr {$x - 0.15}] [lindex $span 0] [expr {$x + 0.15}] [lindex $span 1]
     }
     return [dict create cell $parent trunks $trunks trunk_span $trunk_span width $width height $height]
 }

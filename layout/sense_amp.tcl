@@ -52,24 +52,30 @@ set sense_amp_buses {sae nbias margin vdd vss}
 
 # rows, bottom first: tail units in two rows, the common-centroid input
 # pair, the interdigitated loads, the latch, its pmos, then the sr latch
-# with the output and margin logic, kept narrow to keep the wires short
+# with the output and margin logic. The latch rows are mirror images about
+# the axis with the two sides exchanged, and so are their wires
 set sense_amp_rows {
     {ptap.0 tail_dummy.0 tail_bias.0 tail_switched.0 tail_bias.1 tail_dummy.1 ptap.1}
     {ptap.2 tail_dummy.2 tail_switched.1 tail_bias.2 tail_switched.2 tail_dummy.3 ptap.3}
     {in_dummy.0 in_dl.0 in_dlb.0 in_dlb.1 in_dl.1 in_dl.2 in_dlb.2 in_dlb.3 in_dl.3 in_dummy.1}
-    {load_dummy_l load_p.0 load_n.0 load_n.1 load_p.1 load_p.2 load_n.2 load_n.3 load_p.3
+    {load_dummy_l load_p.0 load_n.0 load_p.1 load_n.1 load_p.2 load_n.2 load_p.3 load_n.3
      load_dummy_r}
-    {ptap.4 sa_inp.0 sa_inn.0 sa_inn.1 sa_inp.1 sa_tail ptap.5}
+    {ptap.4 sa_inp.0 sa_inn.0 sa_tail sa_inp.1 sa_inn.1 ptap.5}
     {ptap.6 neutral_p sa_np sa_nn neutral_n ptap.7}
-    {ntap.0 sa_pp sa_pn pre_outm pre_outp pre_p pre_n ntap.1}
-    {ptap.8 buffer_m_n buffer_p_n set_na set_nb reset_na reset_nb out_n margin_n pass off ptap.9}
-    {ntap.2 buffer_m_p buffer_p_p set_pa set_pb reset_pa reset_pb out_p margin_p ntap.3}
+    {ntap.0 pre_p pre_outm sa_pp sa_pn pre_outp pre_n ntap.1}
+    {ptap.8 margin_n out_n set_nb set_na buffer_m_n buffer_p_n reset_na reset_nb pass off ptap.9}
+    {ntap.2 out_p set_pb set_pa buffer_m_p buffer_p_p reset_pa reset_pb margin_p ntap.3}
 }
 
+set sense_amp_pairs {{vop von} {outm outp} {sa_p sa_n} {set reset} {dl dlb} {held heldb}}
+set sense_amp_axis {sae sa_common}
+
 proc draw_sense_amp {} {
-    global sense_amp_sizes sense_amp_rows sense_amp_ports sense_amp_buses
+    global sense_amp_sizes sense_amp_rows sense_amp_ports sense_amp_buses sense_amp_pairs \
+        sense_amp_axis
     set units [rows::expand $sense_amp_sizes]
-    set info [rows::build sense_amp $units $sense_amp_rows $sense_amp_ports $sense_amp_buses]
+    set info [rows::build sense_amp $units $sense_amp_rows $sense_amp_ports $sense_amp_buses \
+        $sense_amp_pairs $sense_amp_axis]
 
     # the two output capacitors side by side above the rows
     set caps [lmap {name type w l fingers count nets} $sense_amp_sizes {

@@ -48,5 +48,6 @@ set sense_bias_rows {
 proc draw_sense_bias {} {
     global sense_bias_sizes sense_bias_rows sense_bias_ports sense_bias_wells
     set units [rows::expand $sense_bias_sizes]
-    return [rows::build sense_bias $units $sense_bias_rows $sense_bias_ports $sense_bias_ports $sense_bias_wells]
+    return [rows::build sense_bias $units $sense_bias_rows $sense_bias_ports $sense_bias_ports {} {} \
+        $sense_bias_wells]
 }

@@ -19,15 +19,9 @@ xcolumns bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + d0 d1 d2 d3 d4 d5 d6 d7 a0 clki pre_b wlen weq vdd vss column_io
 
 * sensing
-xbias nbias vdd vdd vss sense_bias
-xsense0 dl0 dlb0 sae nbias margin q0 vop0 von0 vdd vss sense_amp
-xsense1 dl1 dlb1 sae nbias margin q1 vop1 von1 vdd vss sense_amp
-xsense2 dl2 dlb2 sae nbias margin q2 vop2 von2 vdd vss sense_amp
-xsense3 dl3 dlb3 sae nbias margin q3 vop3 von3 vdd vss sense_amp
-xsense4 dl4 dlb4 sae nbias margin q4 vop4 von4 vdd vss sense_amp
-xsense5 dl5 dlb5 sae nbias margin q5 vop5 von5 vdd vss sense_amp
-xsense6 dl6 dlb6 sae nbias margin q6 vop6 von6 vdd vss sense_amp
-xsense7 dl7 dlb7 sae nbias margin q7 vop7 von7 vdd vss sense_amp
+xsense dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dlb0 dlb1 dlb2 dlb3 dlb4 dlb5 dlb6 dlb7 sae margin
++ q0 q1 q2 q3 q4 q5 q6 q7 vop0 vop1 vop2 vop3 vop4 vop5 vop6 vop7
++ von0 von1 von2 von3 von4 von5 von6 von7 vdd vdd vss sense_row
 
 * estimated wire loads between blocks
 cw_clki clki vss 25f
@@ -35,6 +29,24 @@ cw_pre_b pre_b vss 20f
 cw_wlen wlen vss 15f
 cw_weq weq vss 10f
 cw_sae sae vss 25f
-cw_nbias nbias vss 25f
 cw_margin margin vss 15f
+
+* data-line fan-out from the column-pair pitch (about 6 um, two of the kit's
+* sram bitcells) to the amplifier pitch of 20.2 um: up to 60 um at 0.15 fF/um
+cw_dl0 dl0 vss 10f
+cw_dl1 dl1 vss 10f
+cw_dl2 dl2 vss 10f
+cw_dl3 dl3 vss 10f
+cw_dl4 dl4 vss 10f
+cw_dl5 dl5 vss 10f
+cw_dl6 dl6 vss 10f
+cw_dl7 dl7 vss 10f
+cw_dlb0 dlb0 vss 10f
+cw_dlb1 dlb1 vss 10f
+cw_dlb2 dlb2 vss 10f
+cw_dlb3 dlb3 vss 10f
+cw_dlb4 dlb4 vss 10f
+cw_dlb5 dlb5 vss 10f
+cw_dlb6 dlb6 vss 10f
+cw_dlb7 dlb7 vss 10f
 .ends
