@@ -95,3 +95,21 @@ CI over its CPU budget
 
 Empty bench entry
    A ``[[bench]]`` table left empty in the configuration made ``signoff validate`` fail. It was removed.
+
+Sense-amplifier row layout
+--------------------------
+
+Resistor blocks too close
+   The kit's deck found 72 EXTBlock spacing errors (EXTB.b, 0.31 um) between the rppd bodies, which stood 0.5 um apart while each block reaches 0.18 um past its poly. Neighbouring resistors now stand 0.9 um apart.
+
+nBuLay under the well taps
+   Magic writes nBuLay over every NWell that holds an ntap, so the taps at the ends of two abutting amplifiers gave NBL.b spacing errors. The wells at the ends of a row now reach the cell's edge and merge with the next cell's, and every ntap is 1 um wide (NBL.a).
+
+Gate contact of the weak pull-down
+   The generator's full-width gate contact on the 0.15/10 um start-up pull-down came within 0.145 um of its source and drain metal (M1.b). A device narrower than 0.3 um now gets a gate contact over 60 % of its length and no gate strap.
+
+Late decisions in the first drawn row
+   The first amplifier was drawn 31 um wide, which put 27 to 29 fF of wire on the latch outputs and 11 to 19 fF on the SR latch. In ``signoff sim signoff/sense_row.toml offset --corner tt`` q was still switching 1.5 ns after sense enable in four of 30 samples, so two gave no figure and two read -55.4 and -48.3 mV. The amplifier was redrawn 20.2 um wide with the SR latch in rows of its own. The same four samples, rerun from the decks of that run with the new extraction, gave -2.6 to -11.0 mV.
+
+Offset from sense enable's coupling
+   In the narrower row every sample sat low: the first 14 samples at tt (``signoff run signoff/sense_row.toml -j 2``, stopped there) read -11.0 to -3.7 mV, about -7.5 mV on average. Sense enable coupled 2.7 fF to vop but 0.6 fF to von, and its 1.2 V step reached the two preamplifier outputs unequally just as the latch fired. The latch rows are now drawn as mirror images with the two sides exchanged, the nets of each pair get mirrored trunks and tracks of equal length, their tracks are nested so that both see the same neighbours, and sense enable runs on the axis. Samples 1 to 4, rerun the same way, then read -3.6, 0.3, -1.1 and 4.7 mV.

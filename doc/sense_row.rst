@@ -1,0 +1,56 @@
+Sense-amplifier row
+===================
+
+The row holds the eight sense amplifiers of the macro side by side and the specific current extractor at its left end, in one cell, sense_row. Each amplifier is the same cell, placed at a pitch equal to its own width of 20.18 um, so the data lines fan out from the column pairs to the amplifiers in the wiring above the row. The row is drawn by Magic scripts from the kit's device generators and is extracted and simulated in place of its schematic, spice/sense_row.sp.
+
+.. image:: sense_row.png
+
+Amplifier
+---------
+
+The devices stand in rows, each row centred on the cell's vertical axis. The rows are listed from the bottom.
+
+================  ===============================================  ==========================================
+Row               Devices                                          Arrangement
+================  ===============================================  ==========================================
+1, 2              six tail units (2.5/2 um), four dummies          two rows of three units between dummies, bias and switched units alternating
+3                 input pair, four 2/0.5 um fingers a side         ABBAABBA common centroid, a dummy at each end
+4                 rppd loads, four 8 um segments a side            interdigitated, a dummy at each end
+5                 latch input devices and latch tail               mirror images with the sides exchanged, tail on the axis
+6                 neutralising and cross-coupled NMOS              mirror images with the sides exchanged
+7                 latch PMOS and precharge                         mirror images with the sides exchanged
+8, 9              SR latch, its buffers, output inverter, margin   NMOS row under its PMOS row
+above             two 5.1 um cap_cmim output capacitors            side by side, one each side of the axis
+================  ===============================================  ==========================================
+
+Every finger of the input pair and every tail unit is a device of its own, so each draws its own mismatch in the extracted netlist. Substrate taps end the tail, latch and logic rows, and each PMOS row sits in one NWell with a tap at each end.
+
+Wiring follows one plan throughout. Metal1 stubs drop from sources and drains to the channel below their row and rise from gates to the channel above, each onto a Metal2 track of its net. A Metal3 trunk joins the tracks of a net that meets more than one channel. The two nets of each differential pair (vop and von, outp and outm, sa_p and sa_n, set and reset, held and heldb, dl and dlb) get trunks at mirrored places and tracks of equal length, nested in each channel so that both see similar neighbours, and sense enable runs on the axis. The symmetry matters. An earlier drawing that coupled sense enable 2.1 fF more onto vop than onto von shifted the offset at tt by about -7.5 mV.
+
+The output capacitors reach vop and von through TopMetal1 and a via stack clear of the MIM, and their bottom plates reach vss through a Metal5 tab.
+
+Bias
+----
+
+The extractor's unit devices (6/0.5 um) stand in five rows: the series units of M7 and M9 with the bias diode and the weak pull-down, then M3 in two rows with the fingers of M1 spread through it (M3 M3 M1 M3 M3, repeated), then the two cascodes interdigitated, and on top the PMOS mirror between dummies. The start-up injectors sit in an NWell of their own on vdds.
+
+Top level
+---------
+
+Metal4 buses along the bottom of the row carry vss, vdd, sae, margin, nbias and vdds to the trunks of every cell. The ports are labelled in sense_row in the order of the schematic.
+
+===================  =======  ===========================================
+Port                 Layer    Function
+===================  =======  ===========================================
+dl0-dl7, dlb0-dlb7   Metal3   data lines from the column multiplexer
+sae                  Metal4   sense enable
+margin               Metal4   halves the tail current when high
+q0-q7                Metal3   read data
+vop0-vop7, von0-von7 Metal3   preamplifier outputs, for testbench probes and injection
+vdd, vdds, vss       Metal4   supply, start-up supply, ground
+===================  =======  ===========================================
+
+Building
+--------
+
+``make layout`` runs Magic in batch on layout/sense_row.tcl, which writes build/layout/sense_row_magic.gds. The GDS is written before any other command that could drop the pSD over the resistor bodies. layout/extblock.tcl then adds EXTBlock over every rppd, which Magic leaves out, and writes build/layout/sense_row.gds, the file that is signed off. The device sizes of each cell are in one table at the top of its script, and the rows below it name the units in their order. ``klayout -zz -r layout/picture.py`` draws the picture above from the built GDS.
