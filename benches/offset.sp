@@ -45,9 +45,10 @@ xrdlb7 vdrive dlb7 0 rppd w=1u l=10u
 cdl7 dl7 0 50f
 cdlb7 dlb7 0 50f
 
-* sense enable at 1 ns, margin low, through kit buffers
+* sense enable at 1 ns, margin low, through kit buffers; sae's buffer has
+* about the pull-up of the timing block's nor, which drives the whole row
 vsae sae_source 0 pwl(0 0 1n 0 1.1n {vdd})
-xbuffer_sae sae sae_source vdrive 0 sg13g2_buf_4
+xbuffer_sae sae sae_source vdrive 0 sg13g2_buf_8
 vmargin margin_source 0 0
 xbuffer_margin margin margin_source vdrive 0 sg13g2_buf_1
 
@@ -66,7 +67,8 @@ cq7 q7 0 10f
 .save v(q)
 
 .control
-* decision at 2.5 ns, dl above dlb for a positive split
+* decision read at 3.5 ns, well after q settles at every corner, so that the
+* figure is the static offset; dl above dlb for a positive split
 let low = -0.06
 let high = 0.06
 let verdict = vector(2)
@@ -81,9 +83,9 @@ foreach side 0 1
   let dlb_level = vddc - split / 2
   alter vdl dc = $&dl_level
   alter vdlb dc = $&dlb_level
-  tran 60p 3n
+  tran 60p 4n
   let q_end = -1
-  meas tran q_end find v(q) at=2.5n
+  meas tran q_end find v(q) at=3.5n
   let verdict[$side] = (q_end gt (vddc / 2)) - 2 * (q_end lt -0.5)
   destroy all
 end
@@ -98,9 +100,9 @@ if bracketed
     let dlb_level = vddc - middle / 2
     alter vdl dc = $&dl_level
     alter vdlb dc = $&dlb_level
-    tran 60p 3n
+    tran 60p 4n
     let q_end = -1
-    meas tran q_end find v(q) at=2.5n
+    meas tran q_end find v(q) at=3.5n
     if q_end lt -0.5
       let bracketed = 0
       break

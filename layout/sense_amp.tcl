@@ -3,17 +3,25 @@ set sense_amp_sizes {
     in_dl          nmos  8     0.5   1  4  {von dl common}
     in_dlb         nmos  8     0.5   1  4  {vop dlb common}
     in_dummy       nmos  4     0.5   1  2  {vss vss vss}
-    load_p         rppd  1     32    1  4  {vdd vop}
-    load_n         rppd  1     32    1  4  {vdd von}
-    load_dummy_l   rppd  1     8     1  1  {vss vss}
-    load_dummy_r   rppd  1     8     1  1  {vss vss}
+    load_p         rppd  1     28    1  4  {vdd vop}
+    load_n         rppd  1     28    1  4  {vdd von}
+    load_dummy_l   rppd  1     7     1  1  {vss vss}
+    load_dummy_r   rppd  1     7     1  1  {vss vss}
     tail_bias      nmos  7.5   2     1  3  {common nbias vss}
     tail_switched  nmos  7.5   2     1  3  {common switched vss}
     tail_dummy     nmos  10    2     1  4  {vss vss vss}
     margin_p       pmos  0.5   0.13  1  1  {marginb margin vdd}
     margin_n       nmos  0.3   0.13  1  1  {marginb margin vss}
-    pass           nmos  0.5   0.13  1  1  {switched marginb nbias}
-    off            nmos  0.5   0.13  1  1  {switched margin vss}
+    pass_pa        pmos  1     0.13  1  1  {pass_mid margin vdd}
+    pass_pb        pmos  1     0.13  1  1  {pass_on off_on pass_mid}
+    pass_na        nmos  0.3   0.13  1  1  {pass_on margin vss}
+    pass_nb        nmos  0.3   0.13  1  1  {pass_on off_on vss}
+    off_pa         pmos  1     0.13  1  1  {off_mid marginb vdd}
+    off_pb         pmos  1     0.13  1  1  {off_on pass_on off_mid}
+    off_na         nmos  0.3   0.13  1  1  {off_on marginb vss}
+    off_nb         nmos  0.3   0.13  1  1  {off_on pass_on vss}
+    pass           nmos  0.5   0.13  1  1  {switched pass_on nbias}
+    off            nmos  0.5   0.13  1  1  {switched off_on vss}
     sa_tail        nmos  4.5   0.13  1  1  {sa_common sae vss}
     sa_inp         nmos  18    0.3   2  2  {sa_p vop sa_common}
     sa_inn         nmos  18    0.3   2  2  {sa_n von sa_common}
@@ -43,16 +51,16 @@ set sense_amp_sizes {
     out_n          nmos  0.5   0.13  1  1  {q heldb vss}
     cap_vop        cap   5.1   5.1   1  1  {vop vss}
     cap_von        cap   5.1   5.1   1  1  {von vss}
-    ptap           ptap  0.46  2     1  12 vss
-    ntap           ntap  1     2     1  4  vdd
+    ptap           ptap  0.46  2     1  14 vss
+    ntap           ntap  1     2     1  6  vdd
 }
 
 set sense_amp_ports {dl dlb sae nbias margin q vop von vdd vss}
-set sense_amp_buses {sae nbias margin vdd vss}
+set sense_amp_buses {nbias vdd vss}
 
 # rows, bottom first: tail units in two rows, the common-centroid input
-# pair, the interdigitated loads, the latch, its pmos, then the sr latch
-# with the output and margin logic. The latch rows are mirror images about
+# pair, the interdigitated loads, the latch, its pmos, the sr latch with
+# the output inverter, then the margin switch. The latch rows are mirror images about
 # the axis with the two sides exchanged, and so are their wires
 set sense_amp_rows {
     {ptap.0 tail_dummy.0 tail_bias.0 tail_switched.0 tail_bias.1 tail_dummy.1 ptap.1}
@@ -63,8 +71,10 @@ set sense_amp_rows {
     {ptap.4 sa_inp.0 sa_inn.0 sa_tail sa_inp.1 sa_inn.1 ptap.5}
     {ptap.6 neutral_p sa_np sa_nn neutral_n ptap.7}
     {ntap.0 pre_p pre_outm sa_pp sa_pn pre_outp pre_n ntap.1}
-    {ptap.8 margin_n out_n set_nb set_na buffer_m_n buffer_p_n reset_na reset_nb pass off ptap.9}
-    {ntap.2 out_p set_pb set_pa buffer_m_p buffer_p_p reset_pa reset_pb margin_p ntap.3}
+    {ptap.8 out_n set_nb set_na buffer_m_n buffer_p_n reset_na reset_nb off ptap.9}
+    {ntap.2 out_p set_pb set_pa buffer_m_p buffer_p_p reset_pa reset_pb pass_pa ntap.3}
+    {ptap.10 margin_n pass_na pass_nb off_na off_nb pass ptap.11}
+    {ntap.4 margin_p pass_pb off_pa off_pb ntap.5}
 }
 
 set sense_amp_pairs {{vop von} {outm outp} {sa_p sa_n} {set reset} {dl dlb} {held heldb}}

@@ -25,10 +25,12 @@ for {set i 0} {$i < $amplifiers} {incr i} {
 }
 set right [expr {$start + $amplifiers * $pitch}]
 
-# supplies, sense enable, margin and the bias line run along the bottom on Metal4
+# supplies and the bias line run along the bottom on Metal4, sense enable
+# and margin across the middle of their own trunks, which keeps sae short
 set level 0.8
 foreach net $buses {
     set drops {}
+    set x1 0.2
     if {[dict exists [dict get $bias trunks] $net]} {
         lappend drops [expr {$margin + [dict get $bias trunks $net]}]
     }
@@ -37,10 +39,17 @@ foreach net $buses {
             lappend drops [expr {$start + $margin + $i * $pitch + [dict get $amp trunks $net]}]
         }
     }
-    rows::rect metal4 0.2 [expr {$level - 0.25}] [expr {$right - 0.2}] [expr {$level + 0.25}]
-    foreach x $drops {rows::via via3 $x $level}
-    dict set bus_level $net $level
-    set level [expr {$level + 1.0}]
+    if {$net in $sense_amp_buses || [dict exists [dict get $bias trunks] $net]} {
+        set y $level
+        set level [expr {$level + 1.0}]
+    } else {
+        lassign [dict get $amp trunk_span $net] y1 y2
+        set y [rows::snap [expr {($y1 + $y2) / 2}]]
+        set x1 [expr {$start - 1.5}]
+    }
+    rows::rect metal4 $x1 [expr {$y - 0.25}] [expr {$right - 0.2}] [expr {$y + 0.25}]
+    foreach x $drops {rows::via via3 $x $y}
+    dict set bus_level $net [list $x1 $y]
 }
 
 # ports in the order of the schematic
@@ -60,9 +69,9 @@ foreach port $ports {
         box [rows::snap [expr {$x - 0.15}]]um [rows::snap [expr {$y - 0.3}]]um [rows::snap [expr {$x + 0.15}]]um [rows::snap [expr {$y + 0.3}]]um
         label $port c metal3
     } else {
-        set y [dict get $bus_level $port]
-        rows::rect metal4 0.2 [expr {$y - 0.25}] 1.2 [expr {$y + 0.25}]
-        box 0.2um [rows::snap [expr {$y - 0.25}]]um 1.2um [rows::snap [expr {$y + 0.25}]]um
+        lassign [dict get $bus_level $port] x1 y
+        set x2 [expr {$x1 + 1.0}]
+        box [rows::snap $x1]um [rows::snap [expr {$y - 0.25}]]um [rows::snap $x2]um [rows::snap [expr {$y + 0.25}]]um
         label $port c metal4
     }
     port make $index

@@ -20,15 +20,17 @@ xamp7 dl7 dlb7 sae nbias margin q7 vop7 von7 vdd vss sense_amp
 
 * input pair, N = 3 (each device carries 3 Ib), 4 um2 each and l 0.5u as M1.
 * W/L 16 = N*(IC1/ICx)*W1/L1 with the extractor's M1 (W1/L1 96, IC1 0.10 at tt),
-* so ICx is 1.9. gds*R is about 0.2 at tt, which the gmid testbench removes
+* so ICx is 1.9. gds*R is about 0.17 at tt, which the gmid testbench removes
 xin_dl von dl common vss sg13_lv_nmos w=8u l=0.5u ad=2.32p as=2.32p pd=16.58u ps=16.58u
 xin_dlb vop dlb common vss sg13_lv_nmos w=8u l=0.5u ad=2.32p as=2.32p pd=16.58u ps=16.58u
 
-* rppd loads, about 8.3 kohm. ID*R near 0.2 V gives the most gain at ff_hot (2.0):
-* more drop puts the pair in triode there, because its gates sit at VDD
-xload_p vdd vop vss rppd w=1u l=32u
-xload_n vdd von vss rppd w=1u l=32u
-* mim, 40 fF each: halves the latch's kickback onto vop and von (time constant about 0.4 ns)
+* rppd loads, about 7.3 kohm
+* The pair's gates sit at VDD, so its drain-source voltage is VGS - ID*R. A drop
+* of 0.17 V at tt leaves 0.15 V across the pair at ff with high-side resistors,
+* where VGS is least and R most.
+xload_p vdd vop vss rppd w=1u l=28u
+xload_n vdd von vss rppd w=1u l=28u
+* mim, 40 fF each: halves the latch's kickback onto vop and von
 xcap_vop vop vss cap_cmim w=5.1u l=5.1u
 xcap_von von vss cap_cmim w=5.1u l=5.1u
 
@@ -40,11 +42,21 @@ xtail4 common switched vss vss sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5
 xtail5 common switched vss vss sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u
 xtail6 common switched vss vss sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u
 
-* margin switch: the pass device opens before the pull-down can load nbias
+* margin switch, break before make
+* Cross-coupled nor gates drive the pass device and the pull-down, so neither
+* turns on before the other's gate is low and nbias is never shorted.
 xmargin_p marginb margin vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 xmargin_n marginb margin vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-xpass switched marginb nbias vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xoff switched margin vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xpass_pa pass_mid margin vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xpass_pb pass_on off_on pass_mid vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xpass_na pass_on margin vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xpass_nb pass_on off_on vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xoff_pa off_mid marginb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xoff_pb off_on pass_on off_mid vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xoff_na off_on marginb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xoff_nb off_on pass_on vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xpass switched pass_on nbias vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xoff switched off_on vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * strongarm latch, precharged high while sae is low
 xsa_tail sa_common sae vss vss sg13_lv_nmos w=4.5u l=0.13u ad=1.305p as=1.305p pd=9.58u ps=9.58u
