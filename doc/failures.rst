@@ -113,3 +113,6 @@ Late decisions in the first drawn row
 
 Offset from sense enable's coupling
    In the narrower row every sample sat low: the first 14 samples at tt (``signoff run signoff/sense_row.toml -j 2``, stopped there) read -11.0 to -3.7 mV, about -7.5 mV on average. Sense enable coupled 2.7 fF to vop but 0.6 fF to von, and its 1.2 V step reached the two preamplifier outputs unequally just as the latch fired. The latch rows are now drawn as mirror images with the two sides exchanged, the nets of each pair get mirrored trunks and tracks of equal length, their tracks are nested so that both see the same neighbours, and sense enable runs on the axis. Samples 1 to 4, rerun the same way, then read -3.6, 0.3, -1.1 and 4.7 mV.
+
+No decision by 2.5 ns at ss_cold
+   At ss_cold all 30 samples of ``signoff sim signoff/sense_row.toml offset --corner ss_cold -j 2`` gave no figure, because q had not fallen at 2.5 ns even for a split of -60 mV. Sense enable carried 210 fF of wire, mostly its trunks from the buses at the bottom of the row, and the bench's sg13g2_buf_4 raised it in about 0.8 ns. Sense enable and margin now run across the middle of their own trunks, which brings sae to 88 fF. The bench drives sae through sg13g2_buf_8, whose pull-up is close to that of the timing block's NOR, and reads q at 3.5 ns, so its figure is the static offset. In sample 1 of that run, rerun by hand at -60 mV, the latch then decides at about 1.7 ns and q falls between 2.5 and 3.0 ns, against about 1.5 and 2.0 ns for the schematic row.

@@ -15,11 +15,12 @@ Row               Devices                                          Arrangement
 ================  ===============================================  ==========================================
 1, 2              six tail units (2.5/2 um), four dummies          two rows of three units between dummies, bias and switched units alternating
 3                 input pair, four 2/0.5 um fingers a side         ABBAABBA common centroid, a dummy at each end
-4                 rppd loads, four 8 um segments a side            interdigitated, a dummy at each end
+4                 rppd loads, four 7 um segments a side            interdigitated, a dummy at each end
 5                 latch input devices and latch tail               mirror images with the sides exchanged, tail on the axis
 6                 neutralising and cross-coupled NMOS              mirror images with the sides exchanged
 7                 latch PMOS and precharge                         mirror images with the sides exchanged
-8, 9              SR latch, its buffers, output inverter, margin   NMOS row under its PMOS row
+8, 9              SR latch, its buffers, output inverter           NMOS row under its PMOS row
+10, 11            break-before-make margin switch                  NMOS row under its PMOS row
 above             two 5.1 um cap_cmim output capacitors            side by side, one each side of the axis
 ================  ===============================================  ==========================================
 
@@ -37,18 +38,18 @@ The extractor's unit devices (6/0.5 um) stand in five rows: the series units of 
 Top level
 ---------
 
-Metal4 buses along the bottom of the row carry vss, vdd, sae, margin, nbias and vdds to the trunks of every cell. The ports are labelled in sense_row in the order of the schematic.
+Metal4 buses along the bottom of the row carry vss, vdd, nbias and vdds to the trunks of every cell. The sae and margin buses cross the amplifiers at the middle of their own trunks, which keeps sense enable at about 88 fF of wire. The ports are labelled in sense_row in the order of the schematic.
 
-===================  =======  ===========================================
-Port                 Layer    Function
-===================  =======  ===========================================
-dl0-dl7, dlb0-dlb7   Metal3   data lines from the column multiplexer
-sae                  Metal4   sense enable
-margin               Metal4   halves the tail current when high
-q0-q7                Metal3   read data
-vop0-vop7, von0-von7 Metal3   preamplifier outputs, for testbench probes and injection
-vdd, vdds, vss       Metal4   supply, start-up supply, ground
-===================  =======  ===========================================
+======================  =======  ===========================================
+Port                    Layer    Function
+======================  =======  ===========================================
+dl0-dl7, dlb0-dlb7      Metal3   data lines from the column multiplexer
+sae                     Metal4   sense enable
+margin                  Metal4   halves the tail current when high
+q0-q7                   Metal3   read data
+vop0-vop7, von0-von7    Metal3   preamplifier outputs, for testbench probes and injection
+vdd, vdds, vss          Metal4   supply, start-up supply, ground
+======================  =======  ===========================================
 
 Building
 --------
