@@ -3,6 +3,7 @@ biorix gmid: input-pair gm/ID at balance, corrected for the load, against its de
 .csparam vddc={vdd}
 .csparam gmid_design={gmid_t_design}
 .param vdiff=0 iinject=0 gates_on=1 margin=0
+.include benches/row_nodeset.inc
 
 vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}
@@ -41,8 +42,6 @@ xbuffer_sae sae sae_source vdrive 0 sg13g2_buf_1
 vmargin margin_source 0 {margin*vdd}
 xbuffer_margin margin margin_source vdrive 0 sg13g2_buf_1
 
-* start the operating point with the sr latch decided, so it draws no crowbar current
-.nodeset v(xrow.xamp3.held)=0 v(xrow.xamp3.heldb)=1
 
 * output load: a kit flip-flop input and 10 fF
 xload_ff load_q load_qb clk_low q vdrive vdrive 0 sg13g2_dfrbp_1

@@ -1,6 +1,7 @@
 biorix noise: input-referred noise of the preamplifier and the latch, an estimate from .noise
 .csparam vddc={vdd}
 .param vgate=1.0
+.include benches/row_nodeset.inc
 
 vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}

@@ -1,5 +1,6 @@
 biorix offset: decision threshold of one amplifier of the sense-amplifier row by bisection on the input split
 .csparam vddc={vdd}
+.include benches/row_nodeset.inc
 
 vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}
@@ -7,12 +8,14 @@ vdrive vdrive 0 {vdd}
 * amplifier 3 is read; the other seven see precharged data lines, as in a read
 xrow dl0 dl1 dl2 dl dl4 dl5 dl6 dl7 dlb0 dlb1 dlb2 dlb dlb4 dlb5 dlb6 dlb7 sae margin
 + q0 q1 q2 q q4 q5 q6 q7 vop0 vop1 vop2 vop3 vop4 vop5 vop6 vop7
-+ von0 von1 von2 von3 von4 von5 von6 von7 vdd vdd 0 sense_row
++ von0 von1 von2 von3 von4 von5 von6 von7 nbias vdd vdd 0 sense_row
 
-* data lines through a kit resistor and the bitline's 50 fF
+* data lines through a kit resistor and the bitline's 50 fF. Search source:
+* a static voltage in series with dl, the split of the read
 vdl dl_source 0 {vdd}
+vsplit dl_shifted dl_source 0
 vdlb dlb_source 0 {vdd}
-xrdl dl_source dl 0 rppd w=1u l=10u
+xrdl dl_shifted dl 0 rppd w=1u l=10u
 xrdlb dlb_source dlb 0 rppd w=1u l=10u
 cdl dl 0 50f
 cdlb dlb 0 50f
@@ -45,9 +48,9 @@ xrdlb7 vdrive dlb7 0 rppd w=1u l=10u
 cdl7 dl7 0 50f
 cdlb7 dlb7 0 50f
 
-* sense enable at 1 ns, margin low, through kit buffers; sae's buffer has
+* sense enable at 0.3 ns, margin low, through kit buffers; sae's buffer has
 * about the pull-up of the timing block's nor, which drives the whole row
-vsae sae_source 0 pwl(0 0 1n 0 1.1n {vdd})
+vsae sae_source 0 pwl(0 0 0.3n 0 0.4n {vdd})
 xbuffer_sae sae sae_source vdrive 0 sg13g2_buf_8
 vmargin margin_source 0 0
 xbuffer_margin margin margin_source vdrive 0 sg13g2_buf_1
@@ -64,63 +67,114 @@ cq5 q5 0 10f
 cq6 q6 0 10f
 cq7 q7 0 10f
 
-.save v(q)
+
+.save v(vop3) v(von3) v(xrow.xamp3.outp) v(xrow.xamp3.outm)
 
 .control
-* decision read at 3.5 ns, well after q settles at every corner, so that the
-* figure is the static offset; dl above dlb for a positive split
-let low = -0.06
-let high = 0.06
-let verdict = vector(2)
+let half = 0.5 * vddc
+let valid = 1
+let run = 0
+let search = 0
+let strength = 0
+let last_search = 0
+let last_strength = 0
+let right = 0
+let right_strength = 0
+let right_weight = 0
+let have_right = 0
+let wrong = 0
+let wrong_strength = 0
+let wrong_weight = 0
+let have_wrong = 0
+let side = 0
+let balance_kept = 1
 
-foreach side 0 1
-  if $side eq 0
-    let split = low
-  else
-    let split = high
-  end
-  let dl_level = vddc + split / 2
-  let dlb_level = vddc - split / 2
-  alter vdl dc = $&dl_level
-  alter vdlb dc = $&dlb_level
-  tran 60p 4n
-  let q_end = -1
-  meas tran q_end find v(q) at=3.5n
-  let verdict[$side] = (q_end gt (vddc / 2)) - 2 * (q_end lt -0.5)
+* the preamplifier's balance, where vop and von cross, starts the search; it
+* is interpolated from operating points 5 mV either side of zero
+let output_low = 0
+let output_high = 0
+alter vsplit dc = -0.005
+op
+let output_low = v(vop3) - v(von3)
+destroy all
+alter vsplit dc = 0.005
+op
+let output_high = v(vop3) - v(von3)
+destroy all
+let valid = (output_high gt output_low)
+let balance_kept = -0.005 - 0.01 * output_low / (output_high - output_low + 1e-9 * (output_high eq output_low))
+let search = balance_kept
+
+* Decision strength: outp - outm where the first latch output falls through
+* half the supply, positive when dl reads above dlb and monotonic in the split.
+* Its zero is found in three reads: at the balance, 3 mV toward the zero, then
+* a secant or regula falsi step, whose strength is within 1 % of the first read's
+* on the test cases tried; the figure interpolates between the last reads.
+stop when v(xrow.xamp3.outp) < $&half
+stop when v(xrow.xamp3.outm) < $&half
+while valid and (run lt 3)
+  alter vsplit dc = $&search
+  tran 50p 3n
+  let gap = v(xrow.xamp3.outp) - v(xrow.xamp3.outm)
+  let cross_p = 10
+  let cross_m = 10
+  let strength_p = 10
+  let strength_m = 10
+  meas tran cross_p when v(xrow.xamp3.outp)=$&half fall=1
+  meas tran cross_m when v(xrow.xamp3.outm)=$&half fall=1
+  meas tran strength_p find gap when v(xrow.xamp3.outp)=$&half fall=1
+  meas tran strength_m find gap when v(xrow.xamp3.outm)=$&half fall=1
+  let valid = (cross_p lt 5) or (cross_m lt 5)
+  let strength = strength_p * (cross_p le cross_m) + strength_m * (cross_m lt cross_p)
   destroy all
+
+  * bracket, halving the weight of an end kept twice in a row
+  if strength gt 0
+    let right = search
+    let right_strength = strength
+    let right_weight = strength
+    let have_right = 1
+    if side eq 1
+      let wrong_weight = wrong_weight / 2
+    end
+    let side = 1
+  else
+    let wrong = search
+    let wrong_strength = strength
+    let wrong_weight = strength
+    let have_wrong = 1
+    if side eq -1
+      let right_weight = right_weight / 2
+    end
+    let side = -1
+  end
+
+  * next split
+  if have_right and have_wrong
+    let next = right + (wrong - right) * right_weight / (right_weight - wrong_weight)
+  else
+    if run eq 0
+      let next = search - 0.003 * ((strength gt 0) - (strength le 0))
+    else
+      let slope = (strength - last_strength) / (search - last_search)
+      let valid = valid and (slope gt 0)
+      let next = search - strength / (slope + 1e-3 * (slope le 0))
+    end
+  end
+  let last_search = search
+  let last_strength = strength
+  let search = next
+  let run = run + 1
 end
 
-* the threshold must lie between the two ends
-let bracketed = (verdict[0] eq 0) and (verdict[1] eq 1)
-if bracketed
-  let step = 0
-  while step lt 10
-    let middle = (low + high) / 2
-    let dl_level = vddc + middle / 2
-    let dlb_level = vddc - middle / 2
-    alter vdl dc = $&dl_level
-    alter vdlb dc = $&dlb_level
-    tran 60p 4n
-    let q_end = -1
-    meas tran q_end find v(q) at=3.5n
-    if q_end lt -0.5
-      let bracketed = 0
-      break
-    end
-    if q_end gt (vddc / 2)
-      let high = middle
-    else
-      let low = middle
-    end
-    destroy all
-    let step = step + 1
-  end
-end
-if bracketed
-  let offset_mv = 1000 * (low + high) / 2
+* the offset is the zero of the strength between the last reads on each side
+if valid and have_right and have_wrong
+  let offset_mv = 1000 * (right + (wrong - right) * right_strength / (right_strength - wrong_strength))
+  let balance_mv = 1000 * balance_kept
+  echo "balance_mv = $&balance_mv"
   echo "offset_mv = $&offset_mv"
 else
-  echo "offset: threshold not bracketed within 60 mV or a decision failed, no figure"
+  echo "offset: no balance in the sweep, a read did not decide, or three reads did not bracket the threshold, no figure"
 end
 .endc
 .end

@@ -1,5 +1,6 @@
 biorix preamp: operating point and gain of one preamplifier at balance
 .csparam vddc={vdd}
+.include benches/row_nodeset.inc
 
 vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}

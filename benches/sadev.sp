@@ -1,5 +1,6 @@
 biorix sadev: one sense amplifier reads both values with a 60 mV split
 .csparam vddc={vdd}
+.include benches/row_nodeset.inc
 
 vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}

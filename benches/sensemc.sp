@@ -1,5 +1,6 @@
 biorix sensemc: sensing margin of one sampled sense amplifier under the read's own timing
 .csparam vddc={vdd}
+.include benches/row_nodeset.inc
 
 * supplies, the slice's own and the drivers'
 vdd vdd 0 {vdd}
@@ -15,7 +16,7 @@ xbuffer_low tied_low low_source vdrive 0 sg13g2_buf_1
 
 * timing path and a copy of the row driver, its address inputs settled
 xtiming clk tied_high tied_low clki pre_b wlen weq sae nbias vdd 0 replica_timing
-xrow wl vdd vdd wlen vdd 0 replica_driver
+xdriver wl vdd vdd wlen vdd 0 replica_driver
 
 * the selected column of 16 cells and the other column of the pair
 xcell0 bl blb wl vdd 0 bitcell
@@ -50,7 +51,7 @@ xwl_gates 0 wl 0 0 sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0
 * the largest value that still reads 0 is the sample's margin in split.
 vsearch dl_sense dl 0
 * the sense-amplifier row, amplifier 3 on this column, the others at balance
-xsense dl_other dl_other dl_other dl_sense dl_other dl_other dl_other dl_other
+xrow dl_other dl_other dl_other dl_sense dl_other dl_other dl_other dl_other
 + dl_other dl_other dl_other dlb dl_other dl_other dl_other dl_other sae tied_low
 + q0 q1 q2 q q4 q5 q6 q7
 + vop0 vop1 vop2 vop vop4 vop5 vop6 vop7
@@ -91,7 +92,7 @@ cq q 0 10f
 .ic v(xcell13.q)={vdd} v(xcell13.qb)=0 v(xcell14.q)={vdd} v(xcell14.qb)=0
 .ic v(xcell15.q)={vdd} v(xcell15.qb)=0 v(xcell_odd.q)={vdd} v(xcell_odd.qb)=0
 
-.save v(sae) v(dl) v(dlb) v(vop) v(von) v(xsense.xamp3.outp) v(xsense.xamp3.outm)
+.save v(sae) v(dl) v(dlb) v(vop) v(von) v(xrow.xamp3.outp) v(xrow.xamp3.outm)
 
 .control
 let half = 0.5 * vddc
@@ -118,20 +119,20 @@ let side = 0
 * zero is found in four reads: the first at zero, the second at 1.1 times the size
 * of the preamplifier's output at sense enable in the first, then secant or regula
 * falsi (Illinois) steps.
-stop when v(xsense.xamp3.outp) < $&half
-stop when v(xsense.xamp3.outm) < $&half
+stop when v(xrow.xamp3.outp) < $&half
+stop when v(xrow.xamp3.outm) < $&half
 while valid and (run lt 4)
   alter vsearch dc = $&search
   tran 72p 3.5n
-  let gap = v(xsense.xamp3.outm) - v(xsense.xamp3.outp)
+  let gap = v(xrow.xamp3.outm) - v(xrow.xamp3.outp)
   let cross_p = 10
   let cross_m = 10
   let strength_p = 10
   let strength_m = 10
-  meas tran cross_p when v(xsense.xamp3.outp)=$&half fall=1
-  meas tran cross_m when v(xsense.xamp3.outm)=$&half fall=1
-  meas tran strength_p find gap when v(xsense.xamp3.outp)=$&half fall=1
-  meas tran strength_m find gap when v(xsense.xamp3.outm)=$&half fall=1
+  meas tran cross_p when v(xrow.xamp3.outp)=$&half fall=1
+  meas tran cross_m when v(xrow.xamp3.outm)=$&half fall=1
+  meas tran strength_p find gap when v(xrow.xamp3.outp)=$&half fall=1
+  meas tran strength_m find gap when v(xrow.xamp3.outm)=$&half fall=1
   let valid = (cross_p lt 5) or (cross_m lt 5)
   let strength = strength_p * (cross_p le cross_m) + strength_m * (cross_m lt cross_p)
   if run eq 0

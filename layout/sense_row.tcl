@@ -57,7 +57,7 @@ set ports {}
 foreach base {dl dlb} {for {set i 0} {$i < $amplifiers} {incr i} {lappend ports $base$i}}
 lappend ports sae margin
 foreach base {q vop von} {for {set i 0} {$i < $amplifiers} {incr i} {lappend ports $base$i}}
-lappend ports vdd vdds vss
+lappend ports nbias vdd vdds vss
 
 set index 1
 foreach port $ports {

@@ -2,8 +2,7 @@ gmid sweep: unit device at tt and 27 C, and the input pair's operating point
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include ../../spice/sense_bias.sp
-.include ../../spice/sense_amp.sp
+.include ../../spice/sense_row.sp
 .temp 27
 .param vdd=1.2
 

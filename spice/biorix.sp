@@ -21,7 +21,7 @@ xcolumns bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 * sensing
 xsense dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dlb0 dlb1 dlb2 dlb3 dlb4 dlb5 dlb6 dlb7 sae margin
 + q0 q1 q2 q3 q4 q5 q6 q7 vop0 vop1 vop2 vop3 vop4 vop5 vop6 vop7
-+ von0 von1 von2 von3 von4 von5 von6 von7 vdd vdd vss sense_row
++ von0 von1 von2 von3 von4 von5 von6 von7 nbias vdd vdd vss sense_row
 
 * estimated wire loads between blocks
 cw_clki clki vss 25f
@@ -30,6 +30,7 @@ cw_wlen wlen vss 15f
 cw_weq weq vss 10f
 cw_sae sae vss 25f
 cw_margin margin vss 15f
+cw_nbias nbias vss 25f
 
 * data-line fan-out from the column-pair pitch (about 6 um, two of the kit's
 * sram bitcells) to the amplifier pitch of 20.2 um: up to 60 um at 0.15 fF/um

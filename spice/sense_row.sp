@@ -1,10 +1,11 @@
 * the drawn sense-amplifier row: eight amplifiers at their own pitch and the
-* bias at the left end. Its wires are extracted, so it carries no wire estimates
+* bias at the left end. Its wires are extracted, so it carries no wire estimates.
+* nbias leaves the row for the replica's copy of the input pair
 .subckt sense_row dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7
 + dlb0 dlb1 dlb2 dlb3 dlb4 dlb5 dlb6 dlb7 sae margin
 + q0 q1 q2 q3 q4 q5 q6 q7
 + vop0 vop1 vop2 vop3 vop4 vop5 vop6 vop7
-+ von0 von1 von2 von3 von4 von5 von6 von7 vdd vdds vss
++ von0 von1 von2 von3 von4 von5 von6 von7 nbias vdd vdds vss
 xbias nbias vdds vdd vss sense_bias
 xamp0 dl0 dlb0 sae nbias margin q0 vop0 von0 vdd vss sense_amp
 xamp1 dl1 dlb1 sae nbias margin q1 vop1 von1 vdd vss sense_amp
