@@ -6,7 +6,7 @@ CONFIG := signoff/biorix.toml
 
 generated := spice/array.sp benches/read.sp benches/pattern.sp benches/row_nodeset.inc benches/gmid_design.inc
 
-.PHONY: all layout check-generated test read signoff clean
+.PHONY: all layout check-generated test read signoff crossings noise clean
 
 all: $(generated) layout
 
@@ -39,6 +39,14 @@ test:
 # one read at the typical corner: access time and bitline split
 read: all
 	$(SIGNOFF) sim $(CONFIG) read --corner tt --at temp=27 | grep -E '^row (read_access|bitline_split|function_corners|read_supply_current),'
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: all
+	$(TCLSH) scripts/crossings.tcl
+
+# the noise estimate of the preamplifier and latch, outside CI
+noise: all
+	$(SIGNOFF) sim crossings/biorix.toml noise --corner tt,ss_cold,ff_hot
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

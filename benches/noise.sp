@@ -53,6 +53,18 @@ vrdc rdc_source 0 0.1
 xrdc rdc_source 0 0 rppd w=1u l=10u
 
 .control
+* values kept across analyses are made before the first one, because reset
+* and later plots drop the vectors of earlier ones
+let kelvin = 0
+let r_ohm = 0
+let balance = 0
+let settled = 0
+let rppd_ratio = 0
+let preamp_gain = 0
+let preamp_out = 0
+let decide = -1
+let half = 0.5 * vddc
+
 op
 let kelvin = v(kelvin)
 let r_ohm = 0.1 / abs(i(vrdc))
@@ -64,8 +76,7 @@ reset
 * rppd thermal noise
 noise v(rtest) vrtest dec 10 1k 10k
 setplot previous
-let rppd_density = onoise_spectrum[0]
-let rppd_ratio = rppd_density / sqrt(4 * 1.380649e-23 * kelvin * r_ohm)
+let rppd_ratio = onoise_spectrum[0] / sqrt(4 * 1.380649e-23 * kelvin * r_ohm)
 
 * preamplifier: output noise over its whole band, sampled at sense enable
 ac lin 1 1k 1k
@@ -74,10 +85,10 @@ noise v(vop0,von0) vdl dec 20 1k 100G
 let preamp_out = onoise_total
 
 * decision time of the latch, sense enable to q in the second read
-tran 20p 5.5n
-let half = 0.5 * vddc
-let decide = -1
-meas tran decide trig v(sae) val=$&half rise=2 targ v(q0) val=$&half rise=1 td=3.9n
+tran 20p 8n
+let decide_time = -1
+meas tran decide_time trig v(sae) val=$&half rise=2 targ v(q0) val=$&half rise=1 td=3.9n
+let decide = decide_time
 
 * latch input pair: two devices, over the band its integration leaves open
 if decide gt 0

@@ -395,12 +395,32 @@ proc kitrules::check {path top} {
     join $lines \n
 }
 
+# the netlist simulated for the same cell must define it, so the figures
+# cannot belong to another layout than the one signed off
+proc kitrules::same_cell {netlist top} {
+    if {![file readable $netlist]} {
+        error "cannot read netlist $netlist"
+    }
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -nocase -line "^\\.subckt\\s+$top\\s" $text]} {
+        error "netlist $netlist does not define $top"
+    }
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh kit_rules.tcl LAYOUT.gds TOPCELL"
+    if {[llength $argv] ni {2 3}} {
+        puts stderr "usage: tclsh kit_rules.tcl LAYOUT.gds TOPCELL ?NETLIST?"
         exit 2
     }
-    if {[catch {kitrules::check {*}$argv} result]} {
+    lassign $argv layout top netlist
+    if {[catch {
+        if {$netlist ne ""} {
+            kitrules::same_cell $netlist $top
+        }
+        kitrules::check $layout $top
+    } result]} {
         puts stderr "kit_rules: $result"
         exit 1
     }

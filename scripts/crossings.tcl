@@ -1,5 +1,5 @@
-# Runs each block's shortest bench at every corner of the crossings
-# configuration, outside CI, and gathers the rows that signoff prints.
+# Runs each block's shortest bench once, nominal (no mismatch samples), at every
+# corner of the crossings configuration, outside CI, and gathers what signoff prints.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -42,7 +42,7 @@ set failed 0
 foreach {corner temp} [corners $config] {
     set out build/crossings/$corner
     set command [list signoff sim $config {*}$benches --corner $corner --at temp=$temp \
-        --out $out -j $jobs]
+        --samples 0 --out $out -j $jobs]
     puts "== $corner: [join $command]"
     set code [catch {exec {*}$command 2>@1} output]
     set log [open build/crossings/$corner.log w]

@@ -251,6 +251,26 @@ test command-3 {a missing top cell exits 1} -body {
     lindex [command [beside command_cell 8 0.23] nocell] 0
 } -result 1
 
+test command-4 {a netlist that defines the cell is accepted} -body {
+    set netlist [file join $::scratch top.spice]
+    set channel [open $netlist w]
+    puts $channel ".subckt top a b\n.ends"
+    close $channel
+    lindex [command [beside command_netlist 8 0.23] top $netlist] 0
+} -result 0
+
+test command-5 {a netlist of another cell fails} -body {
+    set netlist [file join $::scratch other.spice]
+    set channel [open $netlist w]
+    puts $channel ".subckt nocell a b\n.ends"
+    close $channel
+    lindex [command [beside command_other 8 0.23] top $netlist] 0
+} -result 1
+
+test command-6 {a missing netlist fails} -body {
+    lindex [command [beside command_nonet 8 0.23] top [file join $::scratch none.spice]] 0
+} -result 1
+
 # EXTBlock over rppd
 
 test extblock-1 {the poly under a PolyRes marker is blocked, grown by 0.18 um} -body {
