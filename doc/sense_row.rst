@@ -55,3 +55,20 @@ Building
 --------
 
 ``make layout`` runs Magic in batch on layout/sense_row.tcl, which writes build/layout/sense_row_magic.gds. The GDS is written before any other command that could drop the pSD over the resistor bodies. layout/extblock.tcl then adds EXTBlock over every rppd, which Magic leaves out, and writes build/layout/sense_row.gds, the file that is signed off. The device sizes of each cell are in one table at the top of its script, and the rows below it name the units in their order. ``klayout -zz -r layout/picture.py`` draws the picture above from the built GDS.
+
+Verification
+------------
+
+``signoff run signoff/sense_row.toml -j 2`` judges the row on its GDS and on the netlist extracted from it (capacitance only), and ends SIGNOFF PASS. The kit's DRC deck finds no violation, LVS matches 433 devices and 45 ports, and the extraction holds 2580 fF of wiring. The row's area is 24673 um2. The planted fault, one finger of the input pair on the other device's drain, is caught by LVS.
+
+The offset of amplifier 3 is found by bisection in benches/offset.sp, with the other seven amplifiers on precharged data lines. Mismatch samples run at tt in the sign-off, and ``signoff sim signoff/sense_row.toml offset --corner C -j 2`` gave the other two corners.
+
+=========  ==========  ===========  ============================
+Corner     Mean (mV)   Sigma (mV)   Mean -/+ 3 sigma (mV)
+=========  ==========  ===========  ============================
+tt         -0.96       3.22         -10.60 to 8.69
+ss_cold    -0.80       3.18         -10.36 to 8.75
+ff_hot     -2.03       3.49         -12.50 to 8.45
+=========  ==========  ===========  ============================
+
+The limit is 15 mV either way, from 30 samples.
