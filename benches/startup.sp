@@ -32,16 +32,16 @@ xbuffer_sae sae sae_source vdrive 0 sg13g2_buf_1
 vmargin margin_source 0 0
 xbuffer_margin margin margin_source vdrive 0 sg13g2_buf_1
 
-* reference: a second row on a steady supply, started by the operating
-* point, so its current is the corner's expected value without any start-up ramp
-vdd_reference vdd_reference 0 {vdd}
+* reference: a second row whose supply rises in 10 ns at the start. Started by
+* the operating point instead, at ff_hot -40 C, fs_hot 85 C and sf_hot -40 C it
+* settled at up to twice the current that both ramped rows reach
+vdd_reference vdd_reference 0 pwl(0 0 10n {vdd})
 xreference in_reference in_reference in_reference in_reference in_reference in_reference in_reference in_reference
 + in_reference in_reference in_reference in_reference in_reference in_reference in_reference in_reference sae margin
 + reference_q0 reference_q1 reference_q2 reference_q3 reference_q4 reference_q5 reference_q6 reference_q7
 + reference_vop0 reference_vop1 reference_vop2 reference_vop3 reference_vop4 reference_vop5 reference_vop6 reference_vop7
 + reference_von0 reference_von1 reference_von2 reference_von3 reference_von4 reference_von5 reference_von6 reference_von7 nbias_reference vdd_reference vdd_reference 0 sense_row
 xrreference vdd_reference in_reference 0 rppd w=1u l=10u
-.nodeset v(xreference.xbias.pg)={vdd-0.5} v(xreference.xbias.n1)=0.25 v(xreference.xbias.nc)=0.5 v(xreference.xbias.vg)=0.4 v(xreference.xbias.st)={vdd}
 
 * a third row on a steady supply, held in its zero-current state through the
 * operating point: the ramps alone can start the extractor, this one needs the injector
@@ -52,6 +52,7 @@ xzero in_zero in_zero in_zero in_zero in_zero in_zero in_zero in_zero
 + zero_vop0 zero_vop1 zero_vop2 zero_vop3 zero_vop4 zero_vop5 zero_vop6 zero_vop7
 + zero_von0 zero_von1 zero_von2 zero_von3 zero_von4 zero_von5 zero_von6 zero_von7 nbias_zero vdd_zero vdd_zero 0 sense_row
 xrzero vdd_zero in_zero 0 rppd w=1u l=10u
+.ic v(xzero.xamp0.held)={vdd} v(xzero.xamp0.heldb)=0 v(xzero.xamp0.outp)={vdd} v(xzero.xamp0.outm)={vdd} v(xzero.xamp1.held)={vdd} v(xzero.xamp1.heldb)=0 v(xzero.xamp1.outp)={vdd} v(xzero.xamp1.outm)={vdd} v(xzero.xamp2.held)={vdd} v(xzero.xamp2.heldb)=0 v(xzero.xamp2.outp)={vdd} v(xzero.xamp2.outm)={vdd} v(xzero.xamp3.held)={vdd} v(xzero.xamp3.heldb)=0 v(xzero.xamp3.outp)={vdd} v(xzero.xamp3.outm)={vdd} v(xzero.xamp4.held)={vdd} v(xzero.xamp4.heldb)=0 v(xzero.xamp4.outp)={vdd} v(xzero.xamp4.outm)={vdd} v(xzero.xamp5.held)={vdd} v(xzero.xamp5.heldb)=0 v(xzero.xamp5.outp)={vdd} v(xzero.xamp5.outm)={vdd} v(xzero.xamp6.held)={vdd} v(xzero.xamp6.heldb)=0 v(xzero.xamp6.outp)={vdd} v(xzero.xamp6.outm)={vdd} v(xzero.xamp7.held)={vdd} v(xzero.xamp7.heldb)=0 v(xzero.xamp7.outp)={vdd} v(xzero.xamp7.outm)={vdd}
 .ic v(xzero.xbias.pg)={vdd} v(xzero.xbias.nc)=0 v(xzero.xbias.n1)=0 v(xzero.xbias.d3)=0 v(xzero.xbias.vg)=0 v(xzero.xbias.vr)=0 v(nbias_zero)=0
 
 .save i(vdd_row) i(vdds_row) i(vdd_reference) i(vdd_zero)

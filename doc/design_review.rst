@@ -41,7 +41,7 @@ The plan was reviewed before design work by reading it against the specification
      - A configuration of kind analog cannot include the locked limits of kind models, so DRC, LVS and the layout fault could never run.
      - blocks the check
      - The sense-amplifier row gets its own configuration of kind analog with its own locked limits, once drawn.
-     - not built yet: the row is not drawn, so this stays open in signoff/pending until its configuration runs DRC, LVS and extraction
+     - signoff/sense_row.toml (kind analog): DRC, LVS, extraction, row_offset_extracted, the kit-rule rows and the planted layout fault pair_finger_drain
    * - DR7
      - ff_hot. A start-up that keeps injecting settled quickly 55 to 60 % high and passed. A dead bias settled at once.
      - passes silently
@@ -90,5 +90,5 @@ The plan was reviewed before design work by reading it against the specification
    * - RV5
      - gmid bench at 27 C over the corners. The extractor's current ran from 5.32 to 8.56 uA and gm/ID·T/300 spread -7.8 to +8.1 %, where a constant current into the same bias diode held -1.5 to -0.2 %.
      - technique not shown
-     - FIX_RV5
+     - Not fixed. The departure was split into its causes (supply through the PMOS mirror, the mirror ratios, M9 in moderate inversion, the cascode's drain level) and three redesigns of the extractor were tried; the best held the corners to +4.1 and -3.3 % at 27 C but lost temperature tracking and slowed start-up (doc/gmid.rst, Extractor). gmid_tracking is met within 15 % and the miss stays listed in signoff/pending (ib_tracking).
      - row gmid_tracking at every corner and temperature; the gmid bench prints Ib over the unit's specific current at each corner

@@ -152,3 +152,30 @@ Offset from sense enable's coupling
 
 No decision by 2.5 ns at ss_cold
    At ss_cold all 30 samples of ``signoff sim signoff/sense_row.toml offset --corner ss_cold -j 2`` gave no figure, because q had not fallen at 2.5 ns even for a split of -60 mV. Sense enable carried 210 fF of wire, mostly its trunks from the buses at the bottom of the row, and the bench's sg13g2_buf_4 raised it in about 0.8 ns. Sense enable and margin now run across the middle of their own trunks, which brings sae to 88 fF. The bench drives sae through sg13g2_buf_8, whose pull-up is close to that of the timing block's NOR, and reads q at 3.5 ns, so its figure is the static offset. In sample 1 of that run, rerun by hand at -60 mV, the latch then decides at about 1.7 ns and q falls between 2.5 and 3.0 ns, against about 1.5 and 2.0 ns for the schematic row.
+
+Drawn row in the macro's benches
+--------------------------------
+
+Planted faults past the drawn row
+   The three circuit faults patched the schematic of the amplifier and the bias, but every bench that holds the row simulates its extraction, so a patch of the schematic alone changed nothing that a bench sees. Each patch now changes the layout script's device table too, and its fault rebuilds the layout. Schematic and layout still agree under each fault. Run by hand on a patched copy at tt, 27 C: tail_half gave no gmid figure (tail_ratio 1, gm/ID 19.4 % high), startup_gate_source and startup_stuck gave no settle_us.
+
+Faults rerun at every corner
+   A fault reruns its row at every corner and temperature that the row names, so the two start-up faults would have cost forty start-up runs and the tail fault fifteen gmid runs. Each fault now fails a row of the project's own at tt alone (bias_startup_typical, gmid_tracking_typical), beside the locked rows.
+
+Operating points in gmin stepping
+   Every operating point of a bench with the extracted row went through gmin stepping, about 900 of the 1,100 Newton iterations of one offset sample, and cost about three times the transient after it. The row's benches now include benches/row_nodeset.inc, guesses for every named net of the idle row at tt, and the same operating point takes about 30 iterations with no gmin stepping.
+
+Offset search a minute a sample
+   The bisection of the offset bench took twelve transients of 4 ns a sample, about 60 CPU seconds with the eight amplifiers of the extracted row against about 5 with one schematic amplifier, so the 240 offset samples of CI would have cost about four CPU hours. The search now starts from the preamplifier's balance, interpolated from two operating points, and takes three reads with a regula falsi on the latch's decision strength, each stopped when a latch output falls through half the supply: about 20 CPU seconds a sample (``signoff sim signoff/biorix.toml offset --corner tt --samples 0``). At tt the nominal figure is -1.42 mV both ways.
+
+Second read of the noise bench too soon
+   The noise bench's second read, 1.5 ns after the first ended, read a 20 mV split the wrong way at tt and ss_cold. Sense enable kicks both preamplifier outputs by about 0.33 V when it rises and above the supply when it falls, and they had not recovered. The second read now comes 4 ns after the first, as in a 10 ns cycle.
+
+Kit-rule figures not tied to the netlist
+   A command bench must read the netlist that signoff simulates, and the kit-rule script read only the GDS, so signoff judged its figures as not the circuit's. The script now takes the row's netlist too and fails unless it defines the layout's top cell.
+
+Time step too small at the first read
+   In the CI run of the commit that put the drawn row in the macro, the read deck at gear reltol 1e-3 stopped with 'timestep too small' on the bench's clock buffer at 11.2 to 12.2 ns, in the first read, at ss_cold 85 C and at tt with MARGIN high, so three rows had no figure there. With ``rshunt=1e12`` added to the deck's options, both runs read 64 bits (``signoff sim`` on a copy of the read deck, ss_cold 85 C and tt MARGIN high); abstol 1e-11 with vntol 1e-5, and gmin 1e-11, each still stopped at the same place. The whole-macro decks now carry rshunt=1e12, which leaks 1 pA a volt from each node.
+
+Start-up reference at twice the current
+   The start-up bench's reference row, started by the operating point on a steady supply, settled at 905 uA at ff_hot -40 C in the 100 us-ramp run against 423 uA for the ramped row, the row held at zero and the reference of the 10 ns-ramp run (also 517 against 413 uA at fs_hot 85 C and 323 against 266 uA at sf_hot -40 C), so three runs of bias_startup gave no figure. Both ramped starts and the injector's start from zero reach the lower current, so the operating point found another state of the row on a steady supply. Its cause was not found. The reference row's supply now rises in 10 ns, as in the runs that agreed, and the state that the operating point found stays an open item (signoff/pending, row_second_state).

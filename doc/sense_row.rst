@@ -38,7 +38,7 @@ The extractor's unit devices (6/0.5 um) stand in five rows: the series units of 
 Top level
 ---------
 
-Metal4 buses along the bottom of the row carry vss, vdd, nbias and vdds to the trunks of every cell. The sae and margin buses cross the amplifiers at the middle of their own trunks, which keeps sense enable at about 88 fF of wire. The ports are labelled in sense_row in the order of the schematic.
+Metal4 buses along the bottom of the row carry vss, vdd, nbias and vdds to the trunks of every cell. nbias is a port too, because the replica's copy of the input pair in the timing block takes its tail from it. The sae and margin buses cross the amplifiers at the middle of their own trunks, which keeps sense enable at about 88 fF of wire. The ports are labelled in sense_row in the order of the schematic.
 
 ======================  =======  ===========================================
 Port                    Layer    Function
@@ -48,6 +48,7 @@ sae                     Metal4   sense enable
 margin                  Metal4   halves the tail current when high
 q0-q7                   Metal3   read data
 vop0-vop7, von0-von7    Metal3   preamplifier outputs, for testbench probes and injection
+nbias                   Metal4   bias line, to the replica's copy of the input pair
 vdd, vdds, vss          Metal4   supply, start-up supply, ground
 ======================  =======  ===========================================
 
@@ -59,16 +60,18 @@ Building
 Verification
 ------------
 
-``signoff run signoff/sense_row.toml -j 2`` judges the row on its GDS and on the netlist extracted from it (capacitance only), and ends SIGNOFF PASS. The kit's DRC deck finds no violation, LVS matches 433 devices and 45 ports, and the extraction holds 2580 fF of wiring. The row's area is 24673 um2. The planted fault, one finger of the input pair on the other device's drain, is caught by LVS.
+``signoff run signoff/sense_row.toml -j 2`` judges the row on its GDS and on the netlist extracted from it (capacitance only), and ends SIGNOFF PASS. The kit's DRC deck finds no violation, LVS matches 433 devices and 46 ports, and the extraction holds 2580 fF of wiring. The row's area is 24673 um2. The planted fault, one finger of the input pair on the other device's drain, is caught by LVS.
 
-The offset of amplifier 3 is found by bisection in benches/offset.sp, with the other seven amplifiers on precharged data lines. Mismatch samples run at tt in the sign-off, and ``signoff sim signoff/sense_row.toml offset --corner C -j 2`` gave the other two corners.
+The project's own script, layout/kit_rules.tcl, measures two of the kit's rules on the same GDS (SG13G2 Layout Rules, sections 7.2 and 5.16 to 5.25). The farthest part of any N+ active outside a well lies 17.77 um from a substrate tie, within the 20 um of LU.b, and no line beside a wide Metal1 to Metal5 or TopMetal2 line keeps less than its space (rows kit_rule_tie_distance and kit_rule_wide_space, same run).
+
+The offset of amplifier 3 is found in benches/offset.sp, with the other seven amplifiers on precharged data lines. The search starts from the preamplifier's balance and takes three reads, with a regula falsi on the latch's decision strength (doc/failures.rst, Offset search a minute a sample). The sign-off runs the mismatch samples of row_offset_extracted at tt only, because the row names no corners. The figures below come from ``signoff run signoff/sense_row.toml`` (tt) and ``signoff sim signoff/sense_row.toml offset --corner ss_cold,ff_hot -j 2`` (the other two), on the commit that adds the kit-rule bench (2026-12-25).
 
 =========  ==========  ===========  ============================
 Corner     Mean (mV)   Sigma (mV)   Mean -/+ 3 sigma (mV)
 =========  ==========  ===========  ============================
-tt         -0.96       3.22         -10.60 to 8.69
-ss_cold    -0.80       3.18         -10.36 to 8.75
-ff_hot     -2.03       3.49         -12.50 to 8.45
+tt         -0.89       3.23         -10.57 to 8.79
+ss_cold    -0.72       3.19         -10.30 to 8.85
+ff_hot     -1.92       3.45         -12.28 to 8.44
 =========  ==========  ===========  ============================
 
 The limit is 15 mV either way, from 30 samples.

@@ -5,7 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
 set config crossings/biorix.toml
-set benches {snm leak colio timing sadev gmid startup offset sensemc noise}
+set benches {snm leak colio timing sadev preamp gmid startup offset sensemc noise}
 set jobs 4
 if {[llength $argv] > 0} {
     set jobs [lindex $argv 0]
