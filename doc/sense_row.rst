@@ -64,12 +64,12 @@ Verification
 
 The project's own script, layout/kit_rules.tcl, measures two of the kit's rules on the same GDS (SG13G2 Layout Rules, sections 7.2 and 5.16 to 5.25). The farthest part of any N+ active outside a well lies 17.77 um from a substrate tie, within the 20 um of LU.b, and no line beside a wide Metal1 to Metal5 or TopMetal2 line keeps less than its space (rows kit_rule_tie_distance and kit_rule_wide_space, same run).
 
-The offset of amplifier 3 is found in benches/offset.sp, with the other seven amplifiers on precharged data lines. The search starts from the preamplifier's balance and takes three reads, with a regula falsi on the latch's decision strength (doc/failures.rst, Offset search a minute a sample). The sign-off runs the mismatch samples of row_offset_extracted at tt only, because the row names no corners. The figures below come from ``signoff run signoff/sense_row.toml`` (tt) and ``signoff sim signoff/sense_row.toml offset --corner ss_cold,ff_hot -j 2`` (the other two), on the commit that adds the kit-rule bench (2026-12-25).
+The offset of amplifier 3 is found in benches/offset.sp, with the other seven amplifiers on precharged data lines. The search starts from the preamplifier's balance and takes three reads, with a regula falsi on the latch's decision strength (doc/failures.rst, Offset search a minute a sample). The sign-off runs the mismatch samples of row_offset_extracted at tt only, because the row names no corners. The tt figures come from the CI run of commit ff13b6e (``signoff run signoff/sense_row.toml``), the other two from ``signoff sim signoff/sense_row.toml offset --corner ss_cold,ff_hot -j 2`` on commit 398d155, whose operating-point guesses also named the margin switch's nets (2026-12-25).
 
 =========  ==========  ===========  ============================
 Corner     Mean (mV)   Sigma (mV)   Mean -/+ 3 sigma (mV)
 =========  ==========  ===========  ============================
-tt         -0.89       3.23         -10.57 to 8.79
+tt         -0.88       3.23         -10.58 to 8.81
 ss_cold    -0.72       3.19         -10.30 to 8.85
 ff_hot     -1.92       3.45         -12.28 to 8.44
 =========  ==========  ===========  ============================

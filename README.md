@@ -2,7 +2,7 @@
 
 Biorix is a 256-bit single-port 6T SRAM macro, 32 words of 8 bits, on the IHP SG13G2 kit's sg13_lv devices at 1.2 V (1.08 to 1.32 V, -40 to 85 C). It is the scratchpad buffer of an inference accelerator's tile and reads within 4.0 ns of the clock edge at the worst corner. Its sense amplifiers are designed by inversion coefficient: a resistively loaded NMOS preamplifier ahead of a StrongARM latch, whose tail current comes from a specific current extractor, so the input pair keeps its gm/ID at every threshold corner.
 
-Every block is a hand-written SPICE subcircuit of kit transistors under spice/. The array and the whole-macro benches are typed out by short Tcl scripts beside them.
+Every block is a hand-written SPICE subcircuit of kit transistors under spice/. The sense-amplifier row, eight amplifiers and their bias, is drawn by Magic Tcl scripts under layout/ and simulated from its extraction wherever it appears. The array and the whole-macro benches are typed out by short Tcl scripts beside them.
 
 ## Block diagram
 
@@ -10,9 +10,11 @@ Every block is a hand-written SPICE subcircuit of kit transistors under spice/. 
  A[4:1] --> row_decoder --> WL[15:0] -------> array (16 x 16 bitcells)
  CLK, CE, WE --> replica_timing                  |  BL/BLB[15:0]
    (clock buffer, RWL, replica column,           v
-    SAE chain, PRE_B, WLEN)             column_io (precharge, write drivers, 2:1 mux)
- D[7:0], A[0] ------------------------------>    |  DL/DLB[7:0]
- MARGIN --> sense_bias (extractor, start-up) --> 8 x sense_amp --> Q[7:0]
+    preamplifier RC replica, SAE,       column_io (precharge, write drivers, 2:1 mux)
+    PRE_B, WLEN)                                 |  DL/DLB[7:0]
+ D[7:0], A[0] ------------------------------>    v
+ MARGIN --> sense_row (drawn): bias (extractor, start-up) + 8 sense amplifiers --> Q[7:0]
+                    nbias --> replica_timing (copy of the input pair)
 ```
 
 ## Ports
@@ -32,54 +34,83 @@ A, D, WE and CE are captured on the rising clock edge and must be held 0.3 ns af
 
 ## Results
 
-Figures from the CI run of 2026-12-24 (`.ci/run` on a clean clone of commit 06c1ed0, which runs `signoff run signoff/biorix.toml`); CI runs on commits bc77ae3, eed0a0c and 7784f0f, which changed only documents, texts of the configuration and open items, gave the same figures. Every figure comes from the schematic: no block is drawn yet, so none is extracted, and the SystemVerilog model does not exist yet. Each figure is the worst over the corners and temperatures that its row names, at the corner given.
+Figures from the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit ff13b6e, which runs `signoff run` on signoff/biorix.toml and signoff/sense_row.toml). The blocks are simulated from their schematics, and the sense-amplifier row from its extracted layout (capacitance only) in every bench that holds it. Each figure is the worst over the corners and temperatures that its row names. That run ended SIGNOFF FAIL on biorix, because two of its twelve whole-macro reads stopped in ngspice with 'timestep too small'; the four rows of those reads are now listed in signoff/pending with the figures of the runs that finished, which makes the same run SIGNOFF OPEN. The commit that lists them, and the documents, were not run again through CI.
 
-| Row | Limit | Worst figure | Where | Source | Status |
-|---|---|---|---|---|---|
-| function_all_words (pattern) | 256 bits | 256 bits | tt | schematic | met |
-| function_corners (read) | 64 bits | 64 bits | all five corners, -40 and 85 C | schematic | met |
-| read_access | at most 4.0 ns | 2.16 ns | ss_cold, -40 C | schematic | met |
-| read_access_stretch | at most 3.0 ns | 2.16 ns | ss_cold, -40 C | schematic | met |
-| bitline_split | at least 60 mV | 107.9 mV | sf_hot, 85 C | schematic | met |
-| sense_offset (3 sigma of 30 samples) | within 15 mV | 11.1 mV | ff_hot | schematic | met |
-| sense_offset_stretch | within 8 mV | 11.1 mV | ff_hot | schematic | missed (stretch; listed in signoff/pending) |
-| gmid_tracking | within 15 % | +10.3 % | ss_cold, -40 C | schematic | met |
-| read_snm | at least 150 mV | 183.5 mV | fs_hot | schematic | met |
-| array_leakage | at most 2.0 nA a bit | 1.62 nA | ff_hot | schematic | met |
-| read_supply_current | at most 1.0 mA | 0.84 mA | tt | schematic | met |
-| bias_startup | at most 5 us | 0.31 us | ss_cold, 85 C, 10 ns ramp | schematic | met |
-| model_access | within 10 % | none | | model | not built yet |
-| bist_bench, bist_reset, bist_setup_slack, bist_hold_slack, bist_route | as specified | none | | | not built yet |
-| cell_read_snm_mismatch (own, 3 sigma of 30 samples) | above 0 mV | 141.1 mV | fs_hot | schematic | met |
-| cell_write_margin_mismatch (own, 3 sigma) | above 0 mV | 214.0 mV | sf_hot, -40 C | schematic | met |
-| cell_read_current_mismatch_sf (own, 3 sigma) | at least 21 uA | 29.8 uA | sf_hot | schematic | met |
-| cell_read_current_mismatch_ff (own, 3 sigma) | at least 54 uA | 77.1 uA | ff_hot | schematic | met |
-| read_margin_high (own, MARGIN high) | 64 bits | 64 bits | tt | schematic | met |
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| function_all_words (pattern) | 256 bits | 256 bits | tt | met |
+| function_corners (read) | 64 bits | 64 bits in 8 of 10 runs | sf_hot and ss_cold at -40 C stopped in ngspice | pending |
+| read_access | at most 4.0 ns | 3.34 ns in 8 of 10 runs | ss_cold, 85 C | pending (same two runs) |
+| read_access_stretch | at most 3.0 ns | 3.34 ns | ss_cold, 85 C | missed (stretch) |
+| bitline_split | at least 60 mV | 221.5 mV in 8 of 10 runs | sf_hot, 85 C | pending (same two runs) |
+| sense_offset (3 sigma of 30, extracted row) | within 15 mV | -12.28 mV | ff_hot | met |
+| sense_offset_stretch | within 8 mV | -12.28 mV | ff_hot | missed (stretch) |
+| gmid_tracking | within 15 % | -11.04 % | ff_hot, -40 C | met |
+| read_snm | at least 150 mV | 183.5 mV | fs_hot | met |
+| array_leakage | at most 2.0 nA a bit | 1.62 nA | ff_hot | met |
+| read_supply_current | at most 1.0 mA | 0.967 mA | tt | met |
+| bias_startup | at most 5 us | 0.39 us | ss_cold, 85 C, 10 ns ramp | met |
+| model_access, bist_bench, bist_reset, bist_setup_slack, bist_hold_slack, bist_route | as specified | none | | not built yet |
+| row_offset_extracted (sense_row, 3 sigma of 30) | within 15 mV | -10.58 mV | tt | met |
+| kit_rule_tie_distance (own, LU.b) | at most 20 um | 17.77 um | layout | met |
+| kit_rule_wide_space (own, Metal1 to TopMetal2) | no violation | 0 | layout | met |
+| sense_input (own, input each preamplifier sees at sense enable) | at least 15 mV | 29.1 mV in 8 of 10 runs (27.6 mV with MARGIN high at tt) | ff_hot, -40 C | pending (same two runs) |
+| sense_margin_mismatch (own, sensemc, 3 sigma of 30) | above 0 mV | 42.1 mV | ff_hot, -40 C | met |
+| read_margin_high (own, MARGIN high) | 64 bits | 64 bits | tt | met |
+| cell_read_snm_mismatch (own, 3 sigma of 30) | above 0 mV | 141.0 mV | fs_hot | met |
+| cell_write_margin_mismatch (own, 3 sigma) | above 0 mV | 214.0 mV | sf_hot, -40 C | met |
+| cell_read_current_mismatch_sf (own, 3 sigma) | at least 21 uA | 29.8 uA | sf_hot | met |
+| cell_read_current_mismatch_ff (own, 3 sigma) | at least 54 uA | 77.1 uA | ff_hot | met |
+| gmid_tracking_typical, bias_startup_typical (own, the faults' rows) | as their rows | -2.87 %, 0.21 us | tt | met |
 
-The three planted faults (tail mirror with N units, start-up gate tied to its source, start-up that never lets go) were each caught by their rows in the same run. The verdict of that run is SIGNOFF OPEN: every failing item is a part not built yet, listed in signoff/pending.
+The sign-off runs the samples of row_offset_extracted at tt only. At ss_cold and ff_hot the same bench gave -10.30 and -12.28 mV (`signoff sim signoff/sense_row.toml offset --corner ss_cold,ff_hot`, doc/sense_row.rst).
 
-Figures that are not rows, from single benches: the preamplifier gain is 2.05 at ff_hot (sadev bench, doc/gmid.rst), under the plan's 3.3, which is why the offset misses the 8 mV stretch. In `signoff sim signoff/biorix.toml timing --corner ss_cold` (2026-12-24, commit 06c1ed0) the word line rises 0.956 ns after the clock, against about 0.9 ns in the plan's budget, and sense enable 1.33 ns after it, with no precharge overlap; the read access there is 2.16 ns, well inside 4.0 ns.
+![The drawn sense-amplifier row](doc/sense_row.png)
 
-The third CI run (commit eed0a0c, 2026-12-25, alone on this machine) took 36 minutes of wall time (8 cores) and 170 CPU minutes (user time of `.ci/run` and all that it started, measured with `/usr/bin/time`), of which the sign-off's spec group took 2072 s of wall time; the second, which shared the machine with other simulations, took 194 CPU minutes. The run of commit 7784f0f (2026-12-25, alone on a newly started machine of the same kind) took 43 minutes of wall time and 207 CPU minutes, its spec group 2516 s, with the same figures, so the same work runs about a fifth slower on that machine. This is over the budget of about 150 CPU minutes, and stands in signoff/pending. The twelve whole-macro read runs cost about 9.4 CPU minutes each when run alone (tt, the sign-off's own deck under `ngspice -b`) and more when eight run at once, and the 256-bit pattern run about 40 in the CI run. With reltol 1e-4 the step falls to about 10 ps in the nanosecond after each clock edge; reltol 1e-3 halved the time of one read but moved its access time by 27 ps and its split by 5 mV at tt, the KLU solver saved only 9 %, and reltol 3e-4 took 496 CPU seconds a read (two at once) with the access time 9 ps and the split 1.7 mV off, so none was taken.
+The drawn row (doc/sense_row.rst) is 206.7 by 119.4 um, 24673 um2, with the amplifiers at a pitch of 20.18 um. In the run above it passes the kit's DRC with no violation, matches its schematic in LVS (433 devices, 46 ports), and extracts to 2580 fF of wiring. The four planted faults were caught: the tail mirror with N units (gmid_tracking_typical gives no figure), the start-up gate on its source and the start-up that never lets go (bias_startup_typical gives no figure), and one finger of the input pair on the other drain (the row's LVS).
+
+Sense enable now waits for a replica of the preamplifier's output RC, so the preamplifier has settled when the latch fires (design review RV1). Against the first circuit, this and the drawn row cost read access (2.16 to 3.34 ns at the slowest corner) and supply current (0.84 to 0.97 mA at tt). In the CI run the preamplifier passed at least 29.1 mV of input to the latch at sense enable (sense_input; 27.6 mV with MARGIN high), and the sampled amplifiers of the sensemc slice kept 42.1 mV of margin at three sigma where that margin is least. `signoff sim signoff/biorix.toml sensemc --corner C --samples 30` prints the margin of each sample at any corner, for the timed model's offset.
+
+Outside CI: the preamplifier and latch add an estimated 0.28 to 0.54 mV rms of input-referred noise (doc/noise.rst, `make noise`), and `make crossings` ran each block's shortest bench at seven crossings of the ranges (doc/crossings.rst). There the drawn row ends a 100 us supply ramp at ff, 1.08 V, 85 C at 1.6 times its current, and the sadev bench samples too early at -40 C and 1.08 V; both stand in signoff/pending. The extractor's Ib still follows the threshold corner (Ib/Ispec 0.63 to 0.88 at 27 C, doc/gmid.rst), which gmid_tracking absorbs but which is listed (ib_tracking).
+
+## CI cost
+
+The CI run of commit ff13b6e took 44 minutes of wall time on 8 cores and 235 CPU minutes (user and system time of `.ci/run` and all that it started, printed by its own `times` and by `/usr/bin/time`), against the issue's budget of 120. Other simulations shared the machine during that run, so the times below are inflated against a run alone. The table sums, for each bench, the time from each run's deck to the end of its log in the sign-off's run folders.
+
+| Configuration | Bench | Runs | Run time, minutes |
+|---|---|---|---|
+| biorix | read (12 whole-macro reads, gear reltol 1e-3) | 12 | 97 |
+| biorix | offset (5 corners, 30 samples, extracted row) | 150 | 95 |
+| biorix | sensemc (30 samples at ff_hot, -40 C) | 30 | 43 |
+| biorix | pattern (256 bits at tt) | 1 | 39 |
+| biorix | startup (5 corners, 2 temperatures, 2 ramps) | 21 | 28 |
+| biorix | gmid (5 corners, 3 temperatures) | 15 | 23 |
+| biorix | cellmc, snm, leak | 156 | 2 |
+| biorix | faults (one run each) | 3 | 1 |
+| sense_row | offset (30 samples at tt), drc, lvs, pex, kit_rules | 31 | 9 |
+
+With up to 8 runs at once and other work beside it, the run times add to more than the CPU time. The offset samples of the extracted row, about 20 CPU seconds each against about 5 for one schematic amplifier, the twelve reads and the sensemc samples make the bulk. The budget stays missed and is listed in signoff/pending (ci_cpu_minutes); on a machine with 2 cores this CI would run past its 120-minute limit.
 
 ## Running it
 
-The project needs these tools on the PATH: `signoff` (the sign-off command, which runs the benches at every corner and judges each figure against the specification), ngspice, tclsh with tcllib, make, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
+The project needs these tools on the PATH: `signoff` (the sign-off command, which runs the benches at every corner and judges each figure against the specification), ngspice, Magic, tclsh with tcllib, make, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
-On a fresh Debian machine with `signoff`, ngspice and the kit in place, the first command installs the rest and simulates one read at the typical corner, printing its access time, bitline split, bits read and supply current (the read deck runs twice, with MARGIN low and high, each about 9.4 CPU minutes); the second runs the tests and ends with a line 'N passed, N failed':
+On a fresh Debian machine with `signoff`, ngspice, Magic and the kit in place, the first command installs the rest, as root or through sudo, and simulates one read at the typical corner, printing its access time, bitline split, bits read and supply current (the read deck runs twice, with MARGIN low and high, each about 5 CPU minutes); the second runs the tests and ends with a line 'N passed, N failed':
 
-    sudo apt-get install -y tcl tcllib make patch && make read
+    s=$(command -v sudo); $s apt-get update -q && $s apt-get install -y tcl tcllib make patch && make read
     make test
 
-`make signoff` runs the whole check, and `.ci/run` is what CI runs: it installs its packages, rebuilds the generated files and compares them with the committed ones, runs the tests and `signoff run` on each configuration in signoff/, and prints the open items.
+`make signoff` runs the whole check, and `.ci/run` is what CI runs: it installs its packages, rebuilds the generated files and the layout and compares the generated files with the committed ones, runs the tests and `signoff run` on each configuration in signoff/, and prints the open items and its own CPU time. `make crossings` runs each block's shortest bench at the crossings of the ranges (doc/crossings.rst) and `make noise` the noise estimate (doc/noise.rst); CI runs neither.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block; array.sp is generated by scripts/gen_array.tcl |
-| benches/ | ngspice decks; read.sp and pattern.sp are generated by scripts/gen_benches.tcl |
-| scripts/ | Tcl: gm/ID extraction, read margin, generators |
+| spice/ | one subcircuit a block; sense_row.sp holds the row with its amplifier and bias; array.sp is generated by scripts/gen_array.tcl |
+| layout/ | Magic Tcl scripts that draw the sense-amplifier row, the EXTBlock step, the GDS reader and the kit-rule script |
+| benches/ | ngspice decks; read.sp, pattern.sp and row_nodeset.inc are generated by scripts/gen_benches.tcl |
+| scripts/ | Tcl: gm/ID extraction, read margin, generators, crossings |
 | tests/ | tcltest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | configuration, locked limits, open items |
-| doc/ | design notes, design review, failures |
+| signoff/ | configurations of the macro and of the drawn row, locked limits, open items |
+| crossings/ | the configuration of the crossing corners, kept out of CI |
+| doc/ | design notes, design review, failures, the row, crossings, noise, simulator settings |
