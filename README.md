@@ -34,7 +34,7 @@ A, D, WE and CE are captured on the rising clock edge and must be held 0.3 ns af
 
 ## Results
 
-Figures from the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit ff13b6e, which runs `signoff run` on signoff/biorix.toml and signoff/sense_row.toml). The blocks are simulated from their schematics, and the sense-amplifier row from its extracted layout (capacitance only) in every bench that holds it. Each figure is the worst over the corners and temperatures that its row names. That run ended SIGNOFF FAIL on biorix, because two of its twelve whole-macro reads stopped in ngspice with 'timestep too small'; the four rows of those reads are now listed in signoff/pending with the figures of the runs that finished, which makes the same run SIGNOFF OPEN. The commit that lists them, and the documents, were not run again through CI.
+Figures from the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit ff13b6e, which runs `signoff run` on signoff/biorix.toml and signoff/sense_row.toml). The blocks are simulated from their schematics, and the sense-amplifier row from its extracted layout (capacitance only) in every bench that holds it. Each figure is the worst over the corners and temperatures that its row names. That run ended SIGNOFF FAIL on biorix, because two of its twelve whole-macro reads stopped in ngspice with 'timestep too small'; the four rows of those reads are now listed in signoff/pending with the figures of the runs that finished, which makes the same run SIGNOFF OPEN. CI then ran on a clean clone of commit 2336299, which lists them: the same two reads stopped, and it ended SIGNOFF OPEN on biorix and SIGNOFF PASS on sense_row in 30 minutes of wall time and 226 CPU minutes, alone on 8 cores.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
