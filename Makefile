@@ -4,7 +4,7 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/biorix.toml
 
-generated := spice/array.sp benches/read.sp benches/pattern.sp benches/row_nodeset.inc benches/gmid_design.inc
+generated := spice/array.sp benches/read.sp benches/pattern.sp benches/row_nodeset.inc benches/slice_nodeset.inc benches/gmid_design.inc
 
 .PHONY: all layout check-generated test read signoff crossings noise clean
 
@@ -13,7 +13,7 @@ all: $(generated) layout
 spice/array.sp: scripts/gen_array.tcl
 	$(TCLSH) scripts/gen_array.tcl
 
-benches/read.sp benches/pattern.sp benches/row_nodeset.inc &: scripts/gen_benches.tcl spice/sense_row.sp
+benches/read.sp benches/pattern.sp benches/row_nodeset.inc benches/slice_nodeset.inc &: scripts/gen_benches.tcl spice/sense_row.sp
 	$(TCLSH) scripts/gen_benches.tcl
 
 benches/gmid_design.inc: scripts/gmid.tcl scripts/gmid_sweep.sp spice/sense_row.sp

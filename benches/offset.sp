@@ -1,4 +1,8 @@
-biorix offset: decision threshold of one amplifier of the sense-amplifier row by bisection on the input split
+biorix offset: decision threshold of one amplifier of the sense-amplifier row, searched on the input split
+
+* KLU solves the extracted row in about half the time of the default solver
+.options klu
+
 .csparam vddc={vdd}
 .include benches/row_nodeset.inc
 
@@ -78,14 +82,14 @@ let search = 0
 let strength = 0
 let last_search = 0
 let last_strength = 0
-let right = 0
-let right_strength = 0
-let right_weight = 0
-let have_right = 0
-let wrong = 0
-let wrong_strength = 0
-let wrong_weight = 0
-let have_wrong = 0
+let positive = 0
+let positive_strength = 0
+let positive_weight = 0
+let have_positive = 0
+let negative = 0
+let negative_strength = 0
+let negative_weight = 0
+let have_negative = 0
 let side = 0
 let balance_kept = 1
 
@@ -124,34 +128,34 @@ while valid and (run lt 3)
   meas tran cross_m when v(xrow.xamp3.outm)=$&half fall=1
   meas tran strength_p find gap when v(xrow.xamp3.outp)=$&half fall=1
   meas tran strength_m find gap when v(xrow.xamp3.outm)=$&half fall=1
-  let valid = (cross_p lt 5) or (cross_m lt 5)
+  let valid = ((cross_p gt 0) and (cross_p lt 5)) or ((cross_m gt 0) and (cross_m lt 5))
   let strength = strength_p * (cross_p le cross_m) + strength_m * (cross_m lt cross_p)
   destroy all
 
   * bracket, halving the weight of an end kept twice in a row
   if strength gt 0
-    let right = search
-    let right_strength = strength
-    let right_weight = strength
-    let have_right = 1
+    let positive = search
+    let positive_strength = strength
+    let positive_weight = strength
+    let have_positive = 1
     if side eq 1
-      let wrong_weight = wrong_weight / 2
+      let negative_weight = negative_weight / 2
     end
     let side = 1
   else
-    let wrong = search
-    let wrong_strength = strength
-    let wrong_weight = strength
-    let have_wrong = 1
+    let negative = search
+    let negative_strength = strength
+    let negative_weight = strength
+    let have_negative = 1
     if side eq -1
-      let right_weight = right_weight / 2
+      let positive_weight = positive_weight / 2
     end
     let side = -1
   end
 
   * next split
-  if have_right and have_wrong
-    let next = right + (wrong - right) * right_weight / (right_weight - wrong_weight)
+  if have_positive and have_negative
+    let next = positive + (negative - positive) * positive_weight / (positive_weight - negative_weight)
   else
     if run eq 0
       let next = search - 0.003 * ((strength gt 0) - (strength le 0))
@@ -168,13 +172,13 @@ while valid and (run lt 3)
 end
 
 * the offset is the zero of the strength between the last reads on each side
-if valid and have_right and have_wrong
-  let offset_mv = 1000 * (right + (wrong - right) * right_strength / (right_strength - wrong_strength))
+if valid and have_positive and have_negative
+  let offset_mv = 1000 * (positive + (negative - positive) * positive_strength / (positive_strength - negative_strength))
   let balance_mv = 1000 * balance_kept
   echo "balance_mv = $&balance_mv"
   echo "offset_mv = $&offset_mv"
 else
-  echo "offset: no balance in the sweep, a read did not decide, or three reads did not bracket the threshold, no figure"
+  echo "offset: the balance operating points failed, a read did not decide, or three reads did not bracket the threshold, no figure"
 end
 .endc
 .end

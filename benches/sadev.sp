@@ -29,9 +29,10 @@ xrdlb dlb_source dlb 0 rppd w=1u l=10u
 cdl dl 0 50f
 cdlb dlb 0 50f
 
-* sense enable at 2 ns and 7 ns, margin low
+* sense enable at 2 ns and 7 ns, margin low; sae's buffer has about the
+* pull-up of the timing block's nor, which drives the whole row
 vsae sae_source 0 pwl(0 0 2n 0 2.1n {vdd} 4n {vdd} 4.1n 0 7n 0 7.1n {vdd} 9n {vdd} 9.1n 0)
-xbuffer_sae sae sae_source vdrive 0 sg13g2_buf_1
+xbuffer_sae sae sae_source vdrive 0 sg13g2_buf_8
 vmargin margin_source 0 0
 xbuffer_margin margin margin_source vdrive 0 sg13g2_buf_1
 

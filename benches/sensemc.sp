@@ -1,6 +1,10 @@
 biorix sensemc: sensing margin of one sampled sense amplifier under the read's own timing
 .csparam vddc={vdd}
 .include benches/row_nodeset.inc
+.include benches/slice_nodeset.inc
+
+* KLU halves the cost once the guesses spare gmin stepping
+.options klu
 
 * supplies, the slice's own and the drivers'
 vdd vdd 0 {vdd}
@@ -133,7 +137,7 @@ while valid and (run lt 4)
   meas tran cross_m when v(xrow.xamp3.outm)=$&half fall=1
   meas tran strength_p find gap when v(xrow.xamp3.outp)=$&half fall=1
   meas tran strength_m find gap when v(xrow.xamp3.outm)=$&half fall=1
-  let valid = (cross_p lt 5) or (cross_m lt 5)
+  let valid = ((cross_p gt 0) and (cross_p lt 5)) or ((cross_m gt 0) and (cross_m lt 5))
   let strength = strength_p * (cross_p le cross_m) + strength_m * (cross_m lt cross_p)
   if run eq 0
     let split = v(dlb) - v(dl)

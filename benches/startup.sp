@@ -1,4 +1,8 @@
 biorix startup: bias settling after a supply ramp, against a reference bias held at the supply
+
+* KLU solves the extracted row in about half the time of the default solver
+.options klu
+
 .param tramp=10n
 .param tstop={tramp+24u}
 .csparam vddc={vdd}
@@ -32,9 +36,9 @@ xbuffer_sae sae sae_source vdrive 0 sg13g2_buf_1
 vmargin margin_source 0 0
 xbuffer_margin margin margin_source vdrive 0 sg13g2_buf_1
 
-* reference: a second row whose supply rises in 10 ns at the start. Started by
-* the operating point instead, at ff_hot -40 C, fs_hot 85 C and sf_hot -40 C it
-* settled at up to twice the current that both ramped rows reach
+* reference: a second row whose supply rises in 10 ns at the start. The
+* operating point can leave its output latches at balance, both inverters
+* conducting, which doubled the row's current at ff_hot -40 C
 vdd_reference vdd_reference 0 pwl(0 0 10n {vdd})
 xreference in_reference in_reference in_reference in_reference in_reference in_reference in_reference in_reference
 + in_reference in_reference in_reference in_reference in_reference in_reference in_reference in_reference sae margin

@@ -138,10 +138,11 @@ Figures from the runs of 2026-12-25 on the commit that adds this page, one ``sig
      - 472
      - 332
 
-Every bench gave its figures and met the rows that it carries at every crossing, with two exceptions, which stay open in signoff/pending (row_second_state and sadev_crossings):
+Every bench gave its figures and met the rows that it carries at every crossing, with two exceptions in those runs. Both were mended, and the runs below, made after the change, replace the table's entries.
 
-* ff_hot_lv, 100 us ramp. The drawn row ended its ramp at 729 uA against 454 uA for the reference row that rose in 10 ns, so bias_startup gives no figure there. The 10 ns ramp settles in 0.39 us. This is the same second state that the row reached from the operating point in the start-up bench (doc/failures.rst, Start-up reference at twice the current), here reached by a slow supply ramp, so it is a fault of the bias or of the row, not of the bench. Its cause is not found.
-* sf_cold, fs_cold and ss_cold_rlow. The sadev bench gives no figure, because it samples Q 2 ns after sense enable and the drawn row takes 1.1 to 1.9 ns from sense enable to Q at -40 C and 1.08 V. Q had not settled when it was sampled. The same amplifiers decide correctly in the sensemc slice at those corners, with nominal margins of 103, 104 and 170 mV at the read's own timing.
+* ff_hot_lv, 100 us ramp. The drawn row ended its ramp at 729 uA against 454 uA for the reference row that rose in 10 ns, so bias_startup gave no figure there. The bias was not at fault: the NOR output latch of every amplifier rested at balance with its output inverter conducting (doc/failures.rst, Output latch at balance after a slow supply ramp). With the latch's power-up preference the same run ends at 454.5 uA and settles at once (``signoff sim crossings/biorix.toml startup --corner ff_hot_lv --at temp=85 --at tramp=100u``, settle_us 0).
+* sf_cold, fs_cold and ss_cold_rlow. The sadev bench gave no figure, because its one-unit buffer raised sense enable so slowly that Q had not settled 2 ns after sense enable at -40 C and 1.08 V. With the bench's buffer matched to the timing block's driver, sense enable to Q is 1.12, 1.10 and 1.45 ns there (``signoff sim crossings/biorix.toml sadev --corner sf_cold,fs_cold,ss_cold_rlow --at temp=-40``). The same amplifiers decide correctly in the sensemc slice at those corners, with nominal margins of 103, 104 and 170 mV at the read's own timing.
+
 The gm/ID deviation reaches -11 % at ff_cold_hv and +8.2 % at ss_cold_rlow, inside the 15 % of gmid_tracking, and the extractor's spread over the corners stays open (ib_tracking).
 
 The resistor crossing of the review (RV4) is ff_hot_rhigh. There the input pair keeps 166 mV of drain-source voltage and a gain of 2.19 with the 7.3 kOhm loads, against 2.06 at the sign-off corner ff_hot. The fast-resistor crossing ss_cold_rlow has the least gain, 1.74, because its loads drop only 86 mV.

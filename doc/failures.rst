@@ -182,3 +182,21 @@ Start-up reference at twice the current
 
 Time step too small, moved by rshunt
    With rshunt=1e12 the read deck passed at ss_cold 85 C and at tt with MARGIN high, but in the CI run of commit ff13b6e it stopped with 'timestep too small' at sf_hot -40 C (11.8 ns, an internal node of the bench's clock buffer) and at ss_cold -40 C (53.7 ns, the margin input), two runs that had passed without it. At gear reltol 1e-3 the stops move between corners with small changes of the options, so no setting was found in this session that lets all twelve reads through. The four read rows stand in signoff/pending with the figures of the runs that finished.
+
+Bitcells at their balance point
+   The operating point of the whole-macro decks left every bitcell at its balance point, q and qb both at 0.54 V at tt, and the six load cells of the replica bitline too. The stops of the two entries above came in the first cycle that disturbed such cells: 11.1 to 11.9 ns, in the first write, whose word line half-selects the other column of row 0, and 53.7 ns, in the untimed read of word 31. Options only moved the stops. On copies of the CI decks of commit 2336299 (sf_hot and ss_cold at -40 C, tt), gear and trapezoidal integration at reltol 1e-3, KLU, gmin 1e-10 and rshunt 1e10 each let one case through and stopped another, and guesses for the cells did not hold, because gmin stepping brought them back to balance. With ``.ic`` holding every cell at 0, the three cases that had stopped at gear reltol 1e-3 ran past the stop. Both decks now start with every array cell holding 0, and a run that still stops is run again with the configuration's gear at reltol 1e-4, which its log states. The load cells of the replica bitline still start at balance (never accessed, so never disturbed in these runs).
+
+Failed read taken as a decision
+   A copy of the sensemc deck with KLU and no guesses for the slice diverged in the operating point of its fourth read (node voltages near 1e196 V), and that read gave no data. Its measures on the empty plot gave a crossing time of zero, which the deck took as a decision, and it printed a margin of 107.1 mV against 60.0 mV with the default solver (sample 1, ff_hot -40 C). The offset and sensemc decks now count a read only if a latch output crossed half the supply after time zero.
+
+Column slice's operating points in gmin stepping
+   Every read of the sensemc bench began with an operating point that failed its direct iterations and went through gmin stepping, 6 of the 14 CPU seconds of each read. The bench now includes benches/slice_nodeset.inc, guesses for the named nets of the idle slice rounded from its operating point at ff_hot -40 C, and runs KLU, which refuses a guess on a net driven by a source alone, so those are left out. Sample 1 at ff_hot -40 C then took 33 CPU seconds against 59 and gave a margin of 60.0445 against 60.0458 mV.
+
+CPU time with eight runs at once
+   The 30 offset samples at ff_hot took 385 CPU seconds with seven runs at once (``signoff sim signoff/biorix.toml offset --corner ff_hot -j 7``, a pattern run beside it), 277 with four and 305 with two, for the same figure, -12.27229 mV. One sample alone took 6.7 CPU seconds. CI now runs the sign-off four runs at a time on a machine with more cores.
+
+Output latch at balance after a slow supply ramp
+   The second state of the drawn row (entry Start-up reference at twice the current, and the 100 us ramp at ff, 1.08 V, 85 C in doc/crossings.rst) was not in the bias. In a copy of that run on the schematic, which gave the same 730 uA against 456 uA, nbias matched the reference row's (0.370 V), while the NOR latch of every amplifier sat at balance (held and heldb both at 0.58 V) and the output inverter at 0.36 V, both conducting. The latch is symmetric, and a slow ramp raises both sides alike, so nothing in a noiseless simulation tips it. Its reset_nb pull-down is now 0.5 um wide against 0.3 um, so the latch powers up holding q low. The same run then ended at 455.9 uA (schematic) and 454.5 uA (extracted, ``signoff sim crossings/biorix.toml startup --corner ff_hot_lv --at temp=85 --at tramp=100u``), equal to the reference, with DRC and LVS of the redrawn row passing.
+
+Sense enable of the sadev bench from a one-unit buffer
+   The sadev bench drove the row's sense enable, about 88 fF of wire, from sg13g2_buf_1, so at -40 C and 1.08 V q had not settled 2 ns after the buffer's input rose and the bench gave no figure at sf_cold, fs_cold and ss_cold_rlow. It now uses sg13g2_buf_8, whose pull-up is close to that of the timing block's NOR, as the offset bench does. The three crossings then decided in 1.12, 1.10 and 1.45 ns (``signoff sim crossings/biorix.toml sadev --corner sf_cold,fs_cold,ss_cold_rlow --at temp=-40``).

@@ -3,10 +3,31 @@ Simulator settings
 
 Every bench runs under the options of the configuration's ``[spice]`` table, ``method=gear reltol=1e-4``, which the sign-off writes as the first ``.option`` line of each run's deck (``run.sp`` in the run folder). A ``.options`` line in the deck itself comes after it, and ngspice applies the later value of each option it names, so a deck can override the configuration for itself alone. Options that the deck does not name keep the configuration's values. Note that ngspice's front-end variables (``$reltol`` in a control block) still show the first line's values, while the ``option`` command and the analysis use the later ones.
 
-The two whole-macro decks, ``benches/read.sp`` and ``benches/pattern.sp``, carry ``.options method=gear reltol=1e-3`` from the deck header of ``scripts/gen_benches.tcl``. All other benches keep reltol 1e-4.
+Four kinds of bench override it.
 
-Why the whole-macro decks differ
---------------------------------
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Options
+     - Why
+   * - benches/read.sp
+     - ``method=trap reltol=1e-3 rshunt=1e12 gmin=1e-10 klu``
+     - cost; gmin and rshunt get the runs past 'timestep too small'
+   * - benches/pattern.sp
+     - ``method=gear reltol=1e-3 rshunt=1e12``
+     - cost; trapezoidal integration stopped this deck at 598 ns
+   * - benches/offset.sp, startup.sp
+     - ``klu``
+     - cost, with the same figures
+   * - benches/sensemc.sp
+     - ``klu``, with benches/slice_nodeset.inc
+     - cost; without the guesses KLU diverged in an operating point
+
+Both whole-macro decks start with every array cell holding 0, set by ``.ic``. A whole-macro run that stops short is run again at once with ``option method=gear reltol=1e-4``, the configuration's own settings, and its log says so (``the run stopped at ... s, run again``); a deck that stops twice prints no figures. All other benches keep the configuration's options.
+
+Earlier change: reltol 1e-4 to 1e-3
+-----------------------------------
 
 With reltol 1e-4 the time step falls to about 10 ps in the nanosecond after each clock edge, and one whole-macro read costs 450 to 620 CPU seconds. With reltol 1e-3 it costs 210 to 285 s. Trapezoidal integration at reltol 1e-3 is cheaper still at the typical corner, but it stopped at ss_cold, 85 °C with 'timestep too small' on an internal node of the input clock buffer at 11.9 ns, just after the first clock edge, so gear is kept.
 

@@ -46,7 +46,7 @@ set sense_amp_sizes {
     reset_pa       pmos  1     0.13  1  1  {reset_mid reset vdd}
     reset_pb       pmos  1     0.13  1  1  {held heldb reset_mid}
     reset_na       nmos  0.3   0.13  1  1  {held reset vss}
-    reset_nb       nmos  0.3   0.13  1  1  {held heldb vss}
+    reset_nb       nmos  0.5   0.13  1  1  {held heldb vss}
     out_p          pmos  1     0.13  1  1  {q heldb vdd}
     out_n          nmos  0.5   0.13  1  1  {q heldb vss}
     cap_vop        cap   5.1   5.1   1  1  {vop vss}
