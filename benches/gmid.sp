@@ -159,7 +159,8 @@ let celsius = $kelvin_value - 273.15
 echo "ib $&ib" > bias_values.txt
 echo "celsius $&celsius" >> bias_values.txt
 echo "ib_ua = $&ib_ua"
-dc vunit_gate 0 1.2 2m
+* 4 mV steps: each point solves the whole row again
+dc vunit_gate 0 1.2 4m
 let unit_id = -i(vunit_drain)
 set wr_singlescale
 wrdata unit_sweep.txt unit_id

@@ -12,19 +12,19 @@ Four kinds of bench override it.
      - Options
      - Why
    * - benches/read.sp
-     - ``method=trap reltol=1e-3 rshunt=1e12 gmin=1e-10 klu``
-     - cost; gmin and rshunt get the runs past 'timestep too small'
+     - ``method=trap reltol=1e-3 trtol=12 rshunt=1e12 gmin=1e-10 klu``
+     - CPU time, with gmin and rshunt against 'timestep too small'
    * - benches/pattern.sp
-     - ``method=gear reltol=1e-3 rshunt=1e12``
-     - cost; trapezoidal integration stopped this deck at 598 ns
+     - ``method=gear reltol=1e-3 rshunt=1e12 gmin=1e-10 klu``
+     - CPU time (trapezoidal integration stopped this deck at 598 ns)
    * - benches/offset.sp, startup.sp
      - ``klu``
-     - cost, with the same figures
+     - CPU time, with the same figures
    * - benches/sensemc.sp
-     - ``klu``, with benches/slice_nodeset.inc
-     - cost; without the guesses KLU diverged in an operating point
+     - ``klu``, with the guesses of benches/slice_nodeset.inc
+     - CPU time (without the guesses KLU diverged in an operating point)
 
-Both whole-macro decks start with every array cell holding 0, set by ``.ic``. A whole-macro run that stops short is run again at once with ``option method=gear reltol=1e-4``, the configuration's own settings, and its log says so (``the run stopped at ... s, run again``); a deck that stops twice prints no figures. All other benches keep the configuration's options.
+Both whole-macro decks start with every array cell holding 0, set by ``.ic``. A whole-macro run that stops short on 'timestep too small' is run again at once, the read with gear at reltol 1e-3 and then at 1e-4, the pattern with gear at reltol 1e-4, and its log says so (``the run stopped at ... s, run again with ...``). A deck whose every run stops prints no figures. All other benches keep the configuration's options.
 
 Earlier change: reltol 1e-4 to 1e-3
 -----------------------------------
