@@ -178,7 +178,7 @@ Time step too small at the first read
    In the CI run of the commit that put the drawn row in the macro, the read deck at gear reltol 1e-3 stopped with 'timestep too small' on the bench's clock buffer at 11.2 to 12.2 ns, in the first read, at ss_cold 85 C and at tt with MARGIN high, so three rows had no figure there. With ``rshunt=1e12`` added to the deck's options, both runs read 64 bits (``signoff sim`` on a copy of the read deck, ss_cold 85 C and tt MARGIN high); abstol 1e-11 with vntol 1e-5, and gmin 1e-11, each still stopped at the same place. The whole-macro decks now carry rshunt=1e12, which leaks 1 pA a volt from each node.
 
 Start-up reference at twice the current
-   The start-up bench's reference row, started by the operating point on a steady supply, settled at 905 uA at ff_hot -40 C in the 100 us-ramp run against 423 uA for the ramped row, the row held at zero and the reference of the 10 ns-ramp run (also 517 against 413 uA at fs_hot 85 C and 323 against 266 uA at sf_hot -40 C), so three runs of bias_startup gave no figure. Both ramped starts and the injector's start from zero reach the lower current, so the operating point found another state of the row on a steady supply. Its cause was not found. The reference row's supply now rises in 10 ns, as in the runs that agreed, and the state that the operating point found stays an open item (signoff/pending, row_second_state).
+   The start-up bench's reference row, started by the operating point on a steady supply, settled at 905 uA at ff_hot -40 C in the 100 us-ramp run against 423 uA for the ramped row, the row held at zero and the reference of the 10 ns-ramp run (also 517 against 413 uA at fs_hot 85 C and 323 against 266 uA at sf_hot -40 C), so three runs of bias_startup gave no figure. Both ramped starts and the injector's start from zero reach the lower current, so the operating point found another state of the row on a steady supply. The reference row's supply now rises in 10 ns, as in the runs that agreed. The cause, output latches at balance, was found later (Output latch at balance after a slow supply ramp, below).
 
 Time step too small, moved by rshunt
    With rshunt=1e12 the read deck passed at ss_cold 85 C and at tt with MARGIN high, but in the CI run of commit ff13b6e it stopped with 'timestep too small' at sf_hot -40 C (11.8 ns, an internal node of the bench's clock buffer) and at ss_cold -40 C (53.7 ns, the margin input), two runs that had passed without it. At gear reltol 1e-3 the stops move between corners with small changes of the options, so no setting was found in this session that lets all twelve reads through. The four read rows stand in signoff/pending with the figures of the runs that finished.

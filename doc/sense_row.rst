@@ -64,14 +64,16 @@ Verification
 
 The project's own script, layout/kit_rules.tcl, measures two of the kit's rules on the same GDS (SG13G2 Layout Rules, sections 7.2 and 5.16 to 5.25). The farthest part of any N+ active outside a well lies 17.77 um from a substrate tie, within the 20 um of LU.b, and no line beside a wide Metal1 to Metal5 or TopMetal2 line keeps less than its space (rows kit_rule_tie_distance and kit_rule_wide_space, same run).
 
-The offset of amplifier 3 is found in benches/offset.sp, with the other seven amplifiers on precharged data lines. The search starts from the preamplifier's balance and takes three reads, with a regula falsi on the latch's decision strength (doc/failures.rst, Offset search a minute a sample). The sign-off runs the mismatch samples of row_offset_extracted at tt only, because the row names no corners. The tt figures come from the CI run of commit ff13b6e (``signoff run signoff/sense_row.toml``), the other two from ``signoff sim signoff/sense_row.toml offset --corner ss_cold,ff_hot -j 2`` on commit 398d155, whose operating-point guesses also named the margin switch's nets (2026-12-25).
+The offset of amplifier 3 is found in benches/offset.sp, with the other seven amplifiers on precharged data lines. The search starts from the preamplifier's balance and takes three reads, with a regula falsi on the latch's decision strength (doc/failures.rst, Offset search a minute a sample). The sign-off runs the mismatch samples of row_offset_extracted at tt only, because the row names no corners. The figures below come from the CI run of commit 911e461: tt from ``signoff run signoff/sense_row.toml``, ss_cold and ff_hot from the sense_offset row of ``signoff run signoff/biorix.toml`` in the same run, which runs the same deck on the same layout.
 
 =========  ==========  ===========  ============================
 Corner     Mean (mV)   Sigma (mV)   Mean -/+ 3 sigma (mV)
 =========  ==========  ===========  ============================
-tt         -0.88       3.23         -10.58 to 8.81
-ss_cold    -0.72       3.19         -10.30 to 8.85
-ff_hot     -1.92       3.45         -12.28 to 8.44
+tt         -1.77       2.89         -10.43 to 6.89
+ss_cold    -1.67       2.88         -10.30 to 6.96
+ff_hot     -2.62       3.16         -12.11 to 6.86
 =========  ==========  ===========  ============================
+
+Before the output latch's reset_nb was widened (doc/failures.rst, Output latch at balance after a slow supply ramp) the same runs gave means of -0.88, -0.72 and -1.92 mV and sigmas of 3.23, 3.19 and 3.45 mV (CI run of commit ff13b6e and ``signoff sim`` on commit 398d155). The means moved by -0.7 to -0.95 mV and the sigmas fell by 0.3 mV. The cause was not looked into. One candidate is that the redrawn row extracts its devices in another order, so that each sample draws its mismatch on other devices.
 
 The limit is 15 mV either way, from 30 samples.

@@ -26,6 +26,153 @@ Four kinds of bench override it.
 
 Both whole-macro decks start with every array cell holding 0, set by ``.ic``. A whole-macro run that stops short on 'timestep too small' is run again at once, the read with gear at reltol 1e-3 and then at 1e-4, the pattern with gear at reltol 1e-4, and its log says so (``the run stopped at ... s, run again with ...``). A deck whose every run stops prints no figures. All other benches keep the configuration's options.
 
+
+Read settings since the drawn row
+---------------------------------
+
+The read deck moved from gear at reltol 1e-3 to the settings in the table above, and in the same commits its array cells got a start state and its outputs a kit inverter in place of a flip-flop's D pin as their load. Together these made every access time 18 to 87 ps longer (0.7 to 4.2 %), every split 3.6 to 16.7 mV larger and the supply current 5 to 13 uA higher, at every corner. The worst access time, 3.41 ns at ss_cold, stays 0.59 ns inside read_access. At tt, −40 °C the parts were measured one at a time on copies of the deck: trapezoidal integration with KLU, gmin and the cell start state +10 ps, trtol 12 +36 ps, the inverter loads +7 ps. Every read gave 64 correct bits with both settings, and the sense_input figures moved by −1.0 to +4.4 mV.
+
+The old column comes from the CI run of commit 2336299 (gear, reltol 1e-3, rshunt 1e12), except the two rows marked *, which stopped there and come from copies of its decks run without rshunt. The new column comes from the CI run of commit 911e461. Both have the extracted row. The new runs also hold the output latch's power-up preference (doc/failures.rst, Output latch at balance after a slow supply ramp).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - access_ns old
+     - new
+     - moved, ps
+     - split_mv old
+     - new
+     - moved, mV
+     - idd_ma old
+     - new
+     - moved, uA
+   * - tt, −40 °C
+     - 2.036
+     - 2.089
+     - +53
+     - 321.6
+     - 325.3
+     - +3.6
+     - 0.890
+     - 0.900
+     - +10
+   * - tt, 27 °C
+     - 2.075
+     - 2.126
+     - +51
+     - 301.2
+     - 309.3
+     - +8.1
+     - 0.967
+     - 0.979
+     - +12
+   * - tt, 85 °C
+     - 2.120
+     - 2.180
+     - +60
+     - 282.1
+     - 287.2
+     - +5.1
+     - 1.007
+     - 1.020
+     - +13
+   * - tt, 27 °C, MARGIN high
+     - 2.082
+     - 2.130
+     - +48
+     - 313.9
+     - 328.3
+     - +14.5
+     - 0.797
+     - 0.808
+     - +11
+   * - ss_cold, −40 °C *
+     - 3.355
+     - 3.414
+     - +59
+     - 264.8
+     - 270.5
+     - +5.7
+     - 0.720
+     - 0.725
+     - +5
+   * - ss_cold, 85 °C
+     - 3.339
+     - 3.414
+     - +75
+     - 239.8
+     - 252.7
+     - +12.9
+     - 0.838
+     - 0.843
+     - +6
+   * - ff_hot, −40 °C
+     - 1.379
+     - 1.416
+     - +37
+     - 366.0
+     - 379.7
+     - +13.7
+     - 1.071
+     - 1.083
+     - +12
+   * - ff_hot, 85 °C
+     - 1.490
+     - 1.553
+     - +63
+     - 312.9
+     - 320.9
+     - +8.0
+     - 1.182
+     - 1.195
+     - +13
+   * - sf_hot, −40 °C *
+     - 2.662
+     - 2.680
+     - +18
+     - 251.1
+     - 259.8
+     - +8.7
+     - 0.765
+     - 0.773
+     - +8
+   * - sf_hot, 85 °C
+     - 2.639
+     - 2.683
+     - +44
+     - 221.5
+     - 235.5
+     - +14.0
+     - 0.888
+     - 0.897
+     - +9
+   * - fs_hot, −40 °C
+     - 2.614
+     - 2.678
+     - +64
+     - 288.1
+     - 303.8
+     - +15.7
+     - 0.821
+     - 0.828
+     - +7
+   * - fs_hot, 85 °C
+     - 2.615
+     - 2.702
+     - +87
+     - 259.2
+     - 275.9
+     - +16.7
+     - 0.933
+     - 0.943
+     - +10
+
+KLU, guesses and the other benches
+----------------------------------
+
+KLU left the figures of the offset and start-up benches unchanged to the printed digits (offset at ff_hot, 30 samples, −12.27229 mV with and without it; start-up at ss_cold, every run) and roughly halved their cost (one offset sample 7.2 against 12.3 CPU seconds). In the sensemc bench the guesses of benches/slice_nodeset.inc and KLU moved sample 1 at ff_hot, −40 °C from 60.0458 to 60.0445 mV and the 30-sample figure from 42.10 mV (CI run of commit 2336299) to 42.40 mV (``signoff sim signoff/biorix.toml sensemc --corner ff_hot --at temp=-40``). The gm/ID bench sweeps its unit device in 4 mV steps instead of 2 mV, which left n, Ispec and Ib/Ispec at tt, 27 °C unchanged to the printed digits (1.243, 9.198 uA, 0.758).
+
 Earlier change: reltol 1e-4 to 1e-3
 -----------------------------------
 
@@ -169,55 +316,72 @@ Read testbench, reltol 1e-4 (old) against 1e-3 (new), both with gear. Each figur
      - 0.816
      - −3
 
-The old column comes from ``signoff sim build/exp/base.toml read -j 2``, a copy of the configuration and read deck of commit 97c0f18, the new one from ``signoff sim build/exp/gear3.toml read -j 2``, the same deck with the options line above, both on 2026-12-25. ``signoff sim signoff/biorix.toml read --corner ss_cold --at temp=-40 --at margin=0 -j 1`` on the committed deck repeats the new ss_cold, −40 °C figures exactly (2.202 ns, 148.2 mV, 0.611 mA, 64 bits) in 272 CPU seconds.
+The old column comes from ``signoff sim build/exp/base.toml read -j 2``, a copy of the configuration and read deck of commit 97c0f18, the new one from ``signoff sim build/exp/gear3.toml read -j 2``, the same deck with the options line above, both on 2026-12-25. ``signoff sim signoff/biorix.toml read --corner ss_cold --at temp=-40 --at margin=0 -j 1`` on the deck of that change repeated the new ss_cold, −40 °C figures exactly (2.202 ns, 148.2 mV, 0.611 mA, 64 bits) in 272 CPU seconds.
 
-The pattern testbench counts bits only. With the committed deck (gear, reltol 1e-3) it read 256 of 256 bits at tt in 791 CPU seconds (``signoff sim signoff/biorix.toml pattern -j 1``, 2026-12-25), against about 36 CPU minutes at reltol 1e-4 in the CI run of the first circuit. Trapezoidal integration read the same 256 bits in 742 s, but it is not used because of the ss_cold failure of the read deck.
+The pattern testbench counts bits only. With the deck of that change (gear, reltol 1e-3, schematic sense amplifier) it read 256 of 256 bits at tt in 791 CPU seconds (``signoff sim signoff/biorix.toml pattern -j 1``, 2026-12-25), against about 36 CPU minutes at reltol 1e-4 in the CI run of the first circuit. Trapezoidal integration read the same 256 bits in 742 s.
 
 CPU time of the continuous-integration run
 ------------------------------------------
 
-The run costs were taken with ``/usr/bin/time`` around ``signoff sim`` (user plus system time of the command and every ngspice it starts), and per run from the times of ``run.sp`` and ``run.log`` in its folder. Two runs shared the machine at a time, so the figures are a little above those of runs made alone.
+The CI run of commit 911e461 (``.ci/run`` on a clean clone with an empty HOME, 8 cores, nothing else running) took 114.9 CPU minutes (user 6854.9 s and system 40.7 s by ``/usr/bin/time``) in 30 minutes of wall time. It runs the sign-off four runs at a time. The table sums, per bench, the time from each run's deck to the end of its log in the run folders, which is close to each run's CPU time, since no run waited for a core. The rest is the layout, the generated files, the tests and the sign-off's own work.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Configuration
+     - Bench
      - Runs
-     - Old, CPU min
-     - New, CPU min
-     - Source
-   * - read
+     - Minutes
+     - Before (CI run of commit 2336299)
+   * - biorix
+     - read
      - 12
-     - 98.0
-     - 47.8
-     - both measured, as above
-   * - pattern
-     - 1
-     - about 36
-     - 13.2
-     - old from the CI run of the first circuit, new measured
-   * - offset
+     - 38.3
+     - 72.1
+   * - biorix
+     - offset
      - 150
-     - about 12.5
-     - about 12.5
-     - not run again, settings unchanged
-   * - gmid
+     - 27.3
+     - 52.1
+   * - biorix
+     - pattern
+     - 1
+     - 15.7
+     - 24.5
+   * - biorix
+     - sensemc
+     - 30
+     - 13.8
+     - 38.5
+   * - biorix
+     - gmid
      - 15
-     - about 2
-     - 3.0
-     - new measured (178 s, with the Ib over Ispec step)
-   * - other benches, generated files and tests
+     - 6.9
+     - 10.6
+   * - biorix
+     - startup
+     - 21
+     - 4.9
+     - 13.4
+   * - biorix
+     - cellmc, snm, leak
+     - 156
+     - 1.0
+     - 1.2
+   * - biorix
+     - faults (three runs)
+     - 3
+     - 0.5
+     - about 1
+   * - sense_row
+     - offset (30 samples at tt), drc, lvs, pex, kit_rules
+     - 31
+     - about 5.3
+     - about 9
+   * - 
+     - total of .ci/run
      -
-     - about 3
-     - about 3
-     - not run again
-   * - sense-amplifier row configuration and its new bench
-     -
-     -
-     - about 15
-     - allowance, not built yet
-   * - total
-     -
-     - about 151
-     - about 95
-     - estimate, no whole CI run made
+     - 114.9
+     - 225.6
+
+The run before was made eight runs at once. With eight, each run took more CPU time than with four: the 30 offset samples at ff_hot took 385 CPU seconds at seven runs at once, 277 at four and 305 at two (``signoff sim signoff/biorix.toml offset --corner ff_hot -j N``, a pattern run beside it, doc/failures.rst). The other savings come from the settings above: trapezoidal integration, trtol 12, KLU and the inverter loads in the reads, KLU in the pattern, the offset and start-up benches, guesses with KLU in sensemc, and the coarser sweep in the gm/ID bench.

@@ -26,7 +26,7 @@ Every block is a hand-written SPICE subcircuit of kit transistors under spice/. 
 | WE | input | high writes D to the addressed word, low reads it |
 | A[4:0] | input | word address; A[4:1] selects the row, A[0] the column of each pair |
 | D[7:0] | input | write data |
-| Q[7:0] | output | read data, held until the next read |
+| Q[7:0] | output | read data, held until the next read; low after power-up |
 | MARGIN | input | static test input; high halves the tail-mirror ratio N of every preamplifier |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
@@ -34,68 +34,71 @@ A, D, WE and CE are captured on the rising clock edge and must be held 0.3 ns af
 
 ## Results
 
-Figures from the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit ff13b6e, which runs `signoff run` on signoff/biorix.toml and signoff/sense_row.toml). The blocks are simulated from their schematics, and the sense-amplifier row from its extracted layout (capacitance only) in every bench that holds it. Each figure is the worst over the corners and temperatures that its row names. That run ended SIGNOFF FAIL on biorix, because two of its twelve whole-macro reads stopped in ngspice with 'timestep too small'; the four rows of those reads are now listed in signoff/pending with the figures of the runs that finished, which makes the same run SIGNOFF OPEN. CI then ran on a clean clone of commit 2336299, which lists them: the same two reads stopped, and it ended SIGNOFF OPEN on biorix and SIGNOFF PASS on sense_row in 30 minutes of wall time and 226 CPU minutes, alone on 8 cores.
+Figures from the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit 911e461 with an empty HOME, which runs `signoff run` on signoff/biorix.toml and signoff/sense_row.toml). The blocks are simulated from their schematics, and the sense-amplifier row from its extracted layout (capacitance only) in every bench that holds it. Each figure is the worst over the corners and temperatures that its row names. The run ended SIGNOFF OPEN on biorix, open only for the rows of the model and the self-test controller, which are not built yet, and SIGNOFF PASS on sense_row. All twelve whole-macro reads ran to the end.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_all_words (pattern) | 256 bits | 256 bits | tt | met |
-| function_corners (read) | 64 bits | 64 bits in 8 of 10 runs | sf_hot and ss_cold at -40 C stopped in ngspice | pending |
-| read_access | at most 4.0 ns | 3.34 ns in 8 of 10 runs | ss_cold, 85 C | pending (same two runs) |
-| read_access_stretch | at most 3.0 ns | 3.34 ns | ss_cold, 85 C | missed (stretch) |
-| bitline_split | at least 60 mV | 221.5 mV in 8 of 10 runs | sf_hot, 85 C | pending (same two runs) |
-| sense_offset (3 sigma of 30, extracted row) | within 15 mV | -12.28 mV | ff_hot | met |
-| sense_offset_stretch | within 8 mV | -12.28 mV | ff_hot | missed (stretch) |
+| function_corners (read) | 64 bits | 64 bits | every corner, -40 and 85 C | met |
+| read_access | at most 4.0 ns | 3.41 ns | ss_cold, 85 C | met |
+| read_access_stretch | at most 3.0 ns | 3.41 ns | ss_cold, 85 C | missed (stretch) |
+| bitline_split | at least 60 mV | 235.5 mV | sf_hot, 85 C | met |
+| sense_offset (3 sigma of 30, extracted row) | within 15 mV | -12.11 mV | ff_hot | met |
+| sense_offset_stretch | within 8 mV | -12.11 mV | ff_hot | missed (stretch) |
 | gmid_tracking | within 15 % | -11.04 % | ff_hot, -40 C | met |
 | read_snm | at least 150 mV | 183.5 mV | fs_hot | met |
 | array_leakage | at most 2.0 nA a bit | 1.62 nA | ff_hot | met |
-| read_supply_current | at most 1.0 mA | 0.967 mA | tt | met |
+| read_supply_current | at most 1.0 mA | 0.979 mA | tt | met |
 | bias_startup | at most 5 us | 0.39 us | ss_cold, 85 C, 10 ns ramp | met |
 | model_access, bist_bench, bist_reset, bist_setup_slack, bist_hold_slack, bist_route | as specified | none | | not built yet |
-| row_offset_extracted (sense_row, 3 sigma of 30) | within 15 mV | -10.58 mV | tt | met |
+| row_offset_extracted (sense_row, 3 sigma of 30) | within 15 mV | -10.43 mV | tt | met |
 | kit_rule_tie_distance (own, LU.b) | at most 20 um | 17.77 um | layout | met |
 | kit_rule_wide_space (own, Metal1 to TopMetal2) | no violation | 0 | layout | met |
-| sense_input (own, input each preamplifier sees at sense enable) | at least 15 mV | 29.1 mV in 8 of 10 runs (27.6 mV with MARGIN high at tt) | ff_hot, -40 C | pending (same two runs) |
-| sense_margin_mismatch (own, sensemc, 3 sigma of 30) | above 0 mV | 42.1 mV | ff_hot, -40 C | met |
+| sense_input (own, input each preamplifier sees at sense enable) | at least 15 mV | 30.8 mV (29.5 mV with MARGIN high at tt) | ff_hot, -40 C | met |
+| sense_margin_mismatch (own, sensemc, 3 sigma of 30) | above 0 mV | 45.9 mV | ff_hot, -40 C | met |
 | read_margin_high (own, MARGIN high) | 64 bits | 64 bits | tt | met |
 | cell_read_snm_mismatch (own, 3 sigma of 30) | above 0 mV | 141.0 mV | fs_hot | met |
 | cell_write_margin_mismatch (own, 3 sigma) | above 0 mV | 214.0 mV | sf_hot, -40 C | met |
 | cell_read_current_mismatch_sf (own, 3 sigma) | at least 21 uA | 29.8 uA | sf_hot | met |
 | cell_read_current_mismatch_ff (own, 3 sigma) | at least 54 uA | 77.1 uA | ff_hot | met |
-| gmid_tracking_typical, bias_startup_typical (own, the faults' rows) | as their rows | -2.87 %, 0.21 us | tt | met |
+| gmid_tracking_typical, bias_startup_typical (own, the faults' rows) | as their rows | -2.87 %, 0.23 us | tt | met |
 
-The sign-off runs the samples of row_offset_extracted at tt only. At ss_cold and ff_hot the same bench gave -10.30 and -12.28 mV (`signoff sim signoff/sense_row.toml offset --corner ss_cold,ff_hot`, doc/sense_row.rst).
+The sign-off runs the samples of row_offset_extracted at tt only. At ss_cold and ff_hot the same deck on the same layout, in the biorix configuration of the same run, gave -10.30 and -12.11 mV (doc/sense_row.rst).
 
 ![The drawn sense-amplifier row](doc/sense_row.png)
 
 The drawn row (doc/sense_row.rst) is 206.7 by 119.4 um, 24673 um2, with the amplifiers at a pitch of 20.18 um. In the run above it passes the kit's DRC with no violation, matches its schematic in LVS (433 devices, 46 ports), and extracts to 2580 fF of wiring. The four planted faults were caught: the tail mirror with N units (gmid_tracking_typical gives no figure), the start-up gate on its source and the start-up that never lets go (bias_startup_typical gives no figure), and one finger of the input pair on the other drain (the row's LVS).
 
-Sense enable now waits for a replica of the preamplifier's output RC, so the preamplifier has settled when the latch fires (design review RV1). Against the first circuit, this and the drawn row cost read access (2.16 to 3.34 ns at the slowest corner) and supply current (0.84 to 0.97 mA at tt). In the CI run the preamplifier passed at least 29.1 mV of input to the latch at sense enable (sense_input; 27.6 mV with MARGIN high), and the sampled amplifiers of the sensemc slice kept 42.1 mV of margin at three sigma where that margin is least. `signoff sim signoff/biorix.toml sensemc --corner C --samples 30` prints the margin of each sample at any corner, for the timed model's offset.
+Sense enable waits for a replica of the preamplifier's output RC, so the preamplifier has settled when the latch fires (design review RV1). Against the first circuit, this, the drawn row and the simulator settings of doc/simulation.rst moved read access from 2.16 to 3.41 ns at the slowest corner and supply current from 0.84 to 0.98 mA at tt. In the CI run the preamplifier passed at least 30.8 mV of input to the latch at sense enable (sense_input; 29.5 mV with MARGIN high), and the sampled amplifiers of the sensemc slice kept 45.9 mV of margin at three sigma where that margin is least. `signoff sim signoff/biorix.toml sensemc --corner C --samples 30` prints the margin of each sample at any corner, for the timed model's offset.
 
-Outside CI: the preamplifier and latch add an estimated 0.28 to 0.54 mV rms of input-referred noise (doc/noise.rst, `make noise`), and `make crossings` ran each block's shortest bench at seven crossings of the ranges (doc/crossings.rst). There the drawn row ends a 100 us supply ramp at ff, 1.08 V, 85 C at 1.6 times its current, and the sadev bench samples too early at -40 C and 1.08 V; both stand in signoff/pending. The extractor's Ib still follows the threshold corner (Ib/Ispec 0.63 to 0.88 at 27 C, doc/gmid.rst), which gmid_tracking absorbs but which is listed (ib_tracking).
+The output latch of each amplifier powers up holding Q low: its reset_nb pull-down is wider than its twin, so a slow supply ramp cannot leave the latch at balance with both inverters conducting, which had doubled the row's current in simulation (doc/failures.rst).
+
+Outside CI: the preamplifier and latch add an estimated 0.28 to 0.54 mV rms of input-referred noise (doc/noise.rst, `make noise`), and `make crossings` ran each block's shortest bench at seven crossings of the ranges (doc/crossings.rst). Every block works at every crossing, after the two misses of the first crossing runs were mended. The extractor's Ib still follows the threshold corner (Ib/Ispec 0.63 to 0.88 at 27 C, doc/gmid.rst), which gmid_tracking absorbs but which is listed (ib_tracking).
 
 ## CI cost
 
-The CI run of commit ff13b6e took 44 minutes of wall time on 8 cores and 235 CPU minutes (user and system time of `.ci/run` and all that it started, printed by its own `times` and by `/usr/bin/time`), against the issue's budget of 120. Other simulations shared the machine during that run, so the times below are inflated against a run alone. The table sums, for each bench, the time from each run's deck to the end of its log in the sign-off's run folders.
+The CI run of commit 911e461 took 114.9 CPU minutes (user and system time of `.ci/run` and all that it started, by its own `times` and by `/usr/bin/time`) in 30 minutes of wall time, alone on 8 cores, against the budget of 120. CI runs the sign-off four runs at a time, or on as many cores as there are if fewer. The table sums, for each bench, the time from each run's deck to the end of its log in the sign-off's run folders. With four runs on eight cores no run waited for a core, so these are close to the runs' CPU time. The rest is the layout, the generated files, the tests and the sign-off's own work.
 
-| Configuration | Bench | Runs | Run time, minutes |
+| Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-| biorix | read (12 whole-macro reads, gear reltol 1e-3) | 12 | 97 |
-| biorix | offset (5 corners, 30 samples, extracted row) | 150 | 95 |
-| biorix | sensemc (30 samples at ff_hot, -40 C) | 30 | 43 |
-| biorix | pattern (256 bits at tt) | 1 | 39 |
-| biorix | startup (5 corners, 2 temperatures, 2 ramps) | 21 | 28 |
-| biorix | gmid (5 corners, 3 temperatures) | 15 | 23 |
-| biorix | cellmc, snm, leak | 156 | 2 |
-| biorix | faults (one run each) | 3 | 1 |
-| sense_row | offset (30 samples at tt), drc, lvs, pex, kit_rules | 31 | 9 |
+| biorix | read (12 whole-macro reads) | 12 | 38.3 |
+| biorix | offset (5 corners, 30 samples, extracted row) | 150 | 27.3 |
+| biorix | pattern (256 bits at tt) | 1 | 15.7 |
+| biorix | sensemc (30 samples at ff_hot, -40 C) | 30 | 13.8 |
+| biorix | gmid (5 corners, 3 temperatures) | 15 | 6.9 |
+| biorix | startup (5 corners, 2 temperatures, 2 ramps) | 21 | 4.9 |
+| biorix | cellmc, snm, leak | 156 | 1.0 |
+| biorix | faults (one run each) | 3 | 0.5 |
+| sense_row | offset (30 samples at tt), drc, lvs, pex, kit_rules | 31 | 5.3 |
+| | total of .ci/run | | 114.9 |
 
-With up to 8 runs at once and other work beside it, the run times add to more than the CPU time. The offset samples of the extracted row, about 20 CPU seconds each against about 5 for one schematic amplifier, the twelve reads and the sensemc samples make the bulk. The budget stays missed and is listed in signoff/pending (ci_cpu_minutes); on a machine with 2 cores this CI would run past its 120-minute limit.
+The settings that brought it there from 226 CPU minutes are in doc/simulation.rst. On a machine with 2 cores the same run would take about an hour of wall time, an estimate from its CPU time that no run has checked.
 
 ## Running it
 
 The project needs these tools on the PATH: `signoff` (the sign-off command, which runs the benches at every corner and judges each figure against the specification), ngspice, Magic, tclsh with tcllib, make, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
-On a fresh Debian machine with `signoff`, ngspice, Magic and the kit in place, the first command installs the rest, as root or through sudo, and simulates one read at the typical corner, printing its access time, bitline split, bits read and supply current (the read deck runs twice, with MARGIN low and high, each about 5 CPU minutes); the second runs the tests and ends with a line 'N passed, N failed':
+On a fresh Debian machine with `signoff`, ngspice, Magic and the kit in place, the first command installs the rest, as root or through sudo, and simulates one read at the typical corner, printing its access time, bitline split, bits read and supply current (the read deck runs twice, with MARGIN low and high, each about 3 CPU minutes); the second runs the tests and ends with a line 'N passed, N failed':
 
     s=$(command -v sudo); $s apt-get update -q && $s apt-get install -y tcl tcllib make patch && make read
     make test
