@@ -62,17 +62,24 @@ vunit_drain unit_drain 0 0.6
 xunit unit_drain unit_gate 0 0 sg13_lv_nmos w=6u l=0.5u ad=1.74p as=1.74p pd=12.58u ps=12.58u
 
 .control
-set step = 1m
-set delta = 0.2u
+let step = 1m
+let delta = 0.2u
+let dl_high = vddc + step / 2
+let dl_low = vddc - step / 2
+let delta_minus = -delta
+let zero = 0
+
+* The sources are altered in place: alterparam needs a reset, which sets the
+* extracted row up again and cost about a second each time.
 
 * gm/ID from the log ratio of the load drops
-alterparam vdiff = $step
-reset
+alter vdl dc = $&dl_high
+alter vdlb dc = $&dl_low
 op
 let logratio = ln((vddc - v(vop)) / (vddc - v(von)))
 set log_plus = "$&logratio"
-alterparam vdiff = -$step
-reset
+alter vdl dc = $&dl_low
+alter vdlb dc = $&dl_high
 op
 let logratio = ln((vddc - v(vop)) / (vddc - v(von)))
 set log_minus = "$&logratio"
@@ -84,45 +91,48 @@ let nbias_now = v(nbias)
 set nbias_low = "$&nbias_now"
 
 * output resistance with the pair on
-alterparam vdiff = 0
-alterparam iinject = $delta
-reset
+alter vdl dc = $&vddc
+alter vdlb dc = $&vddc
+alter iinject_p dc = $&delta
+alter iinject_n dc = $&delta
 op
 let split = v(vop) - v(von)
 set split_on_plus = "$&split"
-alterparam iinject = -$delta
-reset
+alter iinject_p dc = $&delta_minus
+alter iinject_n dc = $&delta_minus
 op
 let split = v(vop) - v(von)
 set split_on_minus = "$&split"
 
 * and with the pair off (gates at ground), the load alone
-alterparam gates_on = 0
-alterparam iinject = $delta
-reset
+alter vdl dc = $&zero
+alter vdlb dc = $&zero
+alter iinject_p dc = $&delta
+alter iinject_n dc = $&delta
 op
 let split = v(vop) - v(von)
 set split_off_plus = "$&split"
-alterparam iinject = -$delta
-reset
+alter iinject_p dc = $&delta_minus
+alter iinject_n dc = $&delta_minus
 op
 let split = v(vop) - v(von)
 set split_off_minus = "$&split"
 
 * margin high halves the tail and leaves nbias alone
-alterparam gates_on = 1
-alterparam iinject = 0
-alterparam margin = 1
-reset
+alter vdl dc = $&vddc
+alter vdlb dc = $&vddc
+alter iinject_p dc = $&zero
+alter iinject_n dc = $&zero
+alter vmargin dc = $&vddc
 op
 let drops = 2 * vddc - v(vop) - v(von)
 set drops_high = "$&drops"
 let nbias_now = v(nbias)
 set nbias_high = "$&nbias_now"
 
-let gmid_loaded = -($log_plus - $log_minus) / (2 * $step)
-let rout_on = ($split_on_plus - $split_on_minus) / (4 * $delta)
-let rout_off = ($split_off_plus - $split_off_minus) / (4 * $delta)
+let gmid_loaded = -($log_plus - $log_minus) / (2 * step)
+let rout_on = ($split_on_plus - $split_on_minus) / (4 * delta)
+let rout_off = ($split_off_plus - $split_off_minus) / (4 * delta)
 let gmid_load_factor = rout_off / rout_on
 let gmid = gmid_loaded * gmid_load_factor
 let gmid_t = gmid * $kelvin_value / 300

@@ -184,7 +184,7 @@ Time step too small, moved by rshunt
    With rshunt=1e12 the read deck passed at ss_cold 85 C and at tt with MARGIN high, but in the CI run of commit ff13b6e it stopped with 'timestep too small' at sf_hot -40 C (11.8 ns, an internal node of the bench's clock buffer) and at ss_cold -40 C (53.7 ns, the margin input), two runs that had passed without it. At gear reltol 1e-3 the stops move between corners with small changes of the options, so no setting was found in this session that lets all twelve reads through. The four read rows stand in signoff/pending with the figures of the runs that finished.
 
 Bitcells at their balance point
-   The operating point of the whole-macro decks left every bitcell at its balance point, q and qb both at 0.54 V at tt, and the six load cells of the replica bitline too. The stops of the two entries above came in the first cycle that disturbed such cells: 11.1 to 11.9 ns, in the first write, whose word line half-selects the other column of row 0, and 53.7 ns, in the untimed read of word 31. Options only moved the stops. On copies of the CI decks of commit 2336299 (sf_hot and ss_cold at -40 C, tt), gear and trapezoidal integration at reltol 1e-3, KLU, gmin 1e-10 and rshunt 1e10 each let one case through and stopped another, and guesses for the cells did not hold, because gmin stepping brought them back to balance. With ``.ic`` holding every cell at 0, the three cases that had stopped at gear reltol 1e-3 ran past the stop. Both decks now start with every array cell holding 0. That did not end the stops: a copy of the read deck at tt -40 C with trapezoidal integration, KLU and gmin 1e-10 still stopped at 67.8 ns, in the first timed read, on an internal node of the bench's margin buffer. A run that stops is therefore run again, the read at gear reltol 1e-3 and then 1e-4, the pattern at gear reltol 1e-4, and its log says so. The load cells of the replica bitline still start at balance (never accessed, so never disturbed in these runs).
+   The operating point of the whole-macro decks left every bitcell at its balance point, q and qb both at 0.54 V at tt, and the six load cells of the replica bitline too. The stops of the two entries above came in the first cycle that disturbed such cells: 11.1 to 11.9 ns, in the first write, whose word line half-selects the other column of row 0, and 53.7 ns, in the untimed read of word 31. Options only moved the stops. On copies of the CI decks of commit 2336299 (sf_hot and ss_cold at -40 C, tt), gear and trapezoidal integration at reltol 1e-3, KLU, gmin 1e-10 and rshunt 1e10 each let one case through and stopped another, and guesses for the cells did not hold, because gmin stepping brought them back to balance. With ``.ic`` holding every cell at 0, the three cases that had stopped at gear reltol 1e-3 ran past the stop. Both decks now start with every array cell holding 0. That did not end the stops: a copy of the read deck at tt -40 C with trapezoidal integration, KLU and gmin 1e-10 still stopped at 67.8 ns, in the first timed read, on an internal node of the bench's margin buffer. A run that stops is therefore run again at gear reltol 1e-3 and then 1e-4, and its log says so. The load cells of the replica bitline still start at balance (never accessed, so never disturbed in these runs).
 
 Failed read taken as a decision
    A copy of the sensemc deck with KLU and no guesses for the slice diverged in the operating point of its fourth read (node voltages near 1e196 V), and that read gave no data. Its measures on the empty plot gave a crossing time of zero, which the deck took as a decision, and it printed a margin of 107.1 mV against 60.0 mV with the default solver (sample 1, ff_hot -40 C). The offset and sensemc decks now count a read only if a latch output crossed half the supply after time zero.
@@ -200,3 +200,6 @@ Output latch at balance after a slow supply ramp
 
 Sense enable of the sadev bench from a one-unit buffer
    The sadev bench drove the row's sense enable, about 88 fF of wire, from sg13g2_buf_1, so at -40 C and 1.08 V q had not settled 2 ns after the buffer's input rose and the bench gave no figure at sf_cold, fs_cold and ss_cold_rlow. It now uses sg13g2_buf_8, whose pull-up is close to that of the timing block's NOR, as the offset bench does. The three crossings then decided in 1.12, 1.10 and 1.45 ns (``signoff sim crossings/biorix.toml sadev --corner sf_cold,fs_cold,ss_cold_rlow --at temp=-40``).
+
+CI CPU time over its budget in a second run
+   Two CI runs of the same benches (commits 911e461 and eb809ce, the second changing only documents) took 114.9 and 126.7 CPU minutes against 120. Most benches ran slower in the second, the sensemc samples by half (40.5 against 27.5 s a sample on average), with no run stopped or repeated, so the spread came from the machine and not from the decks. The pattern now runs at gear reltol 3e-3, since its row counts bits (682 against 1017 CPU seconds at tt), and the gm/ID bench alters its sources in place instead of resetting the extracted row for each operating point (14 against 21 s a run), to leave room under the budget.

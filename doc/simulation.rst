@@ -15,8 +15,8 @@ Four kinds of bench override it.
      - ``method=trap reltol=1e-3 trtol=12 rshunt=1e12 gmin=1e-10 klu``
      - CPU time, with gmin and rshunt against 'timestep too small'
    * - benches/pattern.sp
-     - ``method=gear reltol=1e-3 rshunt=1e12 gmin=1e-10 klu``
-     - CPU time (trapezoidal integration stopped this deck at 598 ns)
+     - ``method=gear reltol=3e-3 rshunt=1e12 gmin=1e-10 klu``
+     - CPU time, as its row counts bits (trapezoidal integration stopped this deck at 598 ns)
    * - benches/offset.sp, startup.sp
      - ``klu``
      - CPU time, with the same figures
@@ -24,7 +24,7 @@ Four kinds of bench override it.
      - ``klu``, with the guesses of benches/slice_nodeset.inc
      - CPU time (without the guesses KLU diverged in an operating point)
 
-Both whole-macro decks start with every array cell holding 0, set by ``.ic``. A whole-macro run that stops short on 'timestep too small' is run again at once, the read with gear at reltol 1e-3 and then at 1e-4, the pattern with gear at reltol 1e-4, and its log says so (``the run stopped at ... s, run again with ...``). A deck whose every run stops prints no figures. All other benches keep the configuration's options.
+Both whole-macro decks start with every array cell holding 0, set by ``.ic``. A whole-macro run that stops short on 'timestep too small' is run again at once, with gear at reltol 1e-3 and then at 1e-4, and its log says so (``the run stopped at ... s, run again with ...``). A deck whose every run stops prints no figures. All other benches keep the configuration's options.
 
 
 Read settings since the drawn row
@@ -171,7 +171,9 @@ The old column comes from the CI run of commit 2336299 (gear, reltol 1e-3, rshun
 KLU, guesses and the other benches
 ----------------------------------
 
-KLU left the figures of the offset and start-up benches unchanged to the printed digits (offset at ff_hot, 30 samples, −12.27229 mV with and without it; start-up at ss_cold, every run) and roughly halved their cost (one offset sample 7.2 against 12.3 CPU seconds). In the sensemc bench the guesses of benches/slice_nodeset.inc and KLU moved sample 1 at ff_hot, −40 °C from 60.0458 to 60.0445 mV and the 30-sample figure from 42.10 mV (CI run of commit 2336299) to 42.40 mV (``signoff sim signoff/biorix.toml sensemc --corner ff_hot --at temp=-40``). The gm/ID bench sweeps its unit device in 4 mV steps instead of 2 mV, which left n, Ispec and Ib/Ispec at tt, 27 °C unchanged to the printed digits (1.243, 9.198 uA, 0.758).
+KLU roughly halved the cost of the offset and start-up benches (one offset sample 7.2 against 12.3 CPU seconds) and moved their figures by a few microvolts at most. One offset sample at ff_hot gave −5.16168 mV with and without it, the 30 samples at ff_hot −12.2723 mV against −12.2752 mV in the CI run of commit 2336299, and the start-up runs at ss_cold the same settling times as that run. In the sensemc bench the guesses of benches/slice_nodeset.inc and KLU moved sample 1 at ff_hot, −40 °C from 60.0458 to 60.0445 mV and the 30-sample figure from 42.10 mV (CI run of commit 2336299) to 42.40 mV (``signoff sim signoff/biorix.toml sensemc --corner ff_hot --at temp=-40``). The gm/ID bench sweeps its unit device in 4 mV steps instead of 2 mV, which left n, Ispec and Ib/Ispec at tt, 27 °C unchanged to the printed digits (1.243, 9.198 uA, 0.758). The pattern at gear reltol 3e-3 read 256 of 256 bits at tt in 682 CPU seconds against 1017 at reltol 1e-3, both with KLU (copies of the CI deck of commit eb809ce run alone), and the split it prints, which no row judges, moved from 302.4 to 308.1 mV.
+
+The gm/ID bench also alters its sources in place between operating points, where alterparam needed a reset that set the extracted row up again each time. At tt, 27 °C that gave the same figures to the printed digits in 14 s of run time against 21 s (``signoff sim signoff/biorix.toml gmid --corner tt --at temp=27``).
 
 Earlier change: reltol 1e-4 to 1e-3
 -----------------------------------

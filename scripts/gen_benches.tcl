@@ -104,8 +104,8 @@ proc deck {title cycles options retries idd_from idd_to {reference 0}} {
         "xbuffer_margin margin margin_source vdrive 0 sg13g2_buf_1" ""
 
     # Every cell starts holding 0. Left to the operating point, each sat at its
-    # balance point, and the first read that disturbed one stopped the run on
-    # 'timestep too small'.
+    # balance point, and several runs stopped on 'timestep too small' in the
+    # first cycle that disturbed such cells.
     lappend lines "* cells hold 0 at the start"
     for {set row 0} {$row < 16} {incr row} {
         for {set column 0} {$column < 16} {incr column 2} {
@@ -289,7 +289,8 @@ foreach {word value} {1 0x55 0 0xaa 31 0x55 30 0xaa} {
 # configuration's gear at 1e-4 and makes access times a few percent longer
 # (doc/simulation.rst). gmin=1e-10 took four stopped runs past their stops on
 # 'timestep too small', but runs still stop now and then, hence the retries.
-# The pattern stopped at 598 ns with trapezoidal integration, so it keeps gear.
+# The pattern stopped at 598 ns with trapezoidal integration, so it keeps gear,
+# at reltol 3e-3 since its row counts bits and times nothing.
 set read_lines [deck "biorix read: access, split and supply current over words 0, 1, 30 and 31" $read \
     "method=trap reltol=1e-3 trtol=12 rshunt=1e12 gmin=1e-10 klu" \
     {"method=gear reltol=1e-3 trtol=7" "method=gear reltol=1e-4 trtol=7"} 13 17 1]
@@ -309,7 +310,8 @@ for {set step 0} {$step < 32} {incr step} {
     lappend pattern [list r $word [expr {($word * 0x4b + 0x36) & 0xff}] 1]
 }
 set pattern_lines [deck "biorix pattern: all 32 words written and read back" $pattern \
-    "method=gear reltol=1e-3 rshunt=1e12 gmin=1e-10 klu" {"method=gear reltol=1e-4"} 0 0]
+    "method=gear reltol=3e-3 rshunt=1e12 gmin=1e-10 klu" \
+    {"method=gear reltol=1e-3" "method=gear reltol=1e-4"} 0 0]
 set pattern_lines [finish $pattern_lines {bits_ok split_mv}]
 
 # Operating-point guesses for a sense-amplifier row named xrow, idle with sense
