@@ -202,4 +202,4 @@ Sense enable of the sadev bench from a one-unit buffer
    The sadev bench drove the row's sense enable, about 88 fF of wire, from sg13g2_buf_1, so at -40 C and 1.08 V q had not settled 2 ns after the buffer's input rose and the bench gave no figure at sf_cold, fs_cold and ss_cold_rlow. It now uses sg13g2_buf_8, whose pull-up is close to that of the timing block's NOR, as the offset bench does. The three crossings then decided in 1.12, 1.10 and 1.45 ns (``signoff sim crossings/biorix.toml sadev --corner sf_cold,fs_cold,ss_cold_rlow --at temp=-40``).
 
 CI CPU time over its budget in a second run
-   Two CI runs of the same benches (commits 911e461 and eb809ce, the second changing only documents) took 114.9 and 126.7 CPU minutes against 120. Most benches ran slower in the second, the sensemc samples by half (40.5 against 27.5 s a sample on average), with no run stopped or repeated, so the spread came from the machine and not from the decks. The pattern now runs at gear reltol 3e-3, since its row counts bits (682 against 1017 CPU seconds at tt), and the gm/ID bench alters its sources in place instead of resetting the extracted row for each operating point (14 against 21 s a run), to leave room under the budget.
+   Two CI runs of the same benches (commits 911e461 and eb809ce, the second changing only documents) took 114.9 and 126.7 CPU minutes against 120. Most benches ran slower in the second, the sensemc samples by half (40.5 against 27.5 s a sample on average), with no run stopped or repeated, so the spread came from the machine and not from the decks. The pattern now runs at gear reltol 3e-3, since its row counts bits (682 against 1017 CPU seconds at tt), and the gm/ID bench alters its sources in place instead of resetting the extracted row for each operating point (14 against 21 s a run), to leave room under the budget. The CI run of commit f5b3c30, with both, took 124.4 CPU minutes. Its pattern and gm/ID runs took 5.5 minutes less than in the first run, but its reads took 13 % and its offset samples 24 % longer. The budget stays listed (ci_cpu_minutes).

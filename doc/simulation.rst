@@ -386,4 +386,6 @@ The CI run of commit 911e461 (``.ci/run`` on a clean clone with an empty HOME, 8
      - 114.9
      - 225.6
 
+Two later CI runs of the same benches gave the same figures and took more CPU time: 126.7 minutes for commit eb809ce, which changed only documents, and 124.4 for commit f5b3c30, which ran the pattern at reltol 3e-3 (11.4 minutes) and the gm/ID bench without resets (5.7 minutes). In those runs the reads took 41.4 and 43.3 minutes, the offset samples 26.2 and 34.0 and the sensemc samples 20.3 and 15.2. No run was retried, so the spread comes from the machine and from which runs happen to share it.
+
 The run before was made eight runs at once. With eight, each run took more CPU time than with four: the 30 offset samples at ff_hot took 385 CPU seconds at seven runs at once, 277 at four and 305 at two (``signoff sim signoff/biorix.toml offset --corner ff_hot -j N``, a pattern run beside it, doc/failures.rst). The other savings come from the settings above: trapezoidal integration, trtol 12, KLU and the inverter loads in the reads, KLU in the pattern, the offset and start-up benches, guesses with KLU in sensemc, and the coarser sweep in the gm/ID bench.

@@ -34,7 +34,7 @@ A, D, WE and CE are captured on the rising clock edge and must be held 0.3 ns af
 
 ## Results
 
-Figures from the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit 911e461 with an empty HOME, which runs `signoff run` on signoff/biorix.toml and signoff/sense_row.toml). The blocks are simulated from their schematics, and the sense-amplifier row from its extracted layout (capacitance only) in every bench that holds it. Each figure is the worst over the corners and temperatures that its row names. The run ended SIGNOFF OPEN on biorix, open only for the rows of the model and the self-test controller, which are not built yet, and SIGNOFF PASS on sense_row. All twelve whole-macro reads ran to the end.
+Figures from the CI runs of 2026-12-25 (`.ci/run` on clean clones of commits 911e461, eb809ce and f5b3c30 with an empty HOME, which run `signoff run` on signoff/biorix.toml and signoff/sense_row.toml). The three runs gave the same figures to the digits that the sign-off prints. The blocks are simulated from their schematics, and the sense-amplifier row from its extracted layout (capacitance only) in every bench that holds it. Each figure is the worst over the corners and temperatures that its row names. Each run ended SIGNOFF OPEN on biorix, open only for the rows of the model and the self-test controller, which are not built yet, and SIGNOFF PASS on sense_row. All twelve whole-macro reads ran to the end without a retry.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -67,7 +67,7 @@ The sign-off runs the samples of row_offset_extracted at tt only. At ss_cold and
 
 ![The drawn sense-amplifier row](doc/sense_row.png)
 
-The drawn row (doc/sense_row.rst) is 206.7 by 119.4 um, 24673 um2, with the amplifiers at a pitch of 20.18 um. In the run above it passes the kit's DRC with no violation, matches its schematic in LVS (433 devices, 46 ports), and extracts to 2580 fF of wiring. The four planted faults were caught: the tail mirror with N units (gmid_tracking_typical gives no figure), the start-up gate on its source and the start-up that never lets go (bias_startup_typical gives no figure), and one finger of the input pair on the other drain (the row's LVS).
+The drawn row (doc/sense_row.rst) is 206.7 by 119.4 um, 24673 um2, with the amplifiers at a pitch of 20.18 um. In these runs it passes the kit's DRC with no violation, matches its schematic in LVS (433 devices, 46 ports), and extracts to 2580 fF of wiring. The four planted faults were caught: the tail mirror with N units (gmid_tracking_typical gives no figure), the start-up gate on its source and the start-up that never lets go (bias_startup_typical gives no figure), and one finger of the input pair on the other drain (the row's LVS).
 
 Sense enable waits for a replica of the preamplifier's output RC, so the preamplifier has settled when the latch fires (design review RV1). Against the first circuit, this, the drawn row and the simulator settings of doc/simulation.rst moved read access from 2.16 to 3.41 ns at the slowest corner and supply current from 0.84 to 0.98 mA at tt. In the CI run the preamplifier passed at least 30.8 mV of input to the latch at sense enable (sense_input; 29.5 mV with MARGIN high), and the sampled amplifiers of the sensemc slice kept 45.9 mV of margin at three sigma where that margin is least. `signoff sim signoff/biorix.toml sensemc --corner C --samples 30` prints the margin of each sample at any corner, for the timed model's offset.
 
@@ -77,20 +77,20 @@ Outside CI: the preamplifier and latch add an estimated 0.28 to 0.54 mV rms of i
 
 ## CI cost
 
-The CI run of commit 911e461 took 114.9 CPU minutes (user and system time of `.ci/run` and all that it started, by its own `times` and by `/usr/bin/time`) in 30 minutes of wall time, alone on 8 cores, against the budget of 120. CI runs the sign-off four runs at a time, or on as many cores as there are if fewer. The table sums, for each bench, the time from each run's deck to the end of its log in the sign-off's run folders. With four runs on eight cores no run waited for a core, so these are close to the runs' CPU time. The rest is the layout, the generated files, the tests and the sign-off's own work.
+The last CI run, of commit f5b3c30, took 124.4 CPU minutes (user and system time of `.ci/run` and all that it started, by its own `times` and by `/usr/bin/time`) in 33 minutes of wall time, alone on 8 cores, against the budget of 120. The runs of commits 911e461 and eb809ce, with the pattern at reltol 1e-3 and the gm/ID bench resetting its row, took 114.9 and 126.7. The benches' CPU time moves by up to a half between runs with what else runs beside them (the offset samples took 10.9 s each in the first run and 13.6 s in the last), so the budget is met in one run of three and stays listed in signoff/pending (ci_cpu_minutes). CI runs the sign-off four runs at a time, or on as many cores as there are if fewer. The table sums, for each bench of the run of f5b3c30, the time from each run's deck to the end of its log in the sign-off's run folders. With four runs on eight cores no run waited for a core, so these are close to the runs' CPU time. The rest is the layout, the generated files, the tests and the sign-off's own work.
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-| biorix | read (12 whole-macro reads) | 12 | 38.3 |
-| biorix | offset (5 corners, 30 samples, extracted row) | 150 | 27.3 |
-| biorix | pattern (256 bits at tt) | 1 | 15.7 |
-| biorix | sensemc (30 samples at ff_hot, -40 C) | 30 | 13.8 |
-| biorix | gmid (5 corners, 3 temperatures) | 15 | 6.9 |
-| biorix | startup (5 corners, 2 temperatures, 2 ramps) | 21 | 4.9 |
-| biorix | cellmc, snm, leak | 156 | 1.0 |
-| biorix | faults (one run each) | 3 | 0.5 |
-| sense_row | offset (30 samples at tt), drc, lvs, pex, kit_rules | 31 | 5.3 |
-| | total of .ci/run | | 114.9 |
+| biorix | read (12 whole-macro reads) | 12 | 43.3 |
+| biorix | offset (5 corners, 30 samples, extracted row) | 150 | 34.0 |
+| biorix | sensemc (30 samples at ff_hot, -40 C) | 30 | 15.2 |
+| biorix | pattern (256 bits at tt) | 1 | 11.4 |
+| biorix | startup (5 corners, 2 temperatures, 2 ramps) | 21 | 6.5 |
+| biorix | gmid (5 corners, 3 temperatures) | 15 | 5.7 |
+| biorix | cellmc, snm, leak | 156 | 1.2 |
+| biorix | faults (one run each) | 3 | 0.3 |
+| sense_row | offset (30 samples at tt), drc, lvs, pex, kit_rules | 31 | 5.5 |
+| | total of .ci/run | | 124.4 |
 
 The settings that brought it there from 226 CPU minutes are in doc/simulation.rst. On a machine with 2 cores the same run would take about an hour of wall time, an estimate from its CPU time that no run has checked.
 
