@@ -181,7 +181,7 @@ Start-up reference at twice the current
    The start-up bench's reference row, started by the operating point on a steady supply, settled at 905 uA at ff_hot -40 C in the 100 us-ramp run against 423 uA for the ramped row, the row held at zero and the reference of the 10 ns-ramp run (also 517 against 413 uA at fs_hot 85 C and 323 against 266 uA at sf_hot -40 C), so three runs of bias_startup gave no figure. Both ramped starts and the injector's start from zero reach the lower current, so the operating point found another state of the row on a steady supply. The reference row's supply now rises in 10 ns, as in the runs that agreed. The cause, output latches at balance, was found later (Output latch at balance after a slow supply ramp, below).
 
 Time step too small, moved by rshunt
-   With rshunt=1e12 the read deck passed at ss_cold 85 C and at tt with MARGIN high, but in the CI run of commit ff13b6e it stopped with 'timestep too small' at sf_hot -40 C (11.8 ns, an internal node of the bench's clock buffer) and at ss_cold -40 C (53.7 ns, the margin input), two runs that had passed without it. At gear reltol 1e-3 the stops move between corners with small changes of the options, so no setting was found in this session that lets all twelve reads through. The four read rows stand in signoff/pending with the figures of the runs that finished.
+   With rshunt=1e12 the read deck passed at ss_cold 85 C and at tt with MARGIN high, but in the CI run of commit ff13b6e it stopped with 'timestep too small' at sf_hot -40 C (11.8 ns, an internal node of the bench's clock buffer) and at ss_cold -40 C (53.7 ns, the margin input), two runs that had passed without it. At gear reltol 1e-3 the stops move between corners with small changes of the options, so no setting was found then that lets all twelve reads through, and the four read rows were listed in signoff/pending. The next entry gives the cause and the fix.
 
 Bitcells at their balance point
    The operating point of the whole-macro decks left every bitcell at its balance point, q and qb both at 0.54 V at tt, and the six load cells of the replica bitline too. The stops of the two entries above came in the first cycle that disturbed such cells: 11.1 to 11.9 ns, in the first write, whose word line half-selects the other column of row 0, and 53.7 ns, in the untimed read of word 31. Options only moved the stops. On copies of the CI decks of commit 2336299 (sf_hot and ss_cold at -40 C, tt), gear and trapezoidal integration at reltol 1e-3, KLU, gmin 1e-10 and rshunt 1e10 each let one case through and stopped another, and guesses for the cells did not hold, because gmin stepping brought them back to balance. With ``.ic`` holding every cell at 0, the three cases that had stopped at gear reltol 1e-3 ran past the stop. Both decks now start with every array cell holding 0. That did not end the stops: a copy of the read deck at tt -40 C with trapezoidal integration, KLU and gmin 1e-10 still stopped at 67.8 ns, in the first timed read, on an internal node of the bench's margin buffer. A run that stops is therefore run again at gear reltol 1e-3 and then 1e-4, and its log says so. The load cells of the replica bitline still start at balance (never accessed, so never disturbed in these runs).

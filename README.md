@@ -69,11 +69,11 @@ The sign-off runs the samples of row_offset_extracted at tt only. At ss_cold and
 
 The drawn row (doc/sense_row.rst) is 206.7 by 119.4 um, 24673 um2, with the amplifiers at a pitch of 20.18 um. In these runs it passes the kit's DRC with no violation, matches its schematic in LVS (433 devices, 46 ports), and extracts to 2580 fF of wiring. The four planted faults were caught: the tail mirror with N units (gmid_tracking_typical gives no figure), the start-up gate on its source and the start-up that never lets go (bias_startup_typical gives no figure), and one finger of the input pair on the other drain (the row's LVS).
 
-Sense enable waits for a replica of the preamplifier's output RC, so the preamplifier has settled when the latch fires (design review RV1). Against the first circuit, this, the drawn row and the simulator settings of doc/simulation.rst moved read access from 2.16 to 3.41 ns at the slowest corner and supply current from 0.84 to 0.98 mA at tt. In the CI run the preamplifier passed at least 30.8 mV of input to the latch at sense enable (sense_input; 29.5 mV with MARGIN high), and the sampled amplifiers of the sensemc slice kept 45.9 mV of margin at three sigma where that margin is least. `signoff sim signoff/biorix.toml sensemc --corner C --samples 30` prints the margin of each sample at any corner, for the timed model's offset.
+Sense enable waits for a replica of the preamplifier's output RC, so the preamplifier has settled when the latch fires (design review RV1). Against the first circuit, this, the drawn row and the simulator settings of doc/simulation.rst moved read access from 2.16 to 3.41 ns at the slowest corner and supply current from 0.84 to 0.98 mA at tt. In the CI runs the preamplifier passed at least 30.8 mV of input to the latch at sense enable (sense_input; 29.5 mV with MARGIN high), and the sampled amplifiers of the sensemc slice kept 45.9 mV of margin at three sigma where that margin is least. `signoff sim signoff/biorix.toml sensemc --corner C --samples 30` prints the margin of each sample at any corner, for the timed model's offset.
 
 The output latch of each amplifier powers up holding Q low: its reset_nb pull-down is wider than its twin, so a slow supply ramp cannot leave the latch at balance with both inverters conducting, which had doubled the row's current in simulation (doc/failures.rst).
 
-Outside CI: the preamplifier and latch add an estimated 0.28 to 0.54 mV rms of input-referred noise (doc/noise.rst, `make noise`), and `make crossings` ran each block's shortest bench at seven crossings of the ranges (doc/crossings.rst). Every block works at every crossing, after the two misses of the first crossing runs were mended. The extractor's Ib still follows the threshold corner (Ib/Ispec 0.63 to 0.88 at 27 C, doc/gmid.rst), which gmid_tracking absorbs but which is listed (ib_tracking).
+Outside CI: the preamplifier and latch add an estimated 0.28 to 0.54 mV rms of input-referred noise (doc/noise.rst, `make noise`), and `make crossings` ran each block's shortest bench at seven crossings of the ranges (doc/crossings.rst). The two misses of the first crossing runs were mended and their cases run again. The other crossing runs were made before the output latch's power-up preference and were not repeated. The extractor's Ib still follows the threshold corner (Ib/Ispec 0.63 to 0.88 at 27 C, doc/gmid.rst), which gmid_tracking absorbs but which is listed (ib_tracking).
 
 ## CI cost
 
