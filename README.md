@@ -77,7 +77,7 @@ Outside CI: the preamplifier and latch add an estimated 0.28 to 0.54 mV rms of i
 
 ## CI cost
 
-The last CI run, of commit f5b3c30, took 124.4 CPU minutes (user and system time of `.ci/run` and all that it started, by its own `times` and by `/usr/bin/time`) in 33 minutes of wall time, alone on 8 cores, against the budget of 120. The runs of commits 911e461 and eb809ce, with the pattern at reltol 1e-3 and the gm/ID bench resetting its row, took 114.9 and 126.7. The benches' CPU time moves by up to a half between runs with what else runs beside them (the offset samples took 10.9 s each in the first run and 13.6 s in the last), so the budget is met in one run of three and stays listed in signoff/pending (ci_cpu_minutes). CI runs the sign-off four runs at a time, or on as many cores as there are if fewer. The table sums, for each bench of the run of f5b3c30, the time from each run's deck to the end of its log in the sign-off's run folders. With four runs on eight cores no run waited for a core, so these are close to the runs' CPU time. The rest is the layout, the generated files, the tests and the sign-off's own work.
+The last CI run, of commit f5b3c30, took 124.4 CPU minutes (user and system time of `.ci/run` and all that it started, by its own `times` and by `/usr/bin/time`) in 33 minutes of wall time, alone on 8 cores, against the budget of 120. The runs of commits 911e461 and eb809ce, with the pattern at reltol 1e-3 and the gm/ID bench resetting its row, took 114.9 and 126.7. The benches' CPU time moves by up to a half between runs with what else runs beside them (the offset samples took 10.9 s each in the first run and 13.6 s in the last), so the budget is met in one run of three and stays listed in signoff/pending (ci_cpu_minutes). A fourth run, of commit 1a0b200, which changed only documents and the open list, took 115.5 CPU minutes in 30 minutes with the same figures. CI runs the sign-off four runs at a time, or on as many cores as there are if fewer. The table sums, for each bench of the run of f5b3c30, the time from each run's deck to the end of its log in the sign-off's run folders. With four runs on eight cores no run waited for a core, so these are close to the runs' CPU time. The rest is the layout, the generated files, the tests and the sign-off's own work.
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
