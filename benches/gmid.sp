@@ -2,7 +2,7 @@ biorix gmid: input-pair gm/ID at balance, corrected for the load, against its de
 .include benches/gmid_design.inc
 .csparam vddc={vdd}
 .csparam gmid_design={gmid_t_design}
-.param vdiff=0 iinject=0 gates_on=1 margin=0
+.param margin=0
 .include benches/row_nodeset.inc
 
 vdd vdd 0 {vdd}
@@ -26,8 +26,8 @@ cq6 q6 0 10f
 cq7 q7 0 10f
 
 * data lines through a kit resistor and the bitline's 50 fF
-vdl dl_source 0 {gates_on*vdd+vdiff/2}
-vdlb dlb_source 0 {gates_on*vdd-vdiff/2}
+vdl dl_source 0 {vdd}
+vdlb dlb_source 0 {vdd}
 xrdl dl_source dl 0 rppd w=1u l=10u
 xrdlb dlb_source dlb 0 rppd w=1u l=10u
 cdl dl 0 50f
@@ -49,8 +49,8 @@ vclk_low clk_low 0 0
 cq q 0 10f
 
 * differential test current into vop, out of von
-iinject_p 0 vop {iinject}
-iinject_n von 0 {iinject}
+iinject_p 0 vop 0
+iinject_n von 0 0
 
 * copy of the bias diode, held at the bias line's voltage to read Ib
 vprobe probe 0 0
