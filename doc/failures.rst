@@ -203,3 +203,12 @@ Sense enable of the sadev bench from a one-unit buffer
 
 CI CPU time over its budget in a second run
    Two CI runs of the same benches (commits 911e461 and eb809ce, the second changing only documents) took 114.9 and 126.7 CPU minutes against 120. Most benches ran slower in the second, the sensemc samples by half (40.5 against 27.5 s a sample on average), with no run stopped or repeated, so the spread came from the machine and not from the decks. The pattern now runs at gear reltol 3e-3, since its row counts bits (682 against 1017 CPU seconds at tt), and the gm/ID bench alters its sources in place instead of resetting the extracted row for each operating point (14 against 21 s a run), to leave room under the budget. The CI run of commit f5b3c30, with both, took 124.4 CPU minutes. Its pattern and gm/ID runs took 5.5 minutes less than in the first run, but its reads took 13 % and its offset samples 24 % longer. The budget stays listed (ci_cpu_minutes).
+
+Self-test controller
+--------------------
+
+Stuck-at cell that no write reached
+   In the first self-test bench a stuck-at-1 cell of word 20 was found by M3, not by M1. The testbench forced the faulty bit only when the word changed, and word 20 already held 0x00 from the previous run, so M0 wrote no change and M1 read a clean 0. Every word is now set unknown before each run, as at power-up, and a stuck-at bit is forced as soon as its fault is switched in. The same residue had made a cell that cannot fall, left at 1 by the run before, fail in M1 instead of M3.
+
+Clock pin beside the ring's via stacks
+   The first routed controller (``tclsh flow/bist.tcl`` with a core margin of 17.5 um) kept two Metal3 spacing violations between the clk pin and VDD for 20 iterations of the detailed router, which took 301 CPU seconds and cleared them only at the 21st. The pins stand on the die edge, 0.3 um from the via stacks of the power ring, and the clock net's wider spacing rule from the tree could never clear that gap. A core margin of 20 um moves the ring inward. The router then finished clean after four iterations in 53 CPU seconds, and the whole flow took 121 CPU seconds.

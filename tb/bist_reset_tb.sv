@@ -31,18 +31,18 @@ module bist_reset_tb;
     );
 
     // every output bit, in one vector
-    wire [27:0] outputs = {test_done, test_pass, test_fail, test_fail_address, test_fail_element,
+    wire [26:0] outputs = {test_done, test_pass, test_fail, test_fail_address, test_fail_element,
                            macro_ce, macro_we, macro_address, macro_data, macro_margin};
 
     logic       watching = 1'b0;
-    logic [27:0] seen_unknown = '0;
+    logic [26:0] seen_unknown = '0;
     int         samples = 0;
 
-    // sampled just before each rising edge and just after it
+    // sampled 0.1 ns before every clock edge
     always @(clk) begin
         #4.9;
         if (watching) begin
-            for (int index = 0; index < 28; index++)
+            for (int index = 0; index < 27; index++)
                 if ($isunknown(outputs[index])) seen_unknown[index] = 1'b1;
             samples++;
         end
@@ -89,7 +89,7 @@ module bist_reset_tb;
         watching = 1'b0;
 
         unknown = 0;
-        for (int index = 0; index < 28; index++) unknown += seen_unknown[index];
+        for (int index = 0; index < 27; index++) unknown += seen_unknown[index];
         $display("output bits sampled %0d times, unknown bits %b, done %b pass %b", samples, seen_unknown,
             test_done, test_pass);
         if (test_done !== 1'b1 || test_pass !== 1'b1) $fatal(1, "bist_reset_tb: the run after reset did not pass");
