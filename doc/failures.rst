@@ -211,4 +211,4 @@ Stuck-at cell that no write reached
    In the first self-test bench a stuck-at-1 cell of word 20 was found by M3, not by M1. The testbench forced the faulty bit only when the word changed, and word 20 already held 0x00 from the previous run, so M0 wrote no change and M1 read a clean 0. Every word is now set unknown before each run, as at power-up, and a stuck-at bit is forced as soon as its fault is switched in. The same residue had made a cell that cannot fall, left at 1 by the run before, fail in M1 instead of M3.
 
 Clock pin beside the ring's via stacks
-   The first routed controller (``tclsh flow/bist.tcl`` with a core margin of 17.5 um) kept two Metal3 spacing violations between the clk pin and VDD for 20 iterations of the detailed router, which took 301 CPU seconds and cleared them only at the 21st. The pins stand on the die edge, 0.3 um from the via stacks of the power ring, and the clock net's wider spacing rule from the tree could never clear that gap. A core margin of 20 um moves the ring inward. The router then finished clean after four iterations in 53 CPU seconds, and the whole flow took 121 CPU seconds.
+   The first routed controller (the stock flow run by make from flow/config.mk, with the platform's core margin of 17.5 um) kept two Metal3 spacing violations between the clk pin and VDD for 20 iterations of the detailed router, which took 301 CPU seconds and cleared them only at the 21st. The pins stand on the die edge, 0.3 um from the via stacks of the power ring, and the clock tree's non-default spacing rule on the clk net could not be met in that gap. A core margin of 20 um moves the ring inward. The router then finished clean after four iterations in 53 CPU seconds, and the whole flow took 121 CPU seconds.
