@@ -38,8 +38,8 @@ proc bist_flow::route_violations {metrics log} {
     return $last
 }
 
-# setup and hold from the finish stage's metrics, worst over both corners;
-# the finish report's worst setup slack, rounded to 10 ps, must agree
+# setup and hold from the finish stage's metrics, worst over both corners,
+# checked against the finish report's worst setup slack (rounded to 10 ps)
 proc bist_flow::slack {metrics report} {
     set setup [metric $metrics finish__timing__setup__ws]
     set hold [metric $metrics finish__timing__hold__ws]

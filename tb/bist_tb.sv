@@ -61,8 +61,7 @@ module bist_tb;
         if (fault == STUCK_0 && dut.word[31][5] !== 1'b0)
             dut.word[31][5] = 1'b0;
 
-    // transition faults; a cell's own write never wakes its watcher, so the
-    // previous value is kept by hand
+    // transition faults, each watcher keeping the bit's previous value
     logic rise_previous, fall_previous, fall_second_previous;
 
     always @(dut.word[0]) begin
@@ -186,7 +185,7 @@ module bist_tb;
         cycles(2);
     endtask
 
-    // one march run; every departure from the expected result counts once
+    // one march run, each departure from the expected result counting once
     task automatic march(input string name, input fault_kind kind, input logic margin,
             input logic expect_fail, input logic [4:0] expect_address, input logic [2:0] expect_element);
         int    waited;
