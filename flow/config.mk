@@ -19,7 +19,7 @@ export SETUP_SLACK_MARGIN = 0.05
 # floorplan and placement
 export CORE_UTILIZATION = 30
 # pins on the die edge sat 0.3 um from the ring's via stacks, which the clock's
-# wider spacing rule could never clear
+# wider spacing rule could not meet
 export CORE_MARGIN = 20
 export PLACE_DENSITY = 0.60
 export MAKE_TRACKS = $(BIST_ROOT)/flow/tracks.tcl
