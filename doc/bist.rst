@@ -108,14 +108,14 @@ tester outputs                  4.0        0.0
 
 The routed results below come from ``signoff sim signoff/biorix.toml bist_flow --corner tt``. The flow times its own slow and fast corners, and tt only names the run.
 
-==========================  ==========  ==================================
-Figure                      Value       Where
-==========================  ==========  ==================================
-setup_slack_ns              3.82        slow corner, input to register
-hold_slack_ns               0.096       fast corner
-route_violations            0           detailed router
-cells                       470         6717 um2, 55 flip-flops
-CPU time                    137 s       two cores
-==========================  ==========  ==================================
+==================  ==============  ================================
+Figure              Value           Where
+==================  ==============  ================================
+setup_slack_ns      3.82 ns         slow corner, input to register
+hold_slack_ns       0.096 ns        fast corner
+route_violations    0               detailed router
+cells               470             6717 um2, 55 flip-flops
+CPU time            103 to 137 s    three runs of the script, two cores
+==================  ==============  ================================
 
 Before the repair the 16 macro outputs were the only endpoints that missed hold, by up to 0.335 ns at the fast corner (macro_ce). The repair inserted 32 buffers, and the routed macro outputs keep 0.13 to 0.14 ns of hold slack there. Q reaches its registers with 4.27 ns of setup slack at the slow corner and 0.76 ns of hold slack at the fast corner. These path figures come from report_checks in openroad on the routed database with its SPEF, outside the flow script.
