@@ -20,7 +20,7 @@ Slow and cold at 1.08 V is the sign-off corner ss_cold itself. ``make crossings`
 Results
 -------
 
-Figures from the runs of 2026-12-25 on the commit that adds this page, one ``signoff sim crossings/biorix.toml snm leak colio timing sadev preamp gmid startup offset sensemc noise --corner C --at temp=T --samples 0 -j 1`` a corner, the commands that scripts/crossings.tcl issues. Each figure is nominal. Blocks are schematic and the sense-amplifier row is extracted. The startup figure gives the 10 ns ramp, then the 100 us ramp.
+Figures from ``make crossings`` (``tclsh scripts/crossings.tcl 1``) on commit 882d2f1, 2026-12-25, which issues ``signoff sim crossings/biorix.toml snm leak colio timing sadev preamp gmid startup offset sensemc noise --corner C --at temp=T --samples 0 -j 1`` for each corner in turn. That commit holds the output latch's power-up preference and the sadev bench's sense-enable driver. Each figure is nominal. Blocks are schematic and the sense-amplifier row is extracted. The settle figure gives the 10 ns ramp, then the 100 us ramp.
 
 .. list-table::
    :header-rows: 1
@@ -74,13 +74,13 @@ Figures from the runs of 2026-12-25 on the commit that adds this page, one ``sig
      - 406
      - 279
    * - SAE to Q (ns)
-     - 1.16
-     - 0.992
-     - 0.725
-     - no figure
-     - no figure
-     - 0.766
-     - no figure
+     - 0.87
+     - 0.878
+     - 0.572
+     - 1.12
+     - 1.1
+     - 0.644
+     - 1.45
    * - pair VDS (mV)
      - 380
      - 201
@@ -107,41 +107,41 @@ Figures from the runs of 2026-12-25 on the commit that adds this page, one ``sig
      - 8.15
    * - settle (us)
      - 0.232 / 0
-     - 0.391
+     - 0.327 / 0
      - 0.157 / 0
-     - 0.137 / 0
+     - 0.132 / 0
      - 0.153 / 0
-     - 0.289 / 0
+     - 0.291 / 0
      - 0.15 / 0
    * - offset, nominal (mV)
-     - -1.33
+     - -1.3
      - -1.8
-     - -1.66
-     - -1.11
-     - -1.33
+     - -1.62
+     - -1.06
+     - -1.31
      - -1.72
      - -1.73
    * - sensing margin, nominal (mV)
-     - 69.2
-     - 96.4
-     - 60.7
+     - 69.3
+     - 96.2
+     - 60.6
      - 103
      - 104
-     - 93.5
+     - 93.4
      - 170
    * - noise (uV)
      - 373
      - 415
      - 504
      - 301
-     - 304
+     - 303
      - 472
      - 332
 
-Every bench gave its figures and met the rows that it carries at every crossing, with two exceptions in those runs. Both were mended, and the runs below, made after the change, replace the table's entries.
+Every bench gave its figures at every crossing, and every row that the benches carry was met. An earlier round of these runs, made before the two changes named above, had two misses, which the changes mended.
 
-* ff_hot_lv, 100 us ramp. The drawn row ended its ramp at 729 uA against 454 uA for the reference row that rose in 10 ns, so bias_startup gave no figure there. The bias was not at fault: the NOR output latch of every amplifier rested at balance with its output inverter conducting (doc/failures.rst, Output latch at balance after a slow supply ramp). With the latch's power-up preference the same run ends at 454.5 uA and settles at once (``signoff sim crossings/biorix.toml startup --corner ff_hot_lv --at temp=85 --at tramp=100u``, settle_us 0).
-* sf_cold, fs_cold and ss_cold_rlow. The sadev bench gave no figure, because its one-unit buffer raised sense enable so slowly that Q had not settled 2 ns after sense enable at -40 C and 1.08 V. With the bench's buffer matched to the timing block's driver, sense enable to Q is 1.12, 1.10 and 1.45 ns there (``signoff sim crossings/biorix.toml sadev --corner sf_cold,fs_cold,ss_cold_rlow --at temp=-40``). The same amplifiers decide correctly in the sensemc slice at those corners, with nominal margins of 103, 104 and 170 mV at the read's own timing.
+* ff_hot_lv, 100 us ramp. The drawn row ended its ramp at 729 uA against 454 uA for the reference row that rose in 10 ns, so bias_startup gave no figure there. The bias was not at fault: the NOR output latch of every amplifier rested at balance with its output inverter conducting (doc/failures.rst, Output latch at balance after a slow supply ramp). The run above ends at 454.5 uA there and settles at once.
+* sf_cold, fs_cold and ss_cold_rlow. The sadev bench gave no figure, because its one-unit buffer raised sense enable so slowly that Q had not settled 2 ns after sense enable at -40 C and 1.08 V. With the bench's buffer matched to the timing block's driver, sense enable to Q is 1.12, 1.10 and 1.45 ns there.
 
 The gm/ID deviation reaches -11 % at ff_cold_hv and +8.2 % at ss_cold_rlow, inside the 15 % of gmid_tracking, and the extractor's spread over the corners stays open (ib_tracking).
 
