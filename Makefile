@@ -6,7 +6,7 @@ CONFIG := signoff/biorix.toml
 
 generated := spice/array.sp benches/read.sp benches/pattern.sp benches/row_nodeset.inc benches/slice_nodeset.inc benches/gmid_design.inc
 
-.PHONY: all layout check-generated test read signoff crossings noise clean
+.PHONY: all layout check-generated test read signoff crossings noise input-timing plots clean
 
 all: $(generated) layout
 
@@ -47,6 +47,15 @@ crossings: all
 # the noise estimate of the preamplifier and latch, outside CI
 noise: all
 	$(SIGNOFF) sim crossings/biorix.toml noise --corner tt,ss_cold,ff_hot
+
+# setup and hold of every input at the pins, outside CI
+input-timing: all
+	$(SIGNOFF) sim crossings/biorix.toml input_timing --corner tt,ss_cold,ff_hot --at temp=-40,85
+
+# the datasheet's plots from a sign-off run folder, drawn by gnuplot
+RUN ?= build/signoff/biorix
+plots:
+	$(TCLSH) scripts/plots.tcl $(RUN) doc
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -1,0 +1,5 @@
+plots test deck without its retries
+.control
+run
+.endc
+.end
