@@ -54,6 +54,9 @@ Light replica word line
 Sense input of the replica an ideal capacitor
    The replica data lines were loaded by ideal 20 fF capacitors. They now carry a copy of the preamplifier's input pair with its loads and a tail from nbias, switched on while precharge is off.
 
+Write-enable flop judged before it settled
+   The first input timing bench asked every flop output to be within 10 % of the new rail 1.5 nominal delays after the clock edge, and to stay there. weq drives the wide NOR gates of the replica timing, so its output was only at 0.997 V then and every write-enable item failed in the first run, which gave no figures (a copy of the deck stopped after two runs, ``signoff sim`` at tt, 27 C). Each flop's own settling time to 90 % of the swing is now taken from the first run, and the output must be settled by 1.1 times that time.
+
 Sense amplifier and bias
 ------------------------
 

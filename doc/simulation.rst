@@ -3,7 +3,7 @@ Simulator settings
 
 Every bench runs under the options of the configuration's ``[spice]`` table, ``method=gear reltol=1e-4``, which the sign-off writes as the first ``.option`` line of each run's deck (``run.sp`` in the run folder). A ``.options`` line in the deck itself comes after it, and ngspice applies the later value of each option it names, so a deck can override the configuration for itself alone. Options that the deck does not name keep the configuration's values. Note that ngspice's front-end variables (``$reltol`` in a control block) still show the first line's values, while the ``option`` command and the analysis use the later ones.
 
-Four kinds of bench override it.
+Five kinds of bench override it.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +23,11 @@ Four kinds of bench override it.
    * - benches/sensemc.sp
      - ``klu``, with the guesses of benches/slice_nodeset.inc
      - CPU time (without the guesses KLU diverged in an operating point)
+   * - benches/input_timing.sp
+     - as benches/read.sp
+     - CPU time, as the bench runs the whole macro nine times a corner
 
-Both whole-macro decks start with every array cell holding 0, set by ``.ic``. A whole-macro run that stops short on 'timestep too small' is run again at once, with gear at reltol 1e-3 and then at 1e-4, and its log says so (``the run stopped at ... s, run again with ...``). A deck whose every run stops prints no figures. All other benches keep the configuration's options.
+Both whole-macro decks start with every array cell holding 0, set by ``.ic``. A whole-macro run that stops short on 'timestep too small' is run again at once, with gear at reltol 1e-3 and then at 1e-4, and its log says so (``the run stopped at ... s, run again with ...``). The input timing bench, outside CI, retries a stopped run once, with gear at reltol 1e-3. A deck whose every run stops prints no figures. All other benches keep the configuration's options.
 
 
 Read settings since the drawn row

@@ -1,0 +1,326 @@
+Biorix datasheet
+================
+
+Biorix is a 256-bit single-port 6T SRAM macro, organised as 32 words of 8 bits, on the sg13_lv devices of the IHP SG13G2 PDK at 1.2 V. It serves as the scratchpad buffer of an inference accelerator's tile. A read starts on the rising clock edge and delivers its word within 3.41 ns at the slowest corner, against a limit of 4.0 ns. The sense amplifiers are sized by inversion coefficient and biased from a specific current extractor, so the input pair keeps its gm/ID at every threshold corner.
+
+Features
+--------
+
+* 32 words of 8 bits in a 16 by 16 array of 6T bitcells, two words a row behind a 2:1 column multiplexer.
+* Rising-edge registered address, data, write enable and chip enable, read data held until the next read.
+* Sense enable timed by a replica column and a replica of the preamplifier's output time constant.
+* Eight sense amplifiers, each a resistively loaded NMOS preamplifier ahead of a StrongARM latch, drawn as one row with common-centroid input pairs.
+* Static MARGIN input that halves every preamplifier's tail current, to screen weak columns at test.
+* Every block a hand-written SPICE subcircuit of kit devices, the sense-amplifier row drawn, checked and extracted.
+
+Block diagram
+-------------
+
+::
+
+    A[4:1] --> row_decoder --> WL[15:0] -------> array (16 x 16 bitcells)
+    CLK, CE, WE --> replica_timing                  |  BL/BLB[15:0]
+      (clock buffer, RWL, replica column,           v
+       preamplifier RC replica, SAE,       column_io (precharge, write drivers, 2:1 mux)
+       PRE_B, WLEN)                                 |  DL/DLB[7:0]
+    D[7:0], A[0] ------------------------------>    v
+    MARGIN --> sense_row: bias (extractor, start-up) + 8 sense amplifiers --> Q[7:0]
+                       nbias --> replica_timing (copy of the input pair)
+
+Pins
+----
+
+=========  =========  ====================================================================
+Pin        Direction  Function
+=========  =========  ====================================================================
+CLK        input      clock, the rising edge starts an access and the low phase precharges
+CE         input      chip enable, high for an access in this cycle
+WE         input      high writes D to the addressed word, low reads it
+A[4:0]     input      word address, A[4:1] selects the row and A[0] the column of each pair
+D[7:0]     input      write data
+Q[7:0]     output     read data, held until the next read, low after power-up
+MARGIN     input      static test input, high halves the tail-mirror ratio N of every preamplifier
+VDD        supply     1.08 to 1.32 V
+VSS        supply     ground
+=========  =========  ====================================================================
+
+A, D, WE and CE are captured by flip-flops on the rising edge of CLK. Q changes only in a read cycle.
+
+Operating conditions
+--------------------
+
+=====================  ==============================  ==========================================
+Parameter              Value                           Note
+=====================  ==============================  ==========================================
+Supply VDD             1.08 to 1.32 V                  1.2 V typical
+Temperature            -40 to 85 C                     junction
+Process                tt, ss, ff, sf, fs              the kit's MOS corners
+Clock                  100 MHz, high for 4.9 ns        edges of 100 ps at the pin
+Input edges            100 ps at the source            driven through kit buffers (sg13g2_buf_1)
+Output load            one sg13g2_inv_1 and 10 fF      on each Q
+=====================  ==============================  ==========================================
+
+The sign-off corners are listed below. Each pairs the process corner with the supply and the passive corner that are worst for it, and each runs at -40 and 85 C where its row asks for both.
+
+========  ========  ======  ==========  ===========================================
+Corner    Devices   Supply  Passives    Reason
+========  ========  ======  ==========  ===========================================
+tt        tt        1.20 V  typical     typical, 27 C unless stated
+ss_cold   ss        1.08 V  high side   headroom of bias, preamplifier and write path
+ff_hot    ff        1.32 V  low side    leakage, races, precharge fights
+sf_hot    sf        1.08 V  typical     weakest cell current against the timing chain
+fs_hot    fs        1.08 V  typical     weakest read stability
+========  ========  ======  ==========  ===========================================
+
+Operation
+---------
+
+While CLK is low the bitlines are precharged and equalised. The rising edge captures the inputs, turns the precharge off and then raises the addressed word line and the replica word line. In a read the replica column trips, sense enable waits for the replica of the preamplifier's output and fires the StrongARM latches, the word line falls, and Q is updated through each amplifier's SR latch. In a write the driver pulls DL or DLB low through the multiplexer while the word line is high, sense enable stays low and Q is unchanged. Precharge turns on again once CLK is low and the replica word line has fallen. Precharge and word lines never overlap, because both orders are enforced by logic rather than by matched delays.
+
+Sources of the figures
+----------------------
+
+Every figure below names one of these runs. The blocks are simulated from their schematics with estimated wire loads, and the sense-amplifier row from its extracted layout (capacitance only) in every bench that holds it. The sign-off's own table labels all rows of the biorix configuration as schematic, because that configuration is of the models kind, and it still simulates the extracted row wherever the row appears.
+
+====  ====================================================================  ========================================
+Run   Command                                                               Netlist
+====  ====================================================================  ========================================
+CI    ``.ci/run`` on a clean clone of commit c20af01, which runs             schematic blocks, extracted row
+      ``signoff run`` on signoff/biorix.toml and signoff/sense_row.toml
+IT    ``signoff sim crossings/biorix.toml input_timing --corner C``          schematic blocks, extracted row
+      ``--at temp=T`` (``make input-timing``), on commit 89e21a7
+====  ====================================================================  ========================================
+
+The CI run ended SIGNOFF OPEN on biorix, open only for the rows of the model and the self-test controller, and SIGNOFF PASS on sense_row. It took 113.9 CPU minutes in 30 minutes of wall time. The plots are drawn by scripts/plots.tcl from the CI run's folder (``make plots RUN=FOLDER``).
+
+Timing
+------
+
+Input setup and hold
+~~~~~~~~~~~~~~~~~~~~
+
+Every input is captured by a static master-slave flip-flop with transmission-gate master and slave, clocked from the macro's clock buffer. Setup and hold are referred to the pins. Both are measured between CLK and the input, each at half the supply, setup before the clock edge and hold after it. A negative setup means that the input may still change after the clock edge at the pin, because the clock buffer delays the flip-flops' clock.
+
+benches/input_timing.sp runs the whole macro with every input driven through a kit buffer and bisects the data edge of each kind of input in the deck. A setup passes when the flip-flop's output crosses half the supply within 1.1 times its nominal delay, is within 10 % of the new rail by 1.1 times its nominal settling time, and stays there until the next clock edge. The nominal figures come from a data edge 0.8 ns away from the clock edge. A hold passes under the same test while the input returns to its old value after the edge. Both data edges are tested on every input, every flip-flop of a kind must pass, and each table gives the worst of the two edges. The search ends within 9.4 ps and each figure is the last edge that passed, so it errs by at most that much toward the safe side. The bench runs the reads' simulator settings (trapezoidal integration at reltol 1e-3).
+
+Setup (run IT):
+
+=========  ==========  ==========  ==========  ==========  ==========  ==========
+Input      tt -40 C    tt 85 C     ss_cold     ss_cold     ff_hot      ff_hot
+                                   -40 C       85 C        -40 C       85 C
+=========  ==========  ==========  ==========  ==========  ==========  ==========
+A[4:1]     -0.063 ns   -0.072 ns   -0.094 ns   -0.106 ns   -0.048 ns   -0.056 ns
+A[0]       -0.063 ns   -0.072 ns   -0.094 ns   -0.106 ns   -0.048 ns   -0.056 ns
+D[7:0]     -0.063 ns   -0.072 ns   -0.094 ns   -0.106 ns   -0.048 ns   -0.056 ns
+WE         -0.063 ns   -0.072 ns   -0.105 ns   -0.106 ns   -0.048 ns   -0.056 ns
+CE         -0.063 ns   -0.072 ns   -0.094 ns   -0.106 ns   -0.048 ns   -0.056 ns
+=========  ==========  ==========  ==========  ==========  ==========  ==========
+
+Hold (run IT):
+
+=========  ==========  ==========  ==========  ==========  ==========  ==========
+Input      tt -40 C    tt 85 C     ss_cold     ss_cold     ff_hot      ff_hot
+                                   -40 C       85 C        -40 C       85 C
+=========  ==========  ==========  ==========  ==========  ==========  ==========
+A[4:1]     0.133 ns    0.131 ns    0.204 ns    0.191 ns    0.092 ns    0.098 ns
+A[0]       0.124 ns    0.131 ns    0.204 ns    0.191 ns    0.092 ns    0.098 ns
+D[7:0]     0.133 ns    0.131 ns    0.204 ns    0.203 ns    0.092 ns    0.098 ns
+WE         0.124 ns    0.131 ns    0.197 ns    0.191 ns    0.092 ns    0.091 ns
+CE         0.133 ns    0.131 ns    0.204 ns    0.191 ns    0.092 ns    0.098 ns
+=========  ==========  ==========  ==========  ==========  ==========  ==========
+
+The longest hold is 0.204 ns at ss_cold and -40 C, within the 0.3 ns that the interface asks of the inputs. The latest setup is -0.048 ns at ff_hot and -40 C, so an input that is valid at the clock edge is captured at every corner run. The kinds differ by less than the search's step, because every input flip-flop is the same cell on the same clock. The falling data edge sets the setup and the rising one the hold at every corner. Each corner and temperature ran for 14 to 17 minutes on one core.
+
+Read access
+~~~~~~~~~~~
+
+Read access runs from CLK at half the supply to Q at half the supply, worst over both data values, both columns and the first and last rows (words 0, 1, 30 and 31), with every read flipping every bit. The limit is 4.0 ns at every corner, with a stretch goal of 3.0 ns (run CI).
+
+========  ========  ========
+Corner    -40 C     85 C
+========  ========  ========
+tt        2.09 ns   2.18 ns
+ss_cold   3.41 ns   3.41 ns
+ff_hot    1.42 ns   1.55 ns
+sf_hot    2.68 ns   2.68 ns
+fs_hot    2.68 ns   2.70 ns
+========  ========  ========
+
+At tt and 27 C a read takes 2.13 ns. Every read of the same runs returned the written data, 64 bits at each corner and temperature, and the full pattern at tt wrote and read back all 256 bits.
+
+.. image:: read_waveform.png
+
+The plot shows the slowest read of bit 0 at ss_cold and 85 C, from a copy of the CI run's read deck that also writes the waveforms. The word line shown is the sum of all sixteen, so it follows the one that is selected.
+
+Electrical characteristics
+--------------------------
+
+Supply current and leakage
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+==================================================  ==========  ==========  ====================  ====
+Parameter                                           Limit       Figure      Where                 Run
+==================================================  ==========  ==========  ====================  ====
+supply current, continuous reads at 100 MHz         1.0 mA      0.979 mA    tt, 27 C              CI
+same, MARGIN high                                                0.808 mA    tt, 27 C              CI
+array leakage a bit (256 bits in standby)           2.0 nA      1.62 nA     ff_hot, 1.32 V, 85 C  CI
+bias start-up after a 10 ns supply ramp             5 us        0.39 us     ss_cold, 85 C         CI
+==================================================  ==========  ==========  ====================  ====
+
+The supply current is averaged over the four reads of a round of the read bench. The bias start-up time runs from the end of the supply ramp until the bias block's current stays within 2 % of its final value. After a 100 us ramp the bias has settled by the end of the ramp at every corner.
+
+Sense amplifier offset
+~~~~~~~~~~~~~~~~~~~~~~
+
+The static offset is the preamplifier's input-referred decision threshold, untrimmed, from 30 fixed-seed mismatch samples of the extracted row. The limit is 15 mV either way for the mean plus or minus three sigma, with a stretch goal of 8 mV.
+
+========  ======================  ====
+Corner    Mean -/+ 3 sigma        Run
+========  ======================  ====
+tt        -10.42 to 6.90 mV       CI
+ss_cold   -10.30 to 6.96 mV       CI
+ff_hot    -12.11 to 6.86 mV       CI
+sf_hot    -10.49 to 7.60 mV       CI
+fs_hot    -10.94 to 7.19 mV       CI
+========  ======================  ====
+
+The sense_row configuration of the same run gives -10.43 to 6.89 mV at tt.
+
+.. image:: offset_samples.png
+
+Under the read's own timing the preamplifier must pass enough of the bitline split to the latch before sense enable. The input that each preamplifier sees at sense enable, worst over the 64 timed bits of the read bench, must be at least 15 mV, so that an amplifier within the static offset limit decides correctly (run CI).
+
+========  ========  ========
+Corner    -40 C     85 C
+========  ========  ========
+tt        31.3 mV   40.4 mV
+ss_cold   35.7 mV   48.2 mV
+ff_hot    30.8 mV   36.7 mV
+sf_hot    36.0 mV   45.1 mV
+fs_hot    39.6 mV   50.2 mV
+========  ========  ========
+
+At tt and 27 C the figure is 38.9 mV, and 29.5 mV with MARGIN high. In a column slice with 30 mismatch samples of the amplifier at ff_hot and -40 C, where the nominal margin is least, a stored 0 is still read with 45.9 mV to spare at the mean less three sigma (run CI).
+
+Bitline split
+~~~~~~~~~~~~~
+
+The smallest split between the data lines when sense enable fires must be at least 60 mV (run CI).
+
+========  ========  ========
+Corner    -40 C     85 C
+========  ========  ========
+tt        325 mV    287 mV
+ss_cold   271 mV    253 mV
+ff_hot    380 mV    321 mV
+sf_hot    260 mV    235 mV
+fs_hot    304 mV    276 mV
+========  ========  ========
+
+gm/ID tracking
+~~~~~~~~~~~~~~
+
+The input pair's gm/ID, multiplied by T/300 K, must stay within 15 % of its design value of 15.90 /V, which is computed once at tt and 27 C from the continuous inversion-coefficient expression (run CI).
+
+========  ========  ========  ========
+Corner    -40 C     27 C      85 C
+========  ========  ========  ========
+tt        -3.62 %   -2.87 %   -2.89 %
+ss_cold   8.16 %    6.19 %    4.70 %
+ff_hot    -11.04 %  -8.99 %   -8.30 %
+sf_hot    2.39 %    1.70 %    0.83 %
+fs_hot    -1.31 %   -0.98 %   -0.98 %
+========  ========  ========  ========
+
+.. image:: gmid_temperature.png
+
+Bitcell
+~~~~~~~
+
+The nominal read static noise margin, with the word line and both bitlines at the supply, must be at least 150 mV (run CI, schematic bitcell).
+
+========  ========
+Corner    Read SNM
+========  ========
+tt        239.0 mV
+ss_cold   262.1 mV
+ff_hot    197.8 mV
+sf_hot    231.2 mV
+fs_hot    183.5 mV
+========  ========
+
+.. image:: butterfly.png
+
+Under mismatch, 30 fixed-seed samples of one bitcell give these figures at the mean less three sigma (run CI, schematic bitcell).
+
+=============================  ==============  ==========  ===========
+Parameter                      Corner          Limit       Figure
+=============================  ==============  ==========  ===========
+read SNM                       fs_hot          above 0     141.0 mV
+read SNM                       ff_hot          above 0     153.7 mV
+write margin                   sf_hot, -40 C   above 0     214.0 mV
+write margin                   sf_hot, 85 C    above 0     258.0 mV
+read current                   sf_hot          21 uA       29.8 uA
+read current                   ff_hot          54 uA       77.1 uA
+=============================  ==============  ==========  ===========
+
+The write margin is the bitline voltage at which a stored 1 flips with the word line high. The read current limits scale the nominal cell current to a split of 60 mV at sense enable.
+
+Self-test and MARGIN pin
+------------------------
+
+MARGIN is a static input. When it is high every preamplifier's tail mirror switches half of its 2N unit devices from the bias line to VSS, so the pair runs on half its current and with less gain. A column whose cells or amplifier are weak then fails at test while it would still pass in normal operation, so the tester can screen it. MARGIN must be set before the first access and held. With MARGIN high the CI run read all 64 bits correctly at tt (read_margin_high) with 29.5 mV at the preamplifier inputs when sense enable fired.
+
+A March C- self-test controller in SystemVerilog will be entered from a tester pin and will report pass or fail and the first failing address. It is being built, and none of its figures exists yet.
+
+====================================================  ============
+Figure                                                Status
+====================================================  ============
+self-checking bench around the macro's model          not yet run
+reset test in Icarus, unknown outputs after reset     not yet run
+setup slack of the routed controller, slow corner     not yet run
+hold slack of the routed controller, fast corner      not yet run
+router violations in the kit's OpenROAD flow          not yet run
+====================================================  ============
+
+Sense-amplifier row
+-------------------
+
+.. image:: sense_row.png
+
+The eight sense amplifiers and the specific current extractor are drawn as one cell, sense_row, by Magic scripts from the kit's device generators. The row is 206.7 by 119.4 um (24673 um2), with the amplifiers at a pitch of 20.18 um. In the CI run the kit's DRC found no violation, LVS matched 433 devices and 46 ports, and the extraction held 2580 fF of wiring. The project's own script measured 17.77 um from the farthest N+ active outside a well to a substrate tie, within the 20 um of LU.b, and no wide-metal spacing violation. Its drawing is described in the document Sense-amplifier row.
+
+Planted faults
+--------------
+
+Each planted fault is a patch applied to a copy of the project. The CI run applied each one and saw it caught.
+
+=====================  ================================================  ==========================================
+Fault                  Slip                                              Caught by
+=====================  ================================================  ==========================================
+tail_half              tail mirror wired with N instead of 2N units      gmid_tracking_typical gives no figure
+startup_gate_source    start-up device's gate tied to its own source     bias_startup_typical gives no figure
+startup_stuck          start-up that never lets go                       bias_startup_typical gives no figure
+pair_finger_drain      one finger of the input pair on the other drain   LVS of the sense-amplifier row
+=====================  ================================================  ==========================================
+
+Open items
+----------
+
+These items are not met. Each stands in signoff/pending with its best figure.
+
+=========================  =================================  ===========================================
+Item                       Requirement                        Best figure
+=========================  =================================  ===========================================
+model_access               model within 10 % of transistors   none, the model is being built
+bist_bench, bist_reset     self-test benches pass             none, the controller is being built
+bist_setup_slack,          no negative slack, no router       none, the controller is being built
+bist_hold_slack,           violation
+bist_route
+ib_tracking                extractor current follows Ispec    Ib/Ispec 0.630 (ss_cold) to 0.880 (ff_hot)
+                                                              against 0.758 at tt, 27 C (run CI)
+offset stretch goal        within 8 mV                        -12.11 mV at ff_hot (run CI)
+read access stretch goal   at most 3.0 ns                     3.41 ns at ss_cold, 85 C (run CI)
+CI CPU time                at most 120 CPU minutes            113.9 in run CI, over the budget in two of
+                                                              four earlier runs
+=========================  =================================  ===========================================
