@@ -53,10 +53,10 @@ Operating conditions
 Parameter              Value                           Note
 =====================  ==============================  ==========================================
 Supply VDD             1.08 to 1.32 V                  1.2 V typical
-Temperature            -40 to 85 C                     junction
+Temperature            -40 to 85 C
 Process                tt, ss, ff, sf, fs              the kit's MOS corners
-Clock                  100 MHz, high for 4.9 ns        edges of 100 ps at the pin
-Input edges            100 ps at the source            driven through kit buffers (sg13g2_buf_1)
+Clock                  100 MHz, high for 4.9 ns        100 ps edges through sg13g2_buf_4
+Input edges            100 ps                          through sg13g2_buf_1
 Output load            one sg13g2_inv_1 and 10 fF      on each Q
 =====================  ==============================  ==========================================
 
@@ -150,7 +150,7 @@ At tt and 27 C a read takes 2.13 ns. Every read of the same runs returned the wr
 
 .. image:: read_waveform.png
 
-The plot shows the slowest read of bit 0 at ss_cold and 85 C, from a copy of the CI run's read deck that also writes the waveforms. The word line shown is the sum of all sixteen, so it follows the one that is selected.
+The plot shows the slowest read of bit 0 at ss_cold and 85 C, from a copy of the CI run's read deck that also writes the waveforms. The word line shown is the highest of the sixteen at each instant, which is the selected one.
 
 Electrical characteristics
 --------------------------
@@ -269,7 +269,7 @@ The write margin is the bitline voltage at which a stored 1 flips with the word 
 Self-test and MARGIN pin
 ------------------------
 
-MARGIN is a static input. When it is high every preamplifier's tail mirror switches half of its 2N unit devices from the bias line to VSS, so the pair runs on half its current and with less gain. A column whose cells or amplifier are weak then fails at test while it would still pass in normal operation, so the tester can screen it. MARGIN must be set before the first access and held. With MARGIN high the CI run read all 64 bits correctly at tt (read_margin_high) with 29.5 mV at the preamplifier inputs when sense enable fired.
+MARGIN is a static input. When it is high every preamplifier's tail mirror switches half of its 2N unit devices from the bias line to VSS, so the pair runs on half its current and with less gain. A column whose cells or amplifier are weak then fails at test while it would still pass in normal operation, so the tester can screen it. MARGIN is not meant to change during an access. With MARGIN high the CI run read all 64 bits correctly at tt (read_margin_high) with 29.5 mV at the preamplifier inputs when sense enable fired.
 
 A March C- self-test controller in SystemVerilog will be entered from a tester pin and will report pass or fail and the first failing address. It is being built, and none of its figures exists yet.
 
