@@ -4,16 +4,17 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/biorix.toml
 
-generated := spice/array.sp benches/read.sp benches/pattern.sp benches/row_nodeset.inc benches/slice_nodeset.inc benches/gmid_design.inc
+generated := spice/array.sp benches/read.sp benches/pattern.sp benches/row_nodeset.inc benches/slice_nodeset.inc benches/gmid_design.inc \
+	benches/model_read.sp benches/model_row.sp
 
-.PHONY: all layout check-generated test read signoff crossings noise clean
+.PHONY: all layout check-generated test read signoff crossings noise yield clean
 
 all: $(generated) layout
 
 spice/array.sp: scripts/gen_array.tcl
 	$(TCLSH) scripts/gen_array.tcl
 
-benches/read.sp benches/pattern.sp benches/row_nodeset.inc benches/slice_nodeset.inc &: scripts/gen_benches.tcl spice/sense_row.sp
+benches/read.sp benches/pattern.sp benches/row_nodeset.inc benches/slice_nodeset.inc benches/model_read.sp benches/model_row.sp &: scripts/gen_benches.tcl spice/sense_row.sp
 	$(TCLSH) scripts/gen_benches.tcl
 
 benches/gmid_design.inc: scripts/gmid.tcl scripts/gmid_sweep.sp spice/sense_row.sp
@@ -47,6 +48,11 @@ crossings: all
 # the noise estimate of the preamplifier and latch, outside CI
 noise: all
 	$(SIGNOFF) sim crossings/biorix.toml noise --corner tt,ss_cold,ff_hot
+
+# the model's die screen: the model bench at each corner, then the March
+# over 1,000 sampled dies in both MARGIN states, outside CI
+yield: all
+	$(TCLSH) scripts/yield.tcl 1000 3
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -13,20 +13,26 @@ module biorix #(
     output logic [7:0] Q
 );
 
+    // Defaults are the tt parameters of the model bench's run at tt
+    // (signoff sim signoff/biorix.toml model --corner tt), so the model runs
+    // without a parameter file.
+
     // stage delays, ns
-    real t_clk_wl = 0.6;
-    real t_wl_sae = 0.7;
-    real t_sae_q = 0.4;
+    real t_clk_wl = 0.644;
+    real t_wl_sae = 0.549;
+    real t_sae_q = 0.902;
 
     // bitline: cell read current (uA) into the selected bitline's load (fF)
-    real i_cell = 40.0;
-    real c_bitline = 100.0;
+    real i_cell = 57.0;
+    real c_bitline = 84.2;
 
     // sensing under the read's own timing, [0] MARGIN low, [1] MARGIN high:
-    // share of the split passed to the latch, offset mean and sigma (mV)
-    real transfer [0:1] = '{0.3, 0.3};
+    // share of the split that the nominal amplifier holds as margin, offset
+    // mean and sigma (mV) of the sampled amplifiers, tail-mirror ratio N
+    real transfer [0:1] = '{0.23, 0.2};
     real offset_mean [0:1] = '{0.0, 0.0};
-    real offset_sigma [0:1] = '{4.0, 6.0};
+    real offset_sigma [0:1] = '{5.0, 5.0};
+    real n_tail [0:1] = '{3.0, 1.5};
 
     logic [7:0] word [0:31];
     real normal [0:7];
@@ -58,19 +64,25 @@ module biorix #(
             else if (name == "offset_mean_high_mv") offset_mean[1] = value;
             else if (name == "offset_sigma_low_mv") offset_sigma[0] = value;
             else if (name == "offset_sigma_high_mv") offset_sigma[1] = value;
+            else if (name == "n_low") n_tail[0] = value;
+            else if (name == "n_high") n_tail[1] = value;
             else $fatal(1, "biorix: unknown parameter %s in %s", name, path);
         end
         $fclose(file);
     endtask
 
     // one standard normal draw per amplifier, shared by both MARGIN states
-    initial begin
+    task automatic draw(input int die);
         int seed;
 
-        seed = SEED;
-        if (PARAMETERS != "") load(PARAMETERS);
+        seed = die;
         for (int bit_index = 0; bit_index < 8; bit_index++)
             normal[bit_index] = $dist_normal(seed, 0, 1000000) / 1.0e6;
+    endtask
+
+    initial begin
+        if (PARAMETERS != "") load(PARAMETERS);
+        draw(SEED);
         Q = 8'h00;
     end
 

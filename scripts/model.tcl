@@ -1,0 +1,359 @@
+#!/usr/bin/env tclsh
+# command bench of the timed model: block runs, the model in Icarus, a short
+# whole-macro read, and the model's access against the transistors'
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+# the named figures of a run's output, each printed exactly once as
+# "name = number"; other lines are left alone
+proc figures {text names what} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {$name ni $names} {
+            continue
+        }
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "$what: figure $name is not a number: $value"
+        }
+        if {[dict exists $found $name]} {
+            error "$what: figure $name printed twice"
+        }
+        dict set found $name $value
+    }
+    set values {}
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "$what: no figure $name"
+        }
+        lappend values [dict get $found $name]
+    }
+    return $values
+}
+
+# a netlist with each subcircuit kept once, the first definition of a name
+proc unique_subcircuits {text} {
+    set kept {}
+    set seen [dict create]
+    set skip 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+            set name [string tolower $name]
+            set skip [dict exists $seen $name]
+            dict set seen $name 1
+        }
+        if {!$skip} {
+            lappend kept $line
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            set skip 0
+        }
+    }
+    join $kept \n
+}
+
+# the header with the kit's mismatch sections of the same corner and a seed
+proc mismatch_header {text seed} {
+    set lines {}
+    set changed 0
+    foreach line [split $text \n] {
+        if {[regexp {^\.lib\s+(\S+)\s+(\S+)\s*$} $line -> file section]} {
+            if {![string match *cornerDIO.lib $file] && ![string match *_mismatch $section]} {
+                set line ".lib $file ${section}_mismatch"
+                incr changed
+            }
+        } elseif {[regexp {^\.option\s+seed=\S+(.*)$} $line -> rest]} {
+            set line ".option seed=$seed$rest"
+            incr changed
+        }
+        lappend lines $line
+    }
+    if {$changed < 2} {
+        error "header: no model section or seed to change"
+    }
+    join $lines \n
+}
+
+# nets inside the drawn row, as its extraction names them
+proc extracted_names {text} {
+    regsub -all {(xrow|xdut\.xsense)\.(xamp[0-9]|xbias)\.} $text {\1.\2_} text
+    return $text
+}
+
+proc average {values} {
+    if {[llength $values] == 0} {
+        error "average: no values"
+    }
+    expr {[tcl::mathop::+ 0.0 {*}$values] / [llength $values]}
+}
+
+# mean and sample standard deviation
+proc statistics {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "statistics: fewer than two values"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    list $mean [expr {sqrt($squares / ($count - 1))}]
+}
+
+# Sensing parameters of one MARGIN state. The nominal run's margins set the
+# transfer against the model's split; each sampled amplifier's offset is its
+# margin's departure from that, signed so that a positive offset favours 1.
+# Even amplifiers read 0 and odd ones 1.
+proc sensing {nominal samples split} {
+    if {$split <= 0} {
+        error "sensing: split $split mV is not positive"
+    }
+    set zero {}
+    set one {}
+    foreach {even odd} $nominal {
+        lappend zero $even
+        lappend one $odd
+    }
+    set held [expr {([average $zero] + [average $one]) / 2.0}]
+    if {$held <= 0} {
+        error "sensing: the nominal amplifiers hold no margin ($held mV)"
+    }
+    set offsets {}
+    set index 0
+    foreach margin $samples {
+        lappend offsets [expr {$index % 2 ? $margin - $held : $held - $margin}]
+        incr index
+    }
+    lassign [statistics $offsets] mean sigma
+    list [expr {$held / $split}] $mean $sigma $offsets
+}
+
+# access error of the model against the transistors, percent
+proc access_error {model transistor} {
+    if {$transistor <= 0 || $model <= 0} {
+        error "access_error: access times must be positive ($model, $transistor)"
+    }
+    expr {100.0 * ($model - $transistor) / $transistor}
+}
+
+# Operating-point guesses for the sampled row runs, from the first operating
+# point of each MARGIN state in the nominal run (its calibration read and its
+# fifth read). Each guess moves with the margin parameter, since ngspice keeps
+# a deck's guesses across reset. Nets held by a source alone are left out,
+# because KLU refuses a guess there.
+proc guesses {log} {
+    set points {}
+    set point {}
+    set inside 0
+    foreach line [split $log \n] {
+        if {[string match "Initial Transient Solution*" $line]} {
+            set inside 1
+            set point [dict create]
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[regexp {^(\S+)\s+(-?[0-9][0-9.eE+-]*)\s*$} $line -> net value]} {
+            if {[string is double -strict $value]} {
+                dict set point $net $value
+            }
+        } elseif {[dict size $point] > 0 && [string trim $line] eq ""} {
+            lappend points $point
+            set inside 0
+        }
+    }
+    if {[llength $points] < 6} {
+        error "guesses: [llength $points] operating points, not the nine of a nominal row run"
+    }
+    set low [lindex $points 0]
+    set high [lindex $points 5]
+    set lines {}
+    dict for {net value} $low {
+        if {[string match *#* $net] || [regexp {^(vdd|vdrive|.*_source|shifted[0-9])$} $net]} {
+            continue
+        }
+        if {![dict exists $high $net]} {
+            error "guesses: net $net has no operating point with MARGIN high"
+        }
+        set other [dict get $high $net]
+        lappend lines ".nodeset v($net)={$value + margin * ([expr {$other - $value}])}"
+    }
+    join $lines \n
+}
+
+# a deck of benches/ with the corner's header, the block netlist and the
+# parameters after its title line; the row's nets get their extracted names
+proc compose {path header netlist parameters} {
+    global root
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+(benches/\S+\.inc)\s*$} $line -> name]} {
+            set channel [open [file join $root $name] r]
+            lappend body [string trimright [read $channel]]
+            close $channel
+        } elseif {[regexp {^\.include\s+(spice/\S+)\s*$} $line -> name]} {
+            lappend body ".include [file join $root $name]"
+        } else {
+            lappend body $line
+        }
+    }
+    set text [list [lindex $lines 0] $header ".include $netlist"]
+    foreach {name value} $parameters {
+        lappend text ".param $name=$value" ".csparam ${name}_value={$name}"
+    }
+    lappend text [extracted_names [join $body \n]]
+    join $text \n
+}
+
+# one ngspice run in the run folder; its log is kept beside its deck
+proc simulate {name text} {
+    global folder
+    set deck [file join $folder $name.sp]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+    set log [file join $folder $name.log]
+    if {[catch {exec sh -c "cd '$folder' && ngspice -b '$deck' > '$log' 2>&1"} message]} {
+        error "$name: ngspice failed ($message), see $log"
+    }
+    set channel [open $log r]
+    set output [read $channel]
+    close $channel
+    return $output
+}
+
+# a number for a spice parameter, in seconds or volts
+proc seconds {ns} {
+    format %.6e [expr {$ns * 1e-9}]
+}
+
+proc main {} {
+    global env root folder
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+        if {![info exists env($name)]} {
+            error "$name is not set"
+        }
+    }
+    set folder $env(SIGNOFF_DIR)
+    set corner $env(SIGNOFF_CORNER)
+    set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset numdgt=10"
+    foreach model {mosvar psp103 psp103_nqs r3_cmc} {
+        puts $channel "osdi [file join $kit $model.osdi]"
+    }
+    close $channel
+    set channel [open $env(SIGNOFF_NETLIST) r]
+    set netlist [unique_subcircuits [read $channel]]
+    close $channel
+    set cells [file join $folder blocks.spice]
+    set channel [open $cells w]
+    puts $channel $netlist
+    close $channel
+    set channel [open $env(SIGNOFF_HEADER) r]
+    set header [read $channel]
+    close $channel
+
+    # stage delays, cell current and split from the nominal slice
+    set output [simulate slice [compose [file join $root benches model_slice.sp] $header $cells {}]]
+    lassign [figures $output {t_clk_wl_ns t_wl_sae_ns t_sae_q_ns i_cell_ua c_bitline_ff split_mv fall_v_per_ns} slice] \
+        t_clk_wl t_wl_sae t_sae_q i_cell c_bitline slice_split fall
+    set split [expr {$i_cell * $t_wl_sae / $c_bitline * 1e3}]
+
+    # the row at the slice's timing, nominal and sampled, in both MARGIN states
+    set ramp_start 0.5
+    set sae_target [expr {$ramp_start + $t_wl_sae}]
+    set timing [list ramp_start [seconds $ramp_start] sae_target [seconds $sae_target] \
+        sae_edge [seconds [expr {$sae_target - 0.1}]] read_stop [seconds [expr {$sae_target + 1.2}]] \
+        fall [format %.6e [expr {$fall * 1e9}]] split_target [format %.6e [expr {$slice_split * 1e-3}]] margin 0]
+    set row_deck [file join $root benches model_row.sp]
+    foreach state {0 1} {
+        set names($state) {}
+        for {set amp 0} {$amp < 8} {incr amp} {
+            lappend names($state) amp${amp}_margin$state
+        }
+        set samples($state) {}
+    }
+    set output [simulate row_nominal [compose $row_deck $header $cells $timing]]
+    foreach state {0 1} {
+        set nominal($state) [figures $output $names($state) "row nominal"]
+        lassign [figures $output [list load_drop_margin$state split_margin$state] "row nominal"] \
+            drop($state) row_split($state)
+    }
+    # fixed seeds of the kit's mismatch models, the same dies in both states
+    set guessed [guesses $output]
+    foreach seed {101 102} {
+        set output [simulate row_$seed [compose $row_deck "[mismatch_header $header $seed]\n$guessed" $cells $timing]]
+        foreach state {0 1} {
+            lappend samples($state) {*}[figures $output $names($state) "row seed $seed"]
+        }
+    }
+    foreach state {0 1} {
+        lassign [sensing $nominal($state) $samples($state) $split] transfer($state) mean($state) sigma($state)
+    }
+    set tail_ratio [expr {$drop(0) / $drop(1)}]
+
+    # parameter file of the model
+    set parameters [list t_clk_wl_ns $t_clk_wl t_wl_sae_ns $t_wl_sae t_sae_q_ns $t_sae_q \
+        i_cell_ua $i_cell c_bitline_ff $c_bitline \
+        transfer_low $transfer(0) transfer_high $transfer(1) \
+        offset_mean_low_mv $mean(0) offset_mean_high_mv $mean(1) \
+        offset_sigma_low_mv $sigma(0) offset_sigma_high_mv $sigma(1) \
+        n_low 3 n_high [expr {3.0 / $tail_ratio}]]
+    set file [file join $folder model.parameters]
+    set channel [open $file w]
+    foreach {name value} $parameters {
+        puts $channel "$name [format %.6g $value]"
+    }
+    close $channel
+
+    # the model in Icarus: its access over the same reads, and the March
+    set build [file join $folder model.vvp]
+    exec iverilog -g2012 -o $build [file join $root model biorix.sv] [file join $root model read_tb.sv] \
+        [file join $root model march_tb.sv] -s read_tb -s march_tb 2>@1
+    set output [exec vvp -n $build +parameters=$file +die=1 2>@1]
+    set channel [open [file join $folder model.log] w]
+    puts $channel $output
+    close $channel
+    lassign [figures $output {model_access_ns failing_bits_low failing_bits_high} model] model_access low high
+
+    # the transistors' read
+    set output [simulate read [compose [file join $root benches model_read.sp] $header $cells {}]]
+    lassign [figures $output {access_ns bits_ok} read] access bits
+    if {$bits != 16} {
+        error "read: $bits of 16 bits read right"
+    }
+
+    puts "access_err_pct = [format %.3f [access_error $model_access $access]]"
+    puts "model_access_ns = [format %.4f $model_access]"
+    puts "transistor_access_ns = [format %.4f $access]"
+    foreach {name value} $parameters {
+        puts "$name = [format %.6g $value]"
+    }
+    puts "split_mv = [format %.2f $split]"
+    puts "row_split_mv = [format %.2f $row_split(0)]"
+    puts "failing_bits_low = $low"
+    puts "failing_bits_high = $high"
+    if {$corner eq "tt"} {
+        puts "tail_ratio = [format %.4f $tail_ratio]"
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "model.tcl"} {
+    if {[catch main message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
+}
