@@ -203,3 +203,15 @@ Sense enable of the sadev bench from a one-unit buffer
 
 CI CPU time over its budget in a second run
    Two CI runs of the same benches (commits 911e461 and eb809ce, the second changing only documents) took 114.9 and 126.7 CPU minutes against 120. Most benches ran slower in the second, the sensemc samples by half (40.5 against 27.5 s a sample on average), with no run stopped or repeated, so the spread came from the machine and not from the decks. The pattern now runs at gear reltol 3e-3, since its row counts bits (682 against 1017 CPU seconds at tt), and the gm/ID bench alters its sources in place instead of resetting the extracted row for each operating point (14 against 21 s a run), to leave room under the budget. The CI run of commit f5b3c30, with both, took 124.4 CPU minutes. Its pattern and gm/ID runs took 5.5 minutes less than in the first run, but its reads took 13 % and its offset samples 24 % longer. The budget stays listed (ci_cpu_minutes).
+
+Timed model
+-----------
+
+Slice in gear at reltol 1e-4
+   The first timing slice of the model bench ran at the configuration's gear integration and reltol 1e-4 and took 140 CPU seconds for 5 ns at tt. At the whole-macro read's settings (trapezoidal, reltol 1e-3, trtol 12, KLU) it took 11 s, and its clock-to-word-line time moved from 0.604 to 0.644 ns. The slice now runs at the read's settings, so that both sides of the access comparison are integrated alike.
+
+Sampled margins moved by the output latch
+   In the first sampled row runs every operating point went through gmin stepping, which left some output latches (held and heldb) in either state and some at balance, with the output inverter conducting (80 uA more from vdd in one case). Amplifier 0 of seed 101 at tt then gave a margin of 113.5 mV in one run and 103.4 mV in another whose guesses differed, for the same sample. The row deck now sets every output latch with ``.ic`` so that each read flips q, as the timed reads of the whole-macro testbenches do. The nominal margins with q set the other way differ by 0.3 mV.
+
+Model bench over its CPU budget
+   The first complete run at tt took 183 CPU seconds against the 144 that the budget leaves a corner. The whole-macro read spent 53 of its 78 s in the operating point (gmin stepping), and each of the nine operating points of a sampled row run went through gmin stepping. The read now starts with its output latches set by ``.ic``, so two reads give every q bit both edges, and takes its operating point by source stepping (41 against 62 s for an operating point alone). The sampled row runs take operating-point guesses from the nominal run's operating points, reuse its calibrated timing, and start each search at the amplifier's nominal margin with three reads a state instead of four.

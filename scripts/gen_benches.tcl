@@ -408,21 +408,26 @@ for {set amp 0} {$amp < 8} {incr amp} {
 }
 lappend row_lines "" ".save [join $saved { }]" "" ".control" "let half = 0.5 * vddc"
 
-# calibration: one read without search moves the sense-enable edge and the
-# ramp so that sense enable and the split there are the slice's own
+# Calibration: one read without search moves the sense-enable edge and the
+# ramp so that sense enable and the split there are the slice's own. The
+# sampled runs take the nominal run's result instead (calibrate 0).
 lappend row_lines "" "* calibration read, then the edge and the ramp moved onto the targets" \
-    "let sae_cross = -1" "let split_cal = -1" "let calibrated = 0" \
-    "let sae_edge_new = 0" "let ramp_start_new = 0" "let balance_time = 0.3 * ramp_start_value" \
-    "tran 20p \$&read_stop_value" \
-    "meas tran sae_cross when v(sae)=\$&half rise=1" \
-    "let line_split = v(held0) - v(fall0)" \
-    "meas tran split_cal find line_split at=\$&sae_target_value" \
-    "let calibrated = (sae_cross gt 0) * (split_cal gt 0)" \
-    "let sae_edge_new = sae_edge_value + sae_target_value - sae_cross" \
-    "let ramp_start_new = ramp_start_value - (split_target_value - split_cal) / fall_value" \
-    "let calibrated = calibrated * (ramp_start_new gt 0.05e-9) * (sae_edge_new gt 0.05e-9)" \
-    "destroy all" \
-    "alterparam sae_edge = \$&sae_edge_new" "alterparam ramp_start = \$&ramp_start_new"
+    "let sae_cross = -1" "let split_cal = -1" "let calibrated = 1" \
+    "let sae_edge_new = sae_edge_value" "let ramp_start_new = ramp_start_value" \
+    "let balance_time = 0.3 * ramp_start_value" \
+    "if calibrate_value" \
+    "  tran 50p \$&read_stop_value" \
+    "  meas tran sae_cross when v(sae)=\$&half rise=1" \
+    "  let line_split = v(held0) - v(fall0)" \
+    "  meas tran split_cal find line_split at=\$&sae_target_value" \
+    "  let calibrated = (sae_cross gt 0) * (split_cal gt 0)" \
+    "  let sae_edge_new = sae_edge_value + sae_target_value - sae_cross" \
+    "  let ramp_start_new = ramp_start_value - (split_target_value - split_cal) / fall_value" \
+    "  let calibrated = calibrated * (ramp_start_new gt 0.05e-9) * (sae_edge_new gt 0.05e-9)" \
+    "  destroy all" \
+    "  alterparam sae_edge = \$&sae_edge_new" "  alterparam ramp_start = \$&ramp_start_new" \
+    "  if calibrated" "    echo \"sae_edge = \$&sae_edge_new\"" "    echo \"ramp_start = \$&ramp_start_new\"" "  end" \
+    "end"
 
 set state {search 0 last_search 0 last_strength 0 right 0 right_strength 0 right_weight 0 have_right 0
     wrong 0 wrong_strength 0 wrong_weight 0 have_wrong 0 side 0 output_first 0 strength 0}
@@ -432,17 +437,27 @@ for {set amp 0} {$amp < 8} {incr amp} {
         lappend search_lines "let ${name}$amp = $value"
     }
 }
+lappend search_lines "if \$state eq 0"
+for {set amp 0} {$amp < 8} {incr amp} {
+    lappend search_lines "  let search$amp = start_low${amp}_value"
+}
+lappend search_lines "else"
+for {set amp 0} {$amp < 8} {incr amp} {
+    lappend search_lines "  let search$amp = start_high${amp}_value"
+}
+lappend search_lines "end"
 lappend search_lines "let run = 0" "let split_sae = -1" "let drop_balance = -1" "let valid = calibrated"
 lappend search_lines "" \
     "* Decision strength: the latch outputs' gap where the first falls through half" \
     "* the supply, positive for a right read and falling with the search source." \
-    "* Four reads: at zero, at 1.1 times the preamplifier's output at sense enable," \
-    "* then secant or regula falsi (Illinois) steps, as in the sensemc testbench." \
-    "while valid and (run lt 4)"
+    "* The nominal run reads at zero, then at 1.1 times the preamplifier's output at" \
+    "* sense enable (step 0), the sampled runs at the nominal margin, then one step" \
+    "* toward the zero; then secant or regula falsi (Illinois) steps." \
+    "while valid and (run lt reads_value)"
 for {set amp 0} {$amp < 8} {incr amp} {
     lappend search_lines "  alter vsearch$amp dc = \$&search$amp"
 }
-lappend search_lines "  tran 20p \$&read_stop_value"
+lappend search_lines "  tran 50p \$&read_stop_value"
 for {set amp 0} {$amp < 8} {incr amp} {
     set outp v(xrow.xamp$amp.outp)
     set outm v(xrow.xamp$amp.outm)
@@ -465,7 +480,7 @@ for {set amp 0} {$amp < 8} {incr amp} {
         "  if run eq 0" "    let output = $output" "    let output_sae = 10" \
         "    meas tran output_sae find output when v(sae)=\$&half rise=1" \
         "    let output_first$amp = output_sae" \
-        "    let valid = valid and (output_sae gt 0) and (output_sae lt 5)" "  end"
+        "    let valid = valid and (((output_sae gt 0) and (output_sae lt 5)) or (step_value gt 0))" "  end"
 }
 lappend search_lines "  if run eq 0" "    let line_split = v(held0) - v(fall0)" \
     "    meas tran split_sae find line_split when v(sae)=\$&half rise=1" \
@@ -500,7 +515,8 @@ for {set amp 0} {$amp < 8} {incr amp} {
     let next = right@ + (wrong@ - right@) * right_weight@ / (right_weight@ - wrong_weight@)
   else
     if run eq 0
-      let next = 1.1 * output_first@
+      let next = 1.1 * output_first@ * (step_value eq 0)
+      let next = next + (search@ + step_value * ((strength@ gt 0) - (strength@ le 0))) * (step_value gt 0)
     else
       let slope = (strength@ - last_strength@) / (search@ - last_search@)
       let valid = valid and (slope lt 0)
@@ -525,7 +541,7 @@ for {set amp 0} {$amp < 8} {incr amp} {
 }
 lappend search_lines "  let split_mv = 1000 * split_sae" "  let drop_mv = 1000 * drop_balance" \
     "  echo \"split_margin\$state = \$&split_mv\"" "  echo \"load_drop_margin\$state = \$&drop_mv\"" \
-    "else" "  echo \"model_row: a read did not decide, or four reads did not bracket a margin, no figures\"" \
+    "else" "  echo \"model_row: a read did not decide, or the reads did not bracket a margin, no figures\"" \
     "end"
 
 # both MARGIN states in one run, on the same mismatch sample

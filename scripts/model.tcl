@@ -144,11 +144,12 @@ proc access_error {model transistor} {
 }
 
 # Operating-point guesses for the sampled row runs, from the first operating
-# point of each MARGIN state in the nominal run (its calibration read and its
-# fifth read). Each guess moves with the margin parameter, since ngspice keeps
-# a deck's guesses across reset. Nets held by a source alone are left out,
-# because KLU refuses a guess there.
-proc guesses {log} {
+# point of each MARGIN state in the nominal run: its calibration read, and the
+# first read with MARGIN high after the given number of reads with it low.
+# Each guess moves with the margin parameter, since ngspice keeps a deck's
+# guesses across reset. Nets held by a source alone are left out, because
+# KLU refuses a guess there.
+proc guesses {log reads} {
     set points {}
     set point {}
     set inside 0
@@ -170,11 +171,12 @@ proc guesses {log} {
             set inside 0
         }
     }
-    if {[llength $points] < 6} {
-        error "guesses: [llength $points] operating points, not the nine of a nominal row run"
+    set count [expr {1 + 2 * $reads}]
+    if {[llength $points] != $count} {
+        error "guesses: [llength $points] operating points, not the $count of a nominal row run"
     }
     set low [lindex $points 0]
-    set high [lindex $points 5]
+    set high [lindex $points [expr {1 + $reads}]]
     set lines {}
     dict for {net value} $low {
         if {[string match *#* $net] || [regexp {^(vdd|vdrive|.*_source|shifted[0-9])$} $net]} {
@@ -275,8 +277,7 @@ proc main {} {
     # the row at the slice's timing, nominal and sampled, in both MARGIN states
     set ramp_start 0.5
     set sae_target [expr {$ramp_start + $t_wl_sae}]
-    set timing [list ramp_start [seconds $ramp_start] sae_target [seconds $sae_target] \
-        sae_edge [seconds [expr {$sae_target - 0.1}]] read_stop [seconds [expr {$sae_target + 1.2}]] \
+    set timing [list sae_target [seconds $sae_target] read_stop [seconds [expr {$sae_target + 1.2}]] \
         fall [format %.6e [expr {$fall * 1e9}]] split_target [format %.6e [expr {$slice_split * 1e-3}]] margin 0]
     set row_deck [file join $root benches model_row.sp]
     foreach state {0 1} {
@@ -286,16 +287,33 @@ proc main {} {
         }
         set samples($state) {}
     }
-    set output [simulate row_nominal [compose $row_deck $header $cells $timing]]
+    set reads 6
+    set search [list calibrate 1 reads $reads step 0 ramp_start [seconds $ramp_start] \
+        sae_edge [seconds [expr {$sae_target - 0.1}]]]
+    for {set amp 0} {$amp < 8} {incr amp} {
+        lappend search start_low$amp 0 start_high$amp 0
+    }
+    set output [simulate row_nominal [compose $row_deck $header $cells [concat $timing $search]]]
     foreach state {0 1} {
         set nominal($state) [figures $output $names($state) "row nominal"]
         lassign [figures $output [list load_drop_margin$state split_margin$state] "row nominal"] \
             drop($state) row_split($state)
     }
-    # fixed seeds of the kit's mismatch models, the same dies in both states
-    set guessed [guesses $output]
+
+    # The sampled runs take the nominal run's timing and start each search at
+    # the amplifier's nominal margin, then 15 mV toward its zero, so three
+    # reads a state do. Fixed seeds of the kit's mismatch models give the same
+    # dies in both states.
+    lassign [figures $output {sae_edge ramp_start} "row nominal"] sae_edge ramp_start
+    set search [list calibrate 0 reads 3 step 0.015 ramp_start $ramp_start sae_edge $sae_edge]
+    for {set amp 0} {$amp < 8} {incr amp} {
+        lappend search start_low$amp [expr {[lindex $nominal(0) $amp] * 1e-3}] \
+            start_high$amp [expr {[lindex $nominal(1) $amp] * 1e-3}]
+    }
+    set guessed [guesses $output $reads]
     foreach seed {101 102} {
-        set output [simulate row_$seed [compose $row_deck "[mismatch_header $header $seed]\n$guessed" $cells $timing]]
+        set output [simulate row_$seed [compose $row_deck "[mismatch_header $header $seed]\n$guessed" $cells \
+            [concat $timing $search]]]
         foreach state {0 1} {
             lappend samples($state) {*}[figures $output $names($state) "row seed $seed"]
         }

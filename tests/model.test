@@ -125,12 +125,16 @@ test model-access-4 {a missing transistor access fails} -body {
 
 # operating-point guesses for the sampled row runs
 test model-guesses-1 {guesses move from the first point of each MARGIN state; sources left out} -body {
-    split [guesses [text model_op.log]] \n
+    split [guesses [text model_op.log] 4] \n
 } -result {{.nodeset v(fall0)={1.2 + margin * (0.0)}} {.nodeset v(xrow.xamp0_common)={0.75 + margin * (0.040000000000000036)}}}
 
-test model-guesses-2 {a log with fewer than six operating points fails} -body {
-    guesses [text model_op_short.log]
-} -returnCodes error -result {guesses: 2 operating points, not the nine of a nominal row run}
+test model-guesses-2 {a log with too few operating points fails} -body {
+    guesses [text model_op_short.log] 4
+} -returnCodes error -result {guesses: 2 operating points, not the 9 of a nominal row run}
+
+test model-guesses-3 {the first point with MARGIN high follows the reads with it low} -body {
+    guesses [text model_op.log] 3
+} -returnCodes error -result {guesses: 9 operating points, not the 7 of a nominal row run}
 
 # run deck
 test model-compose-1 {title, header, netlist, parameters, then the body with extracted names} -body {
