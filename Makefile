@@ -52,7 +52,7 @@ noise: all
 # the model's die screen: the model bench at each corner, then the March
 # over 1,000 sampled dies in both MARGIN states, outside CI
 yield: all
-	$(TCLSH) scripts/yield.tcl 1000 3
+	$(TCLSH) scripts/yield.tcl 1000 2
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -18,21 +18,21 @@ module biorix #(
     // without a parameter file.
 
     // stage delays, ns
-    real t_clk_wl = 0.644;
-    real t_wl_sae = 0.549;
-    real t_sae_q = 0.902;
+    real t_clk_wl = 0.643999;
+    real t_wl_sae = 0.548636;
+    real t_sae_q = 0.901512;
 
     // bitline: cell read current (uA) into the selected bitline's load (fF)
-    real i_cell = 57.0;
-    real c_bitline = 84.2;
+    real i_cell = 56.9944;
+    real c_bitline = 84.2157;
 
     // sensing under the read's own timing, [0] MARGIN low, [1] MARGIN high:
     // share of the split that the nominal amplifier holds as margin, offset
     // mean and sigma (mV) of the sampled amplifiers, tail-mirror ratio N
-    real transfer [0:1] = '{0.23, 0.2};
-    real offset_mean [0:1] = '{0.0, 0.0};
-    real offset_sigma [0:1] = '{5.0, 5.0};
-    real n_tail [0:1] = '{3.0, 1.5};
+    real transfer [0:1] = '{0.257657, 0.201279};
+    real offset_mean [0:1] = '{-1.49207, 0.453237};
+    real offset_sigma [0:1] = '{4.63821, 4.52269};
+    real n_tail [0:1] = '{3.0, 1.51221};
 
     logic [7:0] word [0:31];
     real normal [0:7];

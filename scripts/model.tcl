@@ -275,7 +275,7 @@ proc main {} {
     set split [expr {$i_cell * $t_wl_sae / $c_bitline * 1e3}]
 
     # the row at the slice's timing, nominal and sampled, in both MARGIN states
-    set ramp_start 0.5
+    set ramp_start 0.35
     set sae_target [expr {$ramp_start + $t_wl_sae}]
     set timing [list sae_target [seconds $sae_target] read_stop [seconds [expr {$sae_target + 1.2}]] \
         fall [format %.6e [expr {$fall * 1e9}]] split_target [format %.6e [expr {$slice_split * 1e-3}]] margin 0]
@@ -287,7 +287,7 @@ proc main {} {
         }
         set samples($state) {}
     }
-    set reads 6
+    set reads 5
     set search [list calibrate 1 reads $reads step 0 ramp_start [seconds $ramp_start] \
         sae_edge [seconds [expr {$sae_target - 0.1}]]]
     for {set amp 0} {$amp < 8} {incr amp} {

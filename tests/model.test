@@ -148,4 +148,40 @@ test model-compose-2 {a missing deck fails} -body {
     compose [case model_no_such.sp] "* header" /run/blocks.spice {}
 } -returnCodes error -match glob -result {couldn't open*}
 
+
+# The model's March testbench in Icarus: an amplifier that favours 1 reads
+# every stored 0 wrong, so all 256 bits fail; one that favours 0 fails the 1s.
+proc march {parameters} {
+    set build [file join [tcltest::temporaryDirectory] march.vvp]
+    exec iverilog -g2012 -o $build [file join $::root model biorix.sv] [file join $::root model march_tb.sv] -s march_tb
+    set code [catch {exec vvp -n $build +parameters=[case $parameters]} output]
+    file delete $build
+    if {$code} {
+        error $output
+    }
+    return $output
+}
+
+test model-march-1 {every bit fails in both states when the offset favours 1} -body {
+    set output [march model_favours_one.parameters]
+    list [regexp -line {^failing_bits_low = 256$} $output] [regexp -line {^failing_bits_high = 256$} $output]
+} -result {1 1}
+
+test model-march-2 {only MARGIN high fails when it alone favours 0} -body {
+    set output [march model_favours_zero.parameters]
+    list [regexp -line {^failing_bits_low = 0$} $output] [regexp -line {^failing_bits_high = 256$} $output]
+} -result {1 1}
+
+test model-march-3 {a garbled parameter line fails} -body {
+    march model_garbled.parameters
+} -returnCodes error -match glob -result {*unread line*}
+
+test model-march-4 {an unknown parameter fails} -body {
+    march model_unknown.parameters
+} -returnCodes error -match glob -result {*unknown parameter tail_units*}
+
+test model-march-5 {a missing parameter file fails} -body {
+    march model_no_such.parameters
+} -returnCodes error -match glob -result {*cannot open*}
+
 cleanupTests
