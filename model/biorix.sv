@@ -13,9 +13,8 @@ module biorix #(
     output logic [7:0] Q
 );
 
-    // Defaults are the tt parameters of the model bench's run at tt
-    // (signoff sim signoff/biorix.toml model --corner tt), so the model runs
-    // without a parameter file.
+    // Defaults are the tt parameters of the model bench's run for the die
+    // screen (make yield), so the model runs without a parameter file.
 
     // stage delays, ns
     real t_clk_wl = 0.643999;
@@ -29,9 +28,9 @@ module biorix #(
     // sensing under the read's own timing, [0] MARGIN low, [1] MARGIN high:
     // share of the split that the nominal amplifier holds as margin, offset
     // mean and sigma (mV) of the sampled amplifiers, tail-mirror ratio N
-    real transfer [0:1] = '{0.257657, 0.201279};
-    real offset_mean [0:1] = '{-1.49207, 0.453237};
-    real offset_sigma [0:1] = '{4.63821, 4.52269};
+    real transfer [0:1] = '{0.257607, 0.201228};
+    real offset_mean [0:1] = '{-1.49764, 0.463125};
+    real offset_sigma [0:1] = '{4.65068, 4.5368};
     real n_tail [0:1] = '{3.0, 1.51221};
 
     logic [7:0] word [0:31];

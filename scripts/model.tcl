@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
-# command bench of the timed model: block runs, the model in Icarus, a short
-# whole-macro read, and the model's access against the transistors'
+# the timed model's command bench, run by signoff at each corner
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
