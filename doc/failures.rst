@@ -214,4 +214,7 @@ Sampled margins moved by the output latch
    In the first sampled row runs every operating point went through gmin stepping, which left some output latches (held and heldb) in either state and some at balance, with the output inverter conducting (80 uA more from vdd in one case). Amplifier 0 of seed 101 at tt then gave a margin of 113.5 mV in one run and 103.4 mV in another whose guesses differed, for the same sample. The row deck now sets every output latch with ``.ic`` so that each read flips q, as the timed reads of the whole-macro testbenches do. The nominal margins with q set the other way differ by 0.3 mV.
 
 Model bench over its CPU budget
-   The first complete run at tt took 183 CPU seconds against the 144 that the budget leaves a corner. The whole-macro read spent 53 of its 78 s in the operating point (gmin stepping), and each of the nine operating points of a sampled row run went through gmin stepping. The read now starts with its output latches set by ``.ic``, so two reads give every q bit both edges, and takes its operating point by source stepping (41 against 62 s for an operating point alone). The sampled row runs take operating-point guesses from the nominal run's operating points, reuse its calibrated timing, and start each search at the amplifier's nominal margin with three reads a state instead of four.
+   The first complete run at tt took 183 CPU seconds against the 144 that the budget leaves a corner. The whole-macro read spent 53 of its 78 s in the operating point (gmin stepping), and each of the nine operating points of a sampled row run went through gmin stepping. The read now starts with its output latches set by ``.ic``, so two reads give every q bit both edges, and takes its operating point by source stepping (41 against 62 s for an operating point alone). The sampled row runs take operating-point guesses from the nominal run's operating points, reuse its calibrated timing, and start each search at the amplifier's nominal margin with three reads a state instead of four, and the row's data-line ramp starts at 0.35 instead of 0.5 ns. In the die screen's run the five corners then took 686 CPU seconds (11.4 minutes, ss_cold 179 s).
+
+Offset sigma inflated by the nominal search
+   With the sampled searches starting at the nominal margins, the offset sigma at tt rose from 4.07 to 5.29 mV (MARGIN low) for the same samples. The nominal run's four reads from zero left its margins about 1 mV low with MARGIN low (96.1 against 97.1 mV for amplifier 0 with six reads), while the sampled searches were within 0.05 mV of five reads. The even amplifiers, which read 0, and the odd ones, which read 1, took that error with opposite signs into their offsets. The nominal run now searches in five reads, which gave a sigma of 4.65 mV.

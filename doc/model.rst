@@ -51,7 +51,7 @@ row (benches/model_row.sp, generated)
    The drawn row alone, with each data line fed through a kit resistor into 50 fF from a source that falls at the slice's own rate, and sense enable driven through sg13g2_buf_8 at the slice's own time. A first read moves the sense-enable edge and the start of the ramp so that sense enable and the split there match the slice. Even amplifiers read 0 and odd ones 1, and every output latch starts from ``.ic`` holding the other value, as in the timed reads of the whole-macro benches. For each amplifier a static source in series with its falling data line is searched by secant and regula falsi (Illinois) steps for the voltage at which the read turns, all eight amplifiers in the same reads. That voltage is the amplifier's margin. One nominal run (five reads a state) gives the transfer and the load drop VDD - VOP at balance, and two runs with the kit's mismatch sections of the corner's own process (mos_tt_mismatch for tt, and so on, resistors and capacitors likewise) and the fixed seeds 101 and 102 give 16 sampled amplifiers. Each sampled search starts at the amplifier's nominal margin and takes three reads a state. Both MARGIN states are searched in each run on the same sample. A sample's offset is its margin's departure from the nominal margin, signed so that a positive offset favours 1.
 
 Icarus
-   model/read_tb.sv reads words 0 and 31, holding 0x55 and 0xaa, in the order of the transistor read and prints the model's access, the longest time from a rising clock edge to a Q bit's change. model/march_tb.sv runs March C- (up w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; up r0) at 100 MHz with die seed 1, MARGIN low and then high, and counts the bits that gave any wrong read.
+   model/read_tb.sv reads words 0 and 31, holding 0x55 and 0xaa, in the order of the transistor read, after an untimed read of word 31 that sets Q as the transistor read's ``.ic`` does, and prints the model's access, the longest time from a rising clock edge to a Q bit's change. model/march_tb.sv runs March C- (up w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; up r0) at 100 MHz with die seed 1, MARGIN low and then high, and counts the bits that gave any wrong read.
 
 read (benches/model_read.sp, generated)
    The whole macro reads word 0 and then word 31, with the array cells and the output latches starting from ``.ic`` data (0x55, 0xaa and 0xaa), so both reads flip every Q bit. Access is measured as the read bench measures it, the longest time from the clock at half supply to a Q bit at half supply, over both edges of every bit. The deck is the read bench's with two cycles, its first edge at 4 ns, and source stepping for its operating point.
@@ -63,7 +63,7 @@ The planted tail-mirror fault (tests/faults/tail_half.patch) leaves N units in b
 Results
 -------
 
-Every figure below is from one run of ``make yield`` on commit 7ff3139, which ran the model bench at the five corners, two corners at a time (``signoff sim signoff/biorix.toml model --corner tt,ss_cold,ff_hot,sf_hot,fs_hot -j 2 --out build/yield``), each at its corner temperature. The slice and the whole-macro read are schematic blocks with the drawn row extracted (capacitance only), the row runs are the extracted row alone, and the access marked model is the model's in Icarus.
+Every figure below is from one run of ``make yield`` on commit 7ff3139, which ran the model bench at the five corners, two corners at a time (``signoff sim signoff/biorix.toml model --corner tt,ss_cold,ff_hot,sf_hot,fs_hot -j 2 --out build/yield``), each at its corner temperature. Its read testbench then read words 0, 31 and 0, where it now reads 31, 0 and 31 as the transistor read does, and the model's access is the sum of its stage delays in either order. The slice and the whole-macro read are schematic blocks with the drawn row extracted (capacitance only), the row runs are the extracted row alone, and the access marked model is the model's in Icarus.
 
 ========  ===========  ================  ==============  =========  =========  ========  =========
 Corner    Access,      Access,           access_err_pct  t_clk_wl   t_wl_sae   t_sae_q   Split

@@ -1,8 +1,5 @@
 `timescale 1ns / 1ps
 
-// March C- on the model with its sampled amplifier offsets: up w0; up r0 w1;
-// up r1 w0; down r0 w1; down r1 w0; up r0. A bit fails when any of its reads
-// is wrong. +dies=N screens die seeds 1 to N in both MARGIN states.
 module march_tb;
     logic       clk = 0;
     logic       ce = 0;
@@ -41,6 +38,8 @@ module march_tb;
         failed[where] = failed[where] | (q ^ expected);
     endtask
 
+    // up w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; up r0, counting the
+    // bits with any wrong read
     task automatic march(output int count);
         for (int word = 0; word < 32; word++) failed[word] = 8'h00;
         for (int word = 0; word < 32; word++) write_word(word, 8'h00);
@@ -80,6 +79,7 @@ module march_tb;
         if (!$value$plusargs("die=%d", die)) die = 1;
         if (!$value$plusargs("dies=%d", dies)) dies = 0;
 
+        // one die, or the screen of dies 1 to +dies
         if (dies == 0) begin
             dut.draw(die);
             margin = 0;

@@ -1,7 +1,5 @@
 `timescale 1ns / 1ps
 
-// the model's read access over the reads of the whole-macro model_read
-// testbench: words 0 and 31 hold 0x55 and 0xaa, read 0, 31, 0
 module read_tb;
     logic       clk = 0;
     logic       ce = 0;
@@ -40,14 +38,15 @@ module read_tb;
         timed = measured;
     endtask
 
+    // the whole-macro model_read's data and order, after an untimed first read
     initial begin
         #0.1;
         if ($value$plusargs("parameters=%s", path)) dut.load(path);
         dut.word[0] = 8'h55;
         dut.word[31] = 8'haa;
-        read_word(0, 0);
-        read_word(31, 1);
+        read_word(31, 0);
         read_word(0, 1);
+        read_word(31, 1);
         @(negedge clk);
         ce = 0;
         @(negedge clk);
