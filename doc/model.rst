@@ -91,7 +91,7 @@ fs_hot    41.6      86.9       0.365, 0.279    -1.32, +1.03     5.80, 4.58      
 
 The nominal amplifier holds 0.16 to 0.37 of the split as margin, 62 to 117 mV, against offsets of 4.3 to 6.5 mV one sigma, so the March with die seed 1 found no failing bit at any corner in either MARGIN state (failing_bits_low and failing_bits_high both 0). N with MARGIN high is 3 over the tail ratio measured at each corner, which the bench prints at tt only.
 
-The planted tail fault, applied to a copy of the project at commit faa52cd with ``make layout`` and ``signoff sim signoff/biorix.toml model --corner tt``, gave tail_ratio 1 (row model_tail_ratio missed), transfer 0.205 in both states and N 3.0 with MARGIN high. The clean bench gives 1.984 (met).
+The planted tail fault, applied to a copy of the project at commit 66c2c77 with ``make layout`` and ``signoff sim signoff/biorix.toml model --corner tt``, gave tail_ratio 1 (row model_tail_ratio missed), transfer 0.205 in both states and N 3.0 with MARGIN high, while model_access still held (-0.72 %). The clean bench gives 1.984 (met).
 
 The CPU time of each corner, from the times of the decks and logs in the run folders (one thread a run, two runs at once, other work on the machine):
 
