@@ -101,7 +101,7 @@ flow/bist.sdc sets a 10 ns clock, derates of 5 % early and late on cells and net
 Ports                           Max (ns)   Min (ns)   Reason
 ==============================  =========  =========  ==============================================================
 macro_* outputs                 1.0        -0.5       stable 0.3 ns after the edge, plus 0.2 ns of skew between the macro's clock pin and the controller's tree
-macro_q inputs                  4.0        0.5        Q is valid 4.0 ns after the edge and holds until the next read, which changes it no earlier than the fastest read access (1.13 ns at ff_hot and 85 C, Design failures, Sense enable ahead of the preamplifier)
+macro_q inputs                  4.0        0.5        Q is valid 4.0 ns after the edge and holds until the next read changes it, no earlier than sense enable plus its delay to Q (0.79 and 0.57 ns at the fastest crossing run, ff_cold_hv in doc/crossings.rst)
 system and tester inputs        4.0        0.0        registered on the same clock
 tester outputs                  4.0        0.0
 ==============================  =========  =========  ==============================================================

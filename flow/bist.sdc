@@ -25,8 +25,8 @@ set_output_delay {*}$outside -max 1.0 $macro_outputs
 set_output_delay {*}$outside -min -0.5 $macro_outputs
 
 # read data is valid 4 ns after the edge and holds until the next read, which
-# changes it no earlier than the macro's fastest read access (1.13 ns at
-# ff_hot), so 0.5 ns is a safe earliest change
+# changes it no earlier than sense enable plus its delay to Q (0.79 and
+# 0.57 ns at ff_cold_hv, the fastest crossing), so 0.5 ns is a safe earliest change
 set_input_delay {*}$outside -max 4.0 $macro_inputs
 set_input_delay {*}$outside -min 0.5 $macro_inputs
 

@@ -2,6 +2,7 @@
 # the timed model's command bench, run by signoff at each corner
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts statistics.tcl]
 
 # the named figures of a run's output, each printed exactly once as
 # "name = number"; other lines are left alone
@@ -86,24 +87,6 @@ proc average {values} {
         error "average: no values"
     }
     expr {[tcl::mathop::+ 0.0 {*}$values] / [llength $values]}
-}
-
-# mean and sample standard deviation
-proc statistics {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        error "statistics: fewer than two values"
-    }
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + $value}]
-    }
-    set mean [expr {$sum / $count}]
-    set squares 0.0
-    foreach value $values {
-        set squares [expr {$squares + ($value - $mean) ** 2}]
-    }
-    list $mean [expr {sqrt($squares / ($count - 1))}]
 }
 
 # Sensing parameters of one MARGIN state. The nominal run's margins set the

@@ -6,6 +6,7 @@
 # default. The read waveform needs one more ngspice run of the slowest read deck.
 
 source [file join [file dirname [file normalize [info script]]] table.tcl]
+source [file join [file dirname [file normalize [info script]]] statistics.tcl]
 
 namespace eval plots {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -62,24 +63,6 @@ proc plots::offset_samples {run corner} {
         lappend samples [list $sample [figure [file join $folder run.log] offset_mv]]
     }
     lsort -integer -index 0 $samples
-}
-
-# mean and sample standard deviation
-proc plots::statistics {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        error "too few values for a standard deviation ($count)"
-    }
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + $value}]
-    }
-    set mean [expr {$sum / $count}]
-    set squares 0.0
-    foreach value $values {
-        set squares [expr {$squares + ($value - $mean) ** 2}]
-    }
-    list $mean [expr {sqrt($squares / ($count - 1))}]
 }
 
 # the corner whose mean plus or minus three sigma lies furthest from zero,

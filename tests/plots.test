@@ -56,13 +56,13 @@ test plots-offset-4 {a corner without samples fails} -body {
 
 # statistics: 1..5 has mean 3 and sample sigma sqrt(2.5)
 test plots-statistics-1 {mean and sample sigma} -body {
-    lassign [plots::statistics {1 2 3 4 5}] mean sigma
+    lassign [statistics {1 2 3 4 5}] mean sigma
     list [near $mean 3.0 1e-12] [near $sigma 1.5811388 1e-6]
 } -result {1 1}
 
 test plots-statistics-2 {one value gives no sigma} -body {
-    plots::statistics {4.0}
-} -returnCodes error -match glob -result {too few values*}
+    statistics {4.0}
+} -returnCodes error -result {statistics: fewer than two values}
 
 # worst three sigma: corner b reaches -7.0 (mean -1, sigma 2), corner a +4.0
 test plots-worst-1 {negative bound of the second corner} -body {
