@@ -12,6 +12,7 @@ Features
 * Eight sense amplifiers, each a resistively loaded NMOS preamplifier ahead of a StrongARM latch, drawn as one row with common-centroid input pairs.
 * Static MARGIN input that halves every preamplifier's tail current, to screen weak columns at test.
 * Every block a hand-written SPICE subcircuit of kit devices, the sense-amplifier row drawn, checked and extracted.
+* A timed real-number SystemVerilog model whose parameters come from block runs at each corner, and a March C- self-test controller in synthesisable SystemVerilog.
 
 Block diagram
 -------------
@@ -82,16 +83,18 @@ Sources of the figures
 
 Every figure below names one of these runs. The blocks are simulated from their schematics with estimated wire loads, and the sense-amplifier row from its extracted layout (capacitance only) in every bench that holds it. The sign-off's own table labels all rows of the biorix configuration as schematic, because that configuration is of the models kind, and it still simulates the extracted row wherever the row appears.
 
-====  ====================================================================  ========================================
-Run   Command                                                               Netlist
-====  ====================================================================  ========================================
-CI    ``.ci/run`` on a clean clone of commit c20af01, which runs             schematic blocks, extracted row
-      ``signoff run`` on signoff/biorix.toml and signoff/sense_row.toml
-IT    ``signoff sim crossings/biorix.toml input_timing --corner C``          schematic blocks, extracted row
-      ``--at temp=T`` (``make input-timing``), on commit 89e21a7
-====  ====================================================================  ========================================
+=====  =================================================================  ======================================
+Run    Command                                                            Netlist
+=====  =================================================================  ======================================
+CI     ``.ci/run`` on a clean clone of commit 15b9855, which runs         schematic blocks, extracted row
+       ``signoff run`` on signoff/biorix.toml and signoff/sense_row.toml
+IT     ``signoff sim crossings/biorix.toml input_timing --corner C``      schematic blocks, extracted row
+       ``--at temp=T`` (``make input-timing``), on commit 89e21a7
+YIELD  ``make yield`` on commit 7ff3139: the model bench at each corner,  model, with parameters from
+       then the model's March over 1,000 sampled dies                     schematic blocks and the extracted row
+=====  =================================================================  ======================================
 
-The CI run ended SIGNOFF OPEN on biorix, open only for the rows of the model and the self-test controller, and SIGNOFF PASS on sense_row. It took 113.9 CPU minutes in 30 minutes of wall time. The plots are drawn by scripts/plots.tcl from the CI run's folder (``make plots RUN=FOLDER``).
+The CI run ended SIGNOFF PASS on biorix and on sense_row. It took 114.9 CPU minutes in 31 minutes of wall time. The plots are drawn by scripts/plots.tcl from the CI run's folder (``make plots RUN=FOLDER``).
 
 Timing
 ------
@@ -271,17 +274,39 @@ Self-test and MARGIN pin
 
 MARGIN is a static input. When it is high every preamplifier's tail mirror switches half of its 2N unit devices from the bias line to VSS, so the pair runs on half its current and with less gain. A column whose cells or amplifier are weak then fails at test while it would still pass in normal operation, so the tester can screen it. MARGIN is not meant to change during an access. With MARGIN high the CI run read all 64 bits correctly at tt (read_margin_high) with 29.5 mV at the preamplifier inputs when sense enable fired.
 
-A March C- self-test controller in SystemVerilog will be entered from a tester pin and will report pass or fail and the first failing address. It is being built, and none of its figures exists yet.
+The self-test controller, biorix_bist (rtl/biorix_bist.sv, described in the document Self-test controller), sits between the system and the macro. A rising edge on its tester pin test_run starts March C- (up w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; up r0) over all 32 words with solid 0x00 and 0xFF data, 320 accesses in 3.24 us at 100 MHz, with the macro's MARGIN driven from the tester pin test_margin. It reports test_done, test_pass, test_fail, the first failing address and the first failing element. Outside a run it registers the system's CE, WE, A, D and MARGIN, so a system access reaches the macro one cycle after it is presented.
 
-====================================================  ============
-Figure                                                Status
-====================================================  ============
-self-checking bench around the macro's model          not yet run
-reset test in Icarus, unknown outputs after reset     not yet run
-setup slack of the routed controller, slow corner     not yet run
-hold slack of the routed controller, fast corner      not yet run
-router violations in the kit's OpenROAD flow          not yet run
-====================================================  ============
+========================================================  =====  ========  ===
+Figure                                                    Limit  Figure    Run
+========================================================  =====  ========  ===
+failures of the self-checking testbench around the model  0      0         CI
+unknown outputs after reset (Icarus)                      0      0         CI
+worst setup slack of the routed controller, slow corner   0 ns   3.82 ns   CI
+worst hold slack of the routed controller, fast corner    0 ns   0.096 ns  CI
+detailed router violations, stock OpenROAD flow           0      0         CI
+========================================================  =====  ========  ===
+
+The testbench runs the controller on the timed model with its built-in tt parameters, fault-free with MARGIN low and high and with eleven faults injected into the model (stuck-at, transition, coupling between words in both directions and an address-decoder fault), each of which must fail with its first failing address and element. The flow runs at 100 MHz with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and 5 % derates, with the controller's outputs to the macro held 0.3 ns plus 0.2 ns of clock skew after the edge and Q arriving 4.0 ns after it.
+
+Timed model
+-----------
+
+model/biorix.sv is a timed real-number SystemVerilog model of the macro with its ports (described in the document Timed model). Its read access is the sum of clock to word line, word line to sense enable and sense enable to Q, its bitline split at sense enable is the cell current over the bitline load for the word-line-to-sense-enable time, and each amplifier has a Gaussian offset from a fixed die seed whose sigma comes from the sensing runs under the read's own timing. MARGIN selects the parameters of the half tail. At every corner the model bench takes these parameters from block runs of the same corner (a timing slice and the extracted row with 16 mismatch samples in each MARGIN state) and compares the model's access with a short whole-macro transistor read (run CI):
+
+========  ==============  ====================  ================  ==========  ===============
+Corner    Access, model   Access, transistors   access_err_pct    Split       Offset sigma
+                                                                  (model)     low, high
+========  ==============  ====================  ================  ==========  ===============
+tt        2.095 ns        2.111 ns              -0.74 %           371 mV      4.65, 4.54 mV
+ss_cold   3.404 ns        3.413 ns              -0.25 %           322 mV      4.75, 6.46 mV
+ff_hot    1.530 ns        1.512 ns              +1.17 %           391 mV      5.66, 4.47 mV
+sf_hot    2.651 ns        2.674 ns              -0.85 %           274 mV      4.31, 4.60 mV
+fs_hot    2.651 ns        2.679 ns              -1.03 %           316 mV      5.80, 4.58 mV
+========  ==============  ====================  ================  ==========  ===============
+
+Each corner runs at its own temperature (tt at 27 C, ss_cold at -40 C, the others at 85 C). The limit on access_err_pct is 10 % either way. The short transistor read is the whole macro on schematic blocks with the extracted row, and its access is a little shorter than the read bench's, which reads four words over more cycles.
+
+A March C- on the model with die seed 1 found no failing bit at any corner with MARGIN low or high (run CI). Over 1,000 sampled dies at each corner, in both MARGIN states, no die had a failing bit (run YIELD). The least margin there is 13.4 sigma of the fitted Gaussian (ff_hot, MARGIN high), and 16 samples fix sigma only to about 18 %, so the screen says nothing of tails beyond that Gaussian.
 
 Sense-amplifier row
 -------------------
@@ -293,7 +318,7 @@ The eight sense amplifiers and the specific current extractor are drawn as one c
 Planted faults
 --------------
 
-Each planted fault is a patch applied to a copy of the project. The CI run applied each one and saw it caught.
+Each planted fault is a patch applied to a copy of the project. The CI run applied each one and saw it caught. The tail-mirror patch is applied twice, once against the gm/ID row and once against the model's tail ratio.
 
 =====================  ================================================  ==========================================
 Fault                  Slip                                              Caught by
@@ -302,6 +327,8 @@ tail_half              tail mirror wired with N instead of 2N units      gmid_tr
 startup_gate_source    start-up device's gate tied to its own source     bias_startup_typical gives no figure
 startup_stuck          start-up that never lets go                       bias_startup_typical gives no figure
 pair_finger_drain      one finger of the input pair on the other drain   LVS of the sense-amplifier row
+tail_half_model        tail mirror wired with N instead of 2N units      model_tail_ratio, the model's ratio is 1
+march_ascending        a descending March C- element run ascending       bist_bench counts 16 failures
 =====================  ================================================  ==========================================
 
 Open items
@@ -312,15 +339,8 @@ These items are not met. Each stands in signoff/pending with its best figure.
 =========================  =================================  ===========================================
 Item                       Requirement                        Best figure
 =========================  =================================  ===========================================
-model_access               model within 10 % of transistors   none, the model is being built
-bist_bench, bist_reset     self-test benches pass             none, the controller is being built
-bist_setup_slack,          no negative slack, no router       none, the controller is being built
-bist_hold_slack,           violation
-bist_route
 ib_tracking                extractor current follows Ispec    Ib/Ispec 0.630 (ss_cold) to 0.880 (ff_hot)
                                                               against 0.758 at tt, 27 C (run CI)
 offset stretch goal        within 8 mV                        -12.11 mV at ff_hot (run CI)
 read access stretch goal   at most 3.0 ns                     3.41 ns at ss_cold, 85 C (run CI)
-CI CPU time                at most 120 CPU minutes            113.9 in run CI, over the budget in two of
-                                                              four earlier runs
 =========================  =================================  ===========================================

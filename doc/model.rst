@@ -25,19 +25,19 @@ Parameters
 
 The parameters are read from a file given by the parameter PARAMETERS (or ``dut.load``), one ``name value`` a line, ``#`` starting a comment. A line that cannot be read or names an unknown parameter stops the simulation. The defaults in the model are the tt figures of the model bench run listed under Results, so the model runs without a file.
 
-======================  ======================================================================  ===============================
-Name                    Meaning                                                                 Block run
-======================  ======================================================================  ===============================
-t_clk_wl_ns             clock at half supply to the selected word line at half supply            slice
-t_wl_sae_ns             word line to sense enable, both at half supply                           slice
-t_sae_q_ns              sense enable to Q at half supply, the later of a rising and a falling Q  slice
-i_cell_ua               mean current of the read cell from word line to sense enable             slice
+======================  ========================================================================  ==============
+Name                    Meaning                                                                   Block run
+======================  ========================================================================  ==============
+t_clk_wl_ns             clock at half supply to the selected word line at half supply             slice
+t_wl_sae_ns             word line to sense enable, both at half supply                            slice
+t_sae_q_ns              sense enable to Q at half supply, the later of a rising and a falling Q   slice
+i_cell_ua               mean current of the read cell from word line to sense enable              slice
 c_bitline_ff            load seen by the cell: i_cell * t_wl_sae over the data-line split         slice
-transfer_low, _high     nominal margin over the split, mean of the amplifiers reading 0 and 1    row, nominal
-offset_mean_low_mv, …   mean offset of the 16 sampled amplifiers                                 row, two seeds
-offset_sigma_low_mv, …  standard deviation of the same 16 offsets                                row, two seeds
+transfer_low, _high     nominal margin over the split, mean of the amplifiers reading 0 and 1     row, nominal
+offset_mean_low_mv, …   mean offset of the 16 sampled amplifiers                                  row, two seeds
+offset_sigma_low_mv, …  standard deviation of the same 16 offsets                                 row, two seeds
 n_low, n_high           tail-mirror ratio N, 3 by design with MARGIN low, 3 over tail_ratio high  row, nominal
-======================  ======================================================================  ===============================
+======================  ========================================================================  ==============
 
 The model bench
 ---------------
@@ -76,7 +76,7 @@ sf_hot    2.651        2.6737            -0.85           0.799      0.672      1
 fs_hot    2.651        2.6785            -1.03           0.828      0.660      1.163     315.6
 ========  ===========  ================  ==============  =========  =========  ========  =========
 
-Every corner meets model_access (within 10 %). The sensing parameters of the same runs, with i_cell and c_bitline of the slice:
+Every corner meets model_access (within 10 %). The CI run of commit 15b9855 gave the same figures, in this table and the next, to the digits shown. The sensing parameters of the same runs, with i_cell and c_bitline of the slice:
 
 ========  ========  =========  ==============  ===============  ==============  ===============  ======
 Corner    i_cell    c_bitline  transfer        offset mean      offset sigma    N                tail
@@ -105,7 +105,7 @@ sf_hot    13     25           25           60    123
 fs_hot    9      33           25           62    130
 ========  =====  ===========  ===========  ====  ==========
 
-The five corners took 686 s, 11.4 CPU minutes, against the 12 minutes allowed. The whole-macro read is about half of it, and its operating point most of that. The same bench cost up to 10 % more in other runs of this work with three runs at once.
+The five corners took 686 s, 11.4 CPU minutes, against the 12 minutes allowed. In the CI run of commit 15b9855 (four runs at once on eight cores) they took 124, 174, 114, 111 and 131 s, 10.9 CPU minutes. The whole-macro read is about half of it, and its operating point most of that. The same bench cost up to 10 % more in other runs of this work with three runs at once.
 
 Die screen
 ----------

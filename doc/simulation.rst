@@ -35,7 +35,7 @@ Read settings since the drawn row
 
 The read deck moved from gear at reltol 1e-3 to the settings in the table above, and in the same commits its array cells got a start state and its outputs a kit inverter in place of a flip-flop's D pin as their load. Together these made every access time 18 to 87 ps longer (0.7 to 4.2 %), every split 3.6 to 16.7 mV larger and the supply current 5 to 13 uA higher, at every corner. The worst access time, 3.41 ns at ss_cold, stays 0.59 ns inside read_access. At tt, −40 °C the parts were measured one at a time on copies of the deck: trapezoidal integration with KLU, gmin and the cell start state +10 ps, trtol 12 +36 ps, the inverter loads +7 ps. Every read gave 64 correct bits with both settings, and the sense_input figures moved by −1.0 to +4.4 mV.
 
-The old column comes from the CI run of commit 2336299 (gear, reltol 1e-3, rshunt 1e12), except the two rows marked *, which stopped there and come from copies of its decks run without rshunt. The new column comes from the CI run of commit 911e461. Both have the extracted row. The new runs also hold the output latch's power-up preference (doc/failures.rst, Output latch at balance after a slow supply ramp).
+The old column comes from the CI run of commit 2336299 (gear, reltol 1e-3, rshunt 1e12), except the two rows marked ``*``, which stopped there and come from copies of its decks run without rshunt. The new column comes from the CI run of commit 911e461. Both have the extracted row. The new runs also hold the output latch's power-up preference (doc/failures.rst, Output latch at balance after a slow supply ramp).
 
 .. list-table::
    :header-rows: 1

@@ -34,7 +34,7 @@ A, D, WE and CE are captured on the rising clock edge and must be held 0.3 ns af
 
 ## Results
 
-Figures from the CI runs of 2026-12-25 (`.ci/run` on clean clones of commits 911e461, eb809ce and f5b3c30 with an empty HOME, which run `signoff run` on signoff/biorix.toml and signoff/sense_row.toml). The three runs gave the same figures to the digits that the sign-off prints. The blocks are simulated from their schematics, and the sense-amplifier row from its extracted layout (capacitance only) in every bench that holds it. Each figure is the worst over the corners and temperatures that its row names. Each run ended SIGNOFF OPEN on biorix, open only for the rows of the model and the self-test controller, which are not built yet, and SIGNOFF PASS on sense_row. All twelve whole-macro reads ran to the end without a retry.
+Figures from the CI run of commit 15b9855 on 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run` on signoff/biorix.toml and signoff/sense_row.toml). Every transistor figure is the same, to the digits that the sign-off prints, as in the earlier CI runs of commits 911e461, eb809ce, f5b3c30, 1a0b200 and c20af01. The blocks are simulated from their schematics, and the sense-amplifier row from its extracted layout (capacitance only) in every bench that holds it. Each figure is the worst over the corners and temperatures that its row names. The run ended SIGNOFF PASS on biorix and on sense_row. All twelve whole-macro reads ran to the end without a retry. The datasheet (doc/datasheet.rst) gives every figure by corner and temperature.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -50,7 +50,12 @@ Figures from the CI runs of 2026-12-25 (`.ci/run` on clean clones of commits 911
 | array_leakage | at most 2.0 nA a bit | 1.62 nA | ff_hot | met |
 | read_supply_current | at most 1.0 mA | 0.979 mA | tt | met |
 | bias_startup | at most 5 us | 0.39 us | ss_cold, 85 C, 10 ns ramp | met |
-| model_access, bist_bench, bist_reset, bist_setup_slack, bist_hold_slack, bist_route | as specified | none | | not built yet |
+| model_access (timed model against a whole-macro read) | within 10 % | +1.17 % | ff_hot | met |
+| bist_bench (self-checking testbench, Icarus) | no failure | 0 | | met |
+| bist_reset (unknown outputs after reset, Icarus) | none | 0 | | met |
+| bist_setup_slack (routed controller, 100 MHz, 5 % derate) | at least 0 ns | 3.82 ns | slow corner | met |
+| bist_hold_slack (same) | at least 0 ns | 0.096 ns | fast corner | met |
+| bist_route (detailed router) | no violation | 0 | | met |
 | row_offset_extracted (sense_row, 3 sigma of 30) | within 15 mV | -10.43 mV | tt | met |
 | kit_rule_tie_distance (own, LU.b) | at most 20 um | 17.77 um | layout | met |
 | kit_rule_wide_space (own, Metal1 to TopMetal2) | no violation | 0 | layout | met |
@@ -62,14 +67,17 @@ Figures from the CI runs of 2026-12-25 (`.ci/run` on clean clones of commits 911
 | cell_read_current_mismatch_sf (own, 3 sigma) | at least 21 uA | 29.8 uA | sf_hot | met |
 | cell_read_current_mismatch_ff (own, 3 sigma) | at least 54 uA | 77.1 uA | ff_hot | met |
 | gmid_tracking_typical, bias_startup_typical (own, the faults' rows) | as their rows | -2.87 %, 0.23 us | tt | met |
+| model_tail_ratio (own, the model's tail ratio for the tail fault) | 1.8 to 2.2 | 1.984 | tt | met |
 
 The sign-off runs the samples of row_offset_extracted at tt only. At ss_cold and ff_hot the same deck on the same layout, in the biorix configuration of the same run, gave -10.30 and -12.11 mV (doc/sense_row.rst).
 
 ![The drawn sense-amplifier row](doc/sense_row.png)
 
-The drawn row (doc/sense_row.rst) is 206.7 by 119.4 um, 24673 um2, with the amplifiers at a pitch of 20.18 um. In these runs it passes the kit's DRC with no violation, matches its schematic in LVS (433 devices, 46 ports), and extracts to 2580 fF of wiring. The four planted faults were caught: the tail mirror with N units (gmid_tracking_typical gives no figure), the start-up gate on its source and the start-up that never lets go (bias_startup_typical gives no figure), and one finger of the input pair on the other drain (the row's LVS).
+The drawn row (doc/sense_row.rst) is 206.7 by 119.4 um, 24673 um2, with the amplifiers at a pitch of 20.18 um. In that run it passes the kit's DRC with no violation, matches its schematic in LVS (433 devices, 46 ports), and extracts to 2580 fF of wiring. The six planted faults were caught: the tail mirror with N units (gmid_tracking_typical gives no figure, and the model's tail ratio falls to 1, failing model_tail_ratio), the start-up gate on its source and the start-up that never lets go (bias_startup_typical gives no figure), one finger of the input pair on the other drain (the row's LVS), and a descending March element run ascending in the self-test controller (bist_bench counts 16 failures).
 
-Sense enable waits for a replica of the preamplifier's output RC, so the preamplifier has settled when the latch fires (design review RV1). Against the first circuit, this, the drawn row and the simulator settings of doc/simulation.rst moved read access from 2.16 to 3.41 ns at the slowest corner and supply current from 0.84 to 0.98 mA at tt. In the CI runs the preamplifier passed at least 30.8 mV of input to the latch at sense enable (sense_input; 29.5 mV with MARGIN high), and the sampled amplifiers of the sensemc slice kept 45.9 mV of margin at three sigma where that margin is least. `signoff sim signoff/biorix.toml sensemc --corner C --samples 30` prints the margin of each sample at any corner, for the timed model's offset.
+Sense enable waits for a replica of the preamplifier's output RC, so the preamplifier has settled when the latch fires (design review RV1). Against the first circuit, this, the drawn row and the simulator settings of doc/simulation.rst moved read access from 2.16 to 3.41 ns at the slowest corner and supply current from 0.84 to 0.98 mA at tt. In the CI runs the preamplifier passed at least 30.8 mV of input to the latch at sense enable (sense_input; 29.5 mV with MARGIN high), and the sampled amplifiers of the sensemc slice kept 45.9 mV of margin at three sigma where that margin is least. `signoff sim signoff/biorix.toml sensemc --corner C --samples 30` prints the margin of each sample at any corner.
+
+The timed real-number model (model/biorix.sv, doc/model.rst) takes its stage delays, cell current, bitline load and the offset of each amplifier under the read's own timing from block runs that its command bench makes at each corner, 16 mismatch samples of the extracted row in each MARGIN state among them. Its read access is within 1.2 % of a short whole-macro transistor read at every corner (model_access). A March C- on the model found no failing bit at any corner, and over 1,000 sampled dies a corner (`make yield`) no die failed with MARGIN low or high. The March C- self-test controller (rtl/biorix_bist.sv, doc/bist.rst) passes its testbench on the model with eleven injected faults and routes at 100 MHz in the stock OpenROAD flow.
 
 The output latch of each amplifier powers up holding Q low: its reset_nb pull-down is wider than its twin, so a slow supply ramp cannot leave the latch at balance with both inverters conducting, which had doubled the row's current in simulation (doc/failures.rst).
 
@@ -77,22 +85,25 @@ Outside CI: the preamplifier and latch add an estimated 0.28 to 0.54 mV rms of i
 
 ## CI cost
 
-The last CI run, of commit f5b3c30, took 124.4 CPU minutes (user and system time of `.ci/run` and all that it started, by its own `times` and by `/usr/bin/time`) in 33 minutes of wall time, alone on 8 cores, against the budget of 120. The runs of commits 911e461 and eb809ce, with the pattern at reltol 1e-3 and the gm/ID bench resetting its row, took 114.9 and 126.7. The benches' CPU time moves by up to a half between runs with what else runs beside them (the offset samples took 10.9 s each in the first run and 13.6 s in the last), so the budget is met in one run of three and stays listed in signoff/pending (ci_cpu_minutes). A fourth run, of commit 1a0b200, which changed only documents and the open list, took 115.5 CPU minutes in 30 minutes with the same figures. CI runs the sign-off four runs at a time, or on as many cores as there are if fewer. The table sums, for each bench of the run of f5b3c30, the time from each run's deck to the end of its log in the sign-off's run folders. With four runs on eight cores no run waited for a core, so these are close to the runs' CPU time. The rest is the layout, the generated files, the tests and the sign-off's own work.
+The CI run of commit 15b9855 took 114.9 CPU minutes (user and system time of `.ci/run` and all that it started, by its own `times` and by `/usr/bin/time`) in 31 minutes of wall time, alone on 8 cores, against the budget of 150 that holds once the model and the controller's flow are in CI. The earlier runs without them took 114.9 to 126.7 CPU minutes, because the same benches cost up to half as much again with what else runs beside them, so this run's 114.9 minutes, with the model, the flow and two more faults, is at the low end of that spread. CI runs the sign-off four runs at a time, or on as many cores as there are if fewer. The table sums, for each bench of that run, the time from each run's deck (or a command's first file) to the end of its log in the sign-off's run folders. With four runs on eight cores no run waited for a core, so these are close to the runs' CPU time. The flow reports its own CPU time on its two cores. The rest is the layout, the generated files, the tests and the sign-off's own work.
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-| biorix | read (12 whole-macro reads) | 12 | 43.3 |
-| biorix | offset (5 corners, 30 samples, extracted row) | 150 | 34.0 |
-| biorix | sensemc (30 samples at ff_hot, -40 C) | 30 | 15.2 |
-| biorix | pattern (256 bits at tt) | 1 | 11.4 |
-| biorix | startup (5 corners, 2 temperatures, 2 ramps) | 21 | 6.5 |
-| biorix | gmid (5 corners, 3 temperatures) | 15 | 5.7 |
-| biorix | cellmc, snm, leak | 156 | 1.2 |
-| biorix | faults (one run each) | 3 | 0.3 |
-| sense_row | offset (30 samples at tt), drc, lvs, pex, kit_rules | 31 | 5.5 |
-| | total of .ci/run | | 124.4 |
+| biorix | read (12 whole-macro reads) | 12 | 35.7 |
+| biorix | offset (5 corners, 30 samples, extracted row) | 150 | 24.8 |
+| biorix | sensemc (30 samples at ff_hot, -40 C) | 30 | 12.5 |
+| biorix | model (5 corners: slice, row with 32 samples, Icarus, short whole-macro read) | 5 | 10.9 |
+| biorix | pattern (256 bits at tt) | 1 | 9.5 |
+| biorix | startup (5 corners, 2 temperatures, 2 ramps) | 21 | 4.9 |
+| biorix | gmid (5 corners, 3 temperatures) | 15 | 4.7 |
+| biorix | bist_flow (stock OpenROAD flow, two cores) | 1 | 1.7 |
+| biorix | cellmc, snm, leak | 156 | 0.9 |
+| biorix | bist, bist_reset (Icarus) | 2 | 0.0 |
+| biorix | faults (one run each; the model's tail fault 2.2) | 5 | 3.0 |
+| sense_row | offset (30 samples at tt), drc, lvs, pex, kit_rules | 31 | 5.4 |
+| | total of .ci/run | | 114.9 |
 
-The settings that brought it there from 226 CPU minutes are in doc/simulation.rst. On a machine with 2 cores the same run would take about an hour of wall time, an estimate from its CPU time that no run has checked.
+The settings that brought the reads and samples there from 226 CPU minutes are in doc/simulation.rst. On a machine with 2 cores the same run would take about an hour of wall time, an estimate from its CPU time that no run has checked.
 
 ## Running it
 
