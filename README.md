@@ -34,7 +34,7 @@ A, D, WE and CE are captured on the rising clock edge and must be held 0.3 ns af
 
 ## Results
 
-Figures from the CI run of commit 15b9855 on 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run` on signoff/biorix.toml and signoff/sense_row.toml). Every transistor figure is the same, to the digits that the sign-off prints, as in the earlier CI runs of commits 911e461, eb809ce, f5b3c30, 1a0b200 and c20af01. The blocks are simulated from their schematics, and the sense-amplifier row from its extracted layout (capacitance only) in every bench that holds it. Each figure is the worst over the corners and temperatures that its row names. The run ended SIGNOFF PASS on biorix and on sense_row. All twelve whole-macro reads ran to the end without a retry. The datasheet (doc/datasheet.rst) gives every figure by corner and temperature.
+Figures from the CI run of commit 15b9855 on 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run` on signoff/biorix.toml and signoff/sense_row.toml). Every transistor figure is the same, to the digits that the sign-off prints, as in the earlier CI runs of commits 911e461, eb809ce, f5b3c30, 1a0b200 and c20af01. The blocks are simulated from their schematics, and the sense-amplifier row from its extracted layout (capacitance only) in every bench that holds it. Each figure is the worst over the corners and temperatures that its row names. The run ended SIGNOFF PASS on biorix and on sense_row. All twelve whole-macro reads ran to the end without a retry. A second CI run, of commit 13b0230, which shares one statistics procedure between the model bench and the plot script and changes documents, gave the same figures and verdicts in 30 minutes and 112.5 CPU minutes. The datasheet (doc/datasheet.rst) gives every figure by corner and temperature.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -85,7 +85,7 @@ Outside CI: the preamplifier and latch add an estimated 0.28 to 0.54 mV rms of i
 
 ## CI cost
 
-The CI run of commit 15b9855 took 114.9 CPU minutes (user and system time of `.ci/run` and all that it started, by its own `times` and by `/usr/bin/time`) in 31 minutes of wall time, alone on 8 cores, against the budget of 150 that holds once the model and the controller's flow are in CI. The earlier runs without them took 114.9 to 126.7 CPU minutes, because the same benches cost up to half as much again with what else runs beside them, so this run's 114.9 minutes, with the model, the flow and two more faults, is at the low end of that spread. CI runs the sign-off four runs at a time, or on as many cores as there are if fewer. The table sums, for each bench of that run, the time from each run's deck (or a command's first file) to the end of its log in the sign-off's run folders. With four runs on eight cores no run waited for a core, so these are close to the runs' CPU time. The flow reports its own CPU time on its two cores. The rest is the layout, the generated files, the tests and the sign-off's own work.
+The CI run of commit 15b9855 took 114.9 CPU minutes (user and system time of `.ci/run` and all that it started, by its own `times` and by `/usr/bin/time`) in 31 minutes of wall time, alone on 8 cores, against the budget of 150 that holds once the model and the controller's flow are in CI. The earlier runs without them took 114.9 to 126.7 CPU minutes. The same benches cost up to half as much again with what else runs beside them, so this run, with the model, the flow and two more faults, sits at the low end of that spread. Adding the 15 minutes that the new benches and faults took here to the earlier runs gives about 130 to 142 CPU minutes for a busier run, an estimate that no run has checked. CI runs the sign-off four runs at a time, or on as many cores as there are if fewer. The table sums, for each bench of that run, the time from each run's deck (or a command's first file) to the end of its log in the sign-off's run folders. With four runs on eight cores no run waited for a core, so these are close to the runs' CPU time. The flow reports its own CPU time on its two cores. The rest is the layout, the generated files, the tests and the sign-off's own work.
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
