@@ -63,6 +63,11 @@ proc guess {value} {
     expr {[string is double $value] ? $value : "{$value}"}
 }
 
+# .ic of a latch's two nodes holding level (1 puts the first at the supply)
+proc latch_ic {true false level} {
+    list "v($true)=[expr {$level ? "{vdd}" : 0}]" "v($false)=[expr {$level ? 0 : "{vdd}"}]"
+}
+
 # cycles are {op word data measured}; op is r or w
 proc deck {title cycles options retries idd_from idd_to {reference 0} {contents {}} {held {}}} {
     set count [llength $cycles]
@@ -122,8 +127,7 @@ proc deck {title cycles options retries idd_from idd_to {reference 0} {contents 
                 if {[dict exists $contents $word]} {
                     set level [expr {([dict get $contents $word] >> $bit) & 1}]
                 }
-                lappend pair "v(xdut.xarray.xcell_${row}_$cell.q)=[expr {$level ? "{vdd}" : 0}]"\
-                    "v(xdut.xarray.xcell_${row}_$cell.qb)=[expr {$level ? 0 : "{vdd}"}]"
+                lappend pair {*}[latch_ic xdut.xarray.xcell_${row}_$cell.q xdut.xarray.xcell_${row}_$cell.qb $level]
             }
             lappend lines ".ic [join $pair { }]"
         }
@@ -132,9 +136,7 @@ proc deck {title cycles options retries idd_from idd_to {reference 0} {contents 
     if {$held ne ""} {
         set pairs {}
         for {set bit 0} {$bit < 8} {incr bit} {
-            set level [expr {($held >> $bit) & 1}]
-            lappend pairs "v(xdut.xsense.xamp$bit.held)=[expr {$level ? "{vdd}" : 0}]"\
-                "v(xdut.xsense.xamp$bit.heldb)=[expr {$level ? 0 : "{vdd}"}]"
+            lappend pairs {*}[latch_ic xdut.xsense.xamp$bit.held xdut.xsense.xamp$bit.heldb [expr {($held >> $bit) & 1}]]
         }
         lappend lines "* output latches start holding [format 0x%02x $held]" ".ic [join $pairs { }]" ""
     }
@@ -397,9 +399,7 @@ for {set amp 0} {$amp < 8} {incr amp} {
 # and left to the operating point it took either state.
 set starts {}
 for {set amp 0} {$amp < 8} {incr amp} {
-    set high [expr {$amp % 2 == 0}]
-    lappend starts "v(xrow.xamp$amp.held)=[expr {$high ? "{vdd}" : 0}]" \
-        "v(xrow.xamp$amp.heldb)=[expr {$high ? 0 : "{vdd}"}]"
+    lappend starts {*}[latch_ic xrow.xamp$amp.held xrow.xamp$amp.heldb [expr {$amp % 2 == 0}]]
 }
 lappend row_lines "" "* q starts opposite to the value read" ".ic [join $starts { }]"
 set saved {v(sae) v(fall0) v(held0)}
