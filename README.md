@@ -34,7 +34,7 @@ A, D, WE and CE are captured on the rising clock edge and must be held 0.3 ns af
 
 ## Results
 
-Figures from the CI run of commit 15b9855 on 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run` on signoff/biorix.toml and signoff/sense_row.toml). Every transistor figure is the same, to the digits that the sign-off prints, as in the earlier CI runs of commits 911e461, eb809ce, f5b3c30, 1a0b200 and c20af01. The blocks are simulated from their schematics, and the sense-amplifier row from its extracted layout (capacitance only) in every bench that holds it. Each figure is the worst over the corners and temperatures that its row names. The run ended SIGNOFF PASS on biorix and on sense_row. All twelve whole-macro reads ran to the end without a retry. A second CI run, of commit 13b0230, which shares one statistics procedure between the model bench and the plot script and changes documents, gave the same figures and verdicts in 30 minutes and 112.5 CPU minutes. The datasheet (doc/datasheet.rst) gives every figure by corner and temperature.
+Figures from the CI run of commit 15b9855 on 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run` on signoff/biorix.toml and signoff/sense_row.toml). Every transistor figure is the same, to the digits that the sign-off prints, as in the earlier CI runs of commits 911e461, eb809ce, f5b3c30, 1a0b200 and c20af01. The blocks are simulated from their schematics, and the sense-amplifier row from its extracted layout (capacitance only) in every bench that holds it. Each figure is the worst over the corners and temperatures that its row names. The run ended SIGNOFF PASS on biorix and on sense_row. All twelve whole-macro reads ran to the end without a retry. A second CI run, of commit 13b0230, which shares one statistics procedure between the model bench and the plot script and changes documents, gave the same figures and verdicts in 30 minutes and 112.5 CPU minutes. A third, of commit de2cc3b, whose generator writes the same decks from one latch procedure, gave them again in 31 minutes and 117.7 CPU minutes. The datasheet (doc/datasheet.rst) gives every figure by corner and temperature.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
