@@ -5,16 +5,17 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/biorix.toml
 
 generated := spice/array.sp benches/read.sp benches/pattern.sp benches/row_nodeset.inc benches/slice_nodeset.inc benches/gmid_design.inc \
-	benches/model_read.sp benches/model_row.sp
+	benches/model_read.sp benches/model_row.sp benches/power.sp benches/sleep_read.sp
 
-.PHONY: all layout check-generated test read signoff crossings noise input-timing plots yield clean
+.PHONY: all layout check-generated test read signoff crossings noise input-timing offset-large plots yield clean
 
 all: $(generated) layout
 
 spice/array.sp: scripts/gen_array.tcl
 	$(TCLSH) scripts/gen_array.tcl
 
-benches/read.sp benches/pattern.sp benches/row_nodeset.inc benches/slice_nodeset.inc benches/model_read.sp benches/model_row.sp &: scripts/gen_benches.tcl spice/sense_row.sp
+benches/read.sp benches/pattern.sp benches/row_nodeset.inc benches/slice_nodeset.inc benches/model_read.sp benches/model_row.sp \
+		benches/power.sp benches/sleep_read.sp &: scripts/gen_benches.tcl spice/sense_row.sp
 	$(TCLSH) scripts/gen_benches.tcl
 
 benches/gmid_design.inc: scripts/gmid.tcl scripts/gmid_sweep.sp spice/sense_row.sp
@@ -52,6 +53,10 @@ noise: all
 # setup and hold of every input at the pins, outside CI
 input-timing: all
 	$(SIGNOFF) sim crossings/biorix.toml input_timing --corner tt,ss_cold,ff_hot --at temp=-40,85
+
+# the extracted row's offset over 200 mismatch samples at ff_hot, outside CI
+offset-large: all
+	$(SIGNOFF) sim $(CONFIG) offset --corner ff_hot --samples 200 -j 2 --out build/offset-large
 
 # the datasheet's plots from a sign-off run folder, drawn by gnuplot
 RUN ?= build/signoff/biorix

@@ -203,7 +203,7 @@ xbuffer_margin margin margin_source vdrive 0 sg13g2_buf_1
 .ic v(xdut.xarray.xcell_15_14.q)=0 v(xdut.xarray.xcell_15_14.qb)={vdd} v(xdut.xarray.xcell_15_15.q)=0 v(xdut.xarray.xcell_15_15.qb)={vdd}
 
 xdut clk ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7
-+ q0 q1 q2 q3 q4 q5 q6 q7 margin vdd 0 biorix
++ q0 q1 q2 q3 q4 q5 q6 q7 margin 0 vdd 0 biorix
 
 * outputs loaded as in the read bench
 xload0 load0 q0 vdrive 0 sg13g2_inv_1

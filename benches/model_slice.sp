@@ -17,7 +17,7 @@ xbuffer_high tied_high high_source vdrive 0 sg13g2_buf_1
 xbuffer_low tied_low low_source vdrive 0 sg13g2_buf_1
 
 * timing path and row decoder, address 0
-xtiming clk tied_high tied_low clki pre_b wlen weq sae nbias vdd 0 replica_timing
+xtiming clk tied_high tied_low 0 clki pre_b wlen weq sae ten nbias vdd 0 replica_timing
 xdecoder tied_low tied_low tied_low tied_low clki wlen
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 
@@ -95,7 +95,7 @@ xcolumn_b bl_b blb_b bl_b_odd blb_b_odd dl4 dlb4 tied_low tied_low tied_high tie
 
 * the sense-amplifier row, the other six amplifiers at balance
 xrow dl_other dl_other dl_other dl3 dl4 dl_other dl_other dl_other
-+ dl_other dl_other dl_other dlb3 dlb4 dl_other dl_other dl_other sae tied_low
++ dl_other dl_other dl_other dlb3 dlb4 dl_other dl_other dl_other sae ten tied_low 0
 + q0 q1 q2 q3 q4 q5 q6 q7
 + vop0 vop1 vop2 vop3 vop4 vop5 vop6 vop7
 + von0 von1 von2 von3 von4 von5 von6 von7 nbias vdd vdd 0 sense_row

@@ -8,7 +8,7 @@ btemperature kelvin 0 v=temper+273.15
 
 * the row, amplifier 0 measured, the others at balance
 xrow dl dl_other dl_other dl_other dl_other dl_other dl_other dl_other
-+ dlb dl_other dl_other dl_other dl_other dl_other dl_other dl_other sae margin
++ dlb dl_other dl_other dl_other dl_other dl_other dl_other dl_other sae vdd margin 0
 + q0 q1 q2 q3 q4 q5 q6 q7 vop0 vop1 vop2 vop3 vop4 vop5 vop6 vop7
 + von0 von1 von2 von3 von4 von5 von6 von7 nbias vdd vdd 0 sense_row
 cq0 q0 0 10f

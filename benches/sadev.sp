@@ -7,7 +7,7 @@ vdrive vdrive 0 {vdd}
 
 * the row, amplifier 3 read, the others at balance
 xrow dl_other dl_other dl_other dl dl_other dl_other dl_other dl_other
-+ dl_other dl_other dl_other dlb dl_other dl_other dl_other dl_other sae margin
++ dl_other dl_other dl_other dlb dl_other dl_other dl_other dl_other sae vdd margin 0
 + q0 q1 q2 q q4 q5 q6 q7
 + vop0 vop1 vop2 vop vop4 vop5 vop6 vop7
 + von0 von1 von2 von von4 von5 von6 von7 nbias vdd vdd 0 sense_row

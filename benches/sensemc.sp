@@ -1,5 +1,7 @@
 biorix sensemc: sensing margin of one sampled sense amplifier under the read's own timing
 .csparam vddc={vdd}
+.param margin_fall=0 fall_case=0
+.csparam fall_value={margin_fall}
 .include benches/row_nodeset.inc
 .include benches/slice_nodeset.inc
 
@@ -10,16 +12,29 @@ biorix sensemc: sensing margin of one sampled sense amplifier under the read's o
 vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}
 
-* one read of word 0 (row 0, even column), clock edge at 0.2 ns
-vclk clk_source 0 pwl(0 0 0.2n 0 0.3n {vdd})
+* one read of word 0 (row 0, even column), clock edge at 0.2 ns. With
+* margin_fall set, a read of word 1 (odd column, holding 1) at 0.2 ns comes
+* first and the measured one at 10.2 ns, so that the measured read flips q
+* as every timed read of the macro does
+vclk clk_source clk_first pwl(0 0 {0.2n+10n*margin_fall} 0 {0.3n+10n*margin_fall} {vdd})
+vclk_first clk_first 0 pulse(0 {vdd*margin_fall} 0.2n 100p 100p 4.9n 20n)
 xbuffer_clk clk clk_source vdrive 0 sg13g2_buf_4
 vhigh high_source 0 {vdd}
 vlow low_source 0 0
 xbuffer_high tied_high high_source vdrive 0 sg13g2_buf_1
 xbuffer_low tied_low low_source vdrive 0 sg13g2_buf_1
+vselect select_source 0 pwl(0 {vdd*margin_fall} 7n {vdd*margin_fall} 7.1n 0)
+vselect_b select_b_source 0 pwl(0 {vdd*(1-margin_fall)} 7n {vdd*(1-margin_fall)} 7.1n {vdd})
+xbuffer_select select select_source vdrive 0 sg13g2_buf_1
+xbuffer_select_b select_b select_b_source vdrive 0 sg13g2_buf_1
+
+* MARGIN high through the first read in the falling case, low 0.5 ns after its
+* edge as the self-test controller leaves it
+vmargin margin_source 0 pwl(0 {vdd*fall_case} 0.7n {vdd*fall_case} 0.8n 0)
+xbuffer_margin margin margin_source vdrive 0 sg13g2_buf_1
 
 * timing path and a copy of the row driver, its address inputs settled
-xtiming clk tied_high tied_low clki pre_b wlen weq sae nbias vdd 0 replica_timing
+xtiming clk tied_high tied_low 0 clki pre_b wlen weq sae ten nbias vdd 0 replica_timing
 xdriver wl vdd vdd wlen vdd 0 replica_driver
 
 * the selected column of 16 cells and the other column of the pair
@@ -44,7 +59,7 @@ cbl bl 0 30f
 cblb blb 0 30f
 cbl_odd bl_odd 0 30f
 cblb_odd blb_odd 0 30f
-xcolumn bl blb bl_odd blb_odd dl dlb tied_low tied_low tied_high tied_high clki pre_b vdd 0 column_slice
+xcolumn bl blb bl_odd blb_odd dl dlb tied_low select select_b tied_high clki pre_b vdd 0 column_slice
 
 * word line: 15 fF of wire and the access gates of the other 14 columns
 cwl wl 0 15f
@@ -56,7 +71,7 @@ xwl_gates 0 wl 0 0 sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0
 vsearch dl_sense dl 0
 * the sense-amplifier row, amplifier 3 on this column, the others at balance
 xrow dl_other dl_other dl_other dl_sense dl_other dl_other dl_other dl_other
-+ dl_other dl_other dl_other dlb dl_other dl_other dl_other dl_other sae tied_low
++ dl_other dl_other dl_other dlb dl_other dl_other dl_other dl_other sae ten margin 0
 + q0 q1 q2 q q4 q5 q6 q7
 + vop0 vop1 vop2 vop vop4 vop5 vop6 vop7
 + von0 von1 von2 von von4 von5 von6 von7 nbias vdd vdd 0 sense_row
@@ -96,110 +111,144 @@ cq q 0 10f
 .ic v(xcell13.q)={vdd} v(xcell13.qb)=0 v(xcell14.q)={vdd} v(xcell14.qb)=0
 .ic v(xcell15.q)={vdd} v(xcell15.qb)=0 v(xcell_odd.q)={vdd} v(xcell_odd.qb)=0
 
-.save v(sae) v(dl) v(dlb) v(vop) v(von) v(xrow.xamp3.outp) v(xrow.xamp3.outm)
+.save v(sae) v(dl) v(dlb) v(margin) v(xrow.xamp3.outp) v(xrow.xamp3.outm)
 
 .control
 let half = 0.5 * vddc
-let run = 0
-let valid = 1
-let split_first = -1
-let output_first = 0
-let strength = 0
-let search = 0
-let last_search = 0
-let last_strength = 0
-let right = 0
-let right_strength = 0
-let right_weight = 0
-let have_right = 0
-let wrong = 0
-let wrong_strength = 0
-let wrong_weight = 0
-let have_wrong = 0
-let side = 0
 
-* Decision strength: outm - outp where the first latch output falls through half
-* the supply, positive for a right read and monotonic in the search source. Its
-* zero is found in four reads: the first at zero, the second at 1.1 times the size
-* of the preamplifier's output at sense enable in the first, then secant or regula
-* falsi (Illinois) steps.
-stop when v(xrow.xamp3.outp) < $&half
-stop when v(xrow.xamp3.outm) < $&half
-while valid and (run lt 4)
-  alter vsearch dc = $&search
-  tran 72p 3.5n
-  let gap = v(xrow.xamp3.outm) - v(xrow.xamp3.outp)
-  let cross_p = 10
-  let cross_m = 10
-  let strength_p = 10
-  let strength_m = 10
-  meas tran cross_p when v(xrow.xamp3.outp)=$&half fall=1
-  meas tran cross_m when v(xrow.xamp3.outm)=$&half fall=1
-  meas tran strength_p find gap when v(xrow.xamp3.outp)=$&half fall=1
-  meas tran strength_m find gap when v(xrow.xamp3.outm)=$&half fall=1
-  let valid = ((cross_p gt 0) and (cross_p lt 5)) or ((cross_m gt 0) and (cross_m lt 5))
-  let strength = strength_p * (cross_p le cross_m) + strength_m * (cross_m lt cross_p)
-  if run eq 0
-    let split = v(dlb) - v(dl)
-    let preamplifier = v(vop) - v(von)
-    let split_sae = -1
-    let output_sae = 10
-    meas tran split_sae find split when v(sae)=$&half rise=1
-    meas tran output_sae find preamplifier when v(sae)=$&half rise=1
-    let split_first = split_sae
-    let output_first = output_sae
-    let valid = valid and (split_first gt 0) and (output_sae lt 5)
+* margin_fall: the search runs twice, steady (MARGIN low through both reads)
+* and falling, and the stops at the decision are left out for the first read
+let cases = 1 + (fall_value gt 0)
+let measure_from = 10e-9 * (fall_value gt 0)
+let read_stop = 3.5e-9 + measure_from
+let read_step = 3.5e-9 / 48
+let reads = 5 + (fall_value gt 0)
+if cases eq 1
+  stop when v(xrow.xamp3.outp) < $&half
+  stop when v(xrow.xamp3.outm) < $&half
+end
+let case = 0
+let margin_steady = 0
+let margin_falling = 0
+let found = 1
+while case lt cases
+  if cases gt 1
+    alterparam fall_case = $&case
+    reset
   end
-  destroy all
+  let run = 0
+  let valid = 1
+  let split_first = -1
+  let strength = 0
+  let search = 0
+  let right = 0
+  let right_strength = 0
+  let right_weight = 0
+  let have_right = 0
+  let wrong = 0
+  let wrong_strength = 0
+  let wrong_weight = 0
+  let have_wrong = 0
+  let side = 0
 
-  * bracket, halving the weight of an end kept twice in a row
-  if strength gt 0
-    let right = search
-    let right_strength = strength
-    let right_weight = strength
-    let have_right = 1
-    if side eq 1
-      let wrong_weight = wrong_weight / 2
-    end
-    let side = 1
-  else
-    let wrong = search
-    let wrong_strength = strength
-    let wrong_weight = strength
-    let have_wrong = 1
-    if side eq -1
-      let right_weight = right_weight / 2
-    end
-    let side = -1
-  end
-
-  * next source value
-  if have_right and have_wrong
-    let next = right + (wrong - right) * right_weight / (right_weight - wrong_weight)
-  else
+  * Decision strength: outm - outp where the first latch output falls through half
+  * the supply, positive for a right read and monotonic in the search source. It
+  * saturates within some 50 mV of its zero, so the search brackets the zero
+  * first: the first read at zero, the second at three quarters of the split at
+  * sense enable in the first, then steps of a quarter of that split until a read
+  * turns, then regula falsi (Illinois) steps.
+  while valid and (run lt reads)
+    alter vsearch dc = $&search
+    tran $&read_step $&read_stop
+    let gap = v(xrow.xamp3.outm) - v(xrow.xamp3.outp)
+    let cross_p = 10
+    let cross_m = 10
+    let strength_p = 10
+    let strength_m = 10
+    meas tran cross_p when v(xrow.xamp3.outp)=$&half fall=1 td=$&measure_from
+    meas tran cross_m when v(xrow.xamp3.outm)=$&half fall=1 td=$&measure_from
+    meas tran strength_p find gap when v(xrow.xamp3.outp)=$&half fall=1 td=$&measure_from
+    meas tran strength_m find gap when v(xrow.xamp3.outm)=$&half fall=1 td=$&measure_from
+    let valid = ((cross_p gt 0) and (cross_p lt 5)) or ((cross_m gt 0) and (cross_m lt 5))
+    let strength = strength_p * (cross_p le cross_m) + strength_m * (cross_m lt cross_p)
     if run eq 0
-      let next = -1.1 * output_first
-    else
-      let slope = (strength - last_strength) / (search - last_search)
-      let valid = valid and (slope lt 0)
-      let next = search - strength / (slope - 1e-3 * (slope ge 0))
+      * MARGIN at the first edge: high in the falling case alone
+      let margin_edge = -1
+      meas tran margin_edge find v(margin) at=0.2n
+      echo "case $&case: MARGIN at the first clock edge $&margin_edge V"
+      let valid = valid and ((margin_edge gt half) eq (case gt 0))
+      let split = v(dlb) - v(dl)
+      let split_sae = -1
+      meas tran split_sae find split when v(sae)=$&half rise=1 td=$&measure_from
+      let split_first = split_sae
+      let valid = valid and (split_first gt 0)
     end
+    destroy all
+
+    * bracket, halving the weight of an end kept twice in a row
+    if strength gt 0
+      let right = search
+      let right_strength = strength
+      let right_weight = strength
+      let have_right = 1
+      if side eq 1
+        let wrong_weight = wrong_weight / 2
+      end
+      let side = 1
+    else
+      let wrong = search
+      let wrong_strength = strength
+      let wrong_weight = strength
+      let have_wrong = 1
+      if side eq -1
+        let right_weight = right_weight / 2
+      end
+      let side = -1
+    end
+
+    * next source value
+    let toward = (strength gt 0) - (strength le 0)
+    if have_right and have_wrong
+      let next = right + (wrong - right) * right_weight / (right_weight - wrong_weight)
+    else
+      if run eq 0
+        let next = split_first * (0.75 * (strength gt 0) - 0.25 * (strength le 0))
+      else
+        let next = search + 0.25 * split_first * toward
+      end
+    end
+    let search = next
+    let run = run + 1
   end
-  let last_search = search
-  let last_strength = strength
-  let search = next
-  let run = run + 1
+
+  * the margin is the zero of the strength between the last right and wrong reads
+  if valid and have_right and have_wrong
+    let zero = right + (wrong - right) * right_strength / (right_strength - wrong_strength)
+    if case eq 0
+      let margin_steady = zero
+      let split_steady = split_first
+    else
+      let margin_falling = zero
+    end
+  else
+    let found = 0
+  end
+  let case = case + 1
 end
 
-* the margin is the zero of the strength between the last right and wrong reads
-if valid and have_right and have_wrong
-  let margin = right + (wrong - right) * right_strength / (right_strength - wrong_strength)
-  let margin_mv = 1000 * margin
-  let split_mv = 1000 * split_first
+if found
+  let margin_mv = 1000 * margin_steady
+  let split_mv = 1000 * split_steady
   echo "split_mv = $&split_mv"
   echo "margin_mv = $&margin_mv"
+  if cases gt 1
+    let margin_fall_mv = 1000 * margin_falling
+    let margin_fall_shift_mv = margin_fall_mv - margin_mv
+    echo "margin_fall_mv = $&margin_fall_mv"
+    echo "margin_fall_shift_mv = $&margin_fall_shift_mv"
+  end
 else
-  echo "sensemc: a read did not decide, or four reads did not bracket the margin, no figure"
+  echo "sensemc: a read did not decide, or the reads did not bracket the margin, no figure"
 end
 .endc
 .end

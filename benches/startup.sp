@@ -16,7 +16,7 @@ vdds_row vdds_row 0 pwl(0 0 {tramp} {vdd})
 vdrive vdrive 0 {vdd}
 
 xrow load_in load_in load_in load_in load_in load_in load_in load_in
-+ load_in load_in load_in load_in load_in load_in load_in load_in sae margin
++ load_in load_in load_in load_in load_in load_in load_in load_in sae vdd_row margin 0
 + q0 q1 q2 q3 q4 q5 q6 q7
 + vop0 vop1 vop2 vop3 vop4 vop5 vop6 vop7
 + von0 von1 von2 von3 von4 von5 von6 von7 nbias vdd_row vdds_row 0 sense_row
@@ -41,7 +41,7 @@ xbuffer_margin margin margin_source vdrive 0 sg13g2_buf_1
 * conducting, which doubled the row's current at ff_hot -40 C
 vdd_reference vdd_reference 0 pwl(0 0 10n {vdd})
 xreference in_reference in_reference in_reference in_reference in_reference in_reference in_reference in_reference
-+ in_reference in_reference in_reference in_reference in_reference in_reference in_reference in_reference sae margin
++ in_reference in_reference in_reference in_reference in_reference in_reference in_reference in_reference sae vdd_reference margin 0
 + reference_q0 reference_q1 reference_q2 reference_q3 reference_q4 reference_q5 reference_q6 reference_q7
 + reference_vop0 reference_vop1 reference_vop2 reference_vop3 reference_vop4 reference_vop5 reference_vop6 reference_vop7
 + reference_von0 reference_von1 reference_von2 reference_von3 reference_von4 reference_von5 reference_von6 reference_von7 nbias_reference vdd_reference vdd_reference 0 sense_row
@@ -51,7 +51,7 @@ xrreference vdd_reference in_reference 0 rppd w=1u l=10u
 * operating point: the ramps alone can start the extractor, this one needs the injector
 vdd_zero vdd_zero 0 {vdd}
 xzero in_zero in_zero in_zero in_zero in_zero in_zero in_zero in_zero
-+ in_zero in_zero in_zero in_zero in_zero in_zero in_zero in_zero sae margin
++ in_zero in_zero in_zero in_zero in_zero in_zero in_zero in_zero sae vdd_zero margin 0
 + zero_q0 zero_q1 zero_q2 zero_q3 zero_q4 zero_q5 zero_q6 zero_q7
 + zero_vop0 zero_vop1 zero_vop2 zero_vop3 zero_vop4 zero_vop5 zero_vop6 zero_vop7
 + zero_von0 zero_von1 zero_von2 zero_von3 zero_von4 zero_von5 zero_von6 zero_von7 nbias_zero vdd_zero vdd_zero 0 sense_row

@@ -22,7 +22,7 @@ vd d_source 0 pwl(0 0 26n 0 26.1n {vdd} 76n {vdd} 76.1n 0)
 xbuffer_d d d_source vdrive 0 sg13g2_buf_1
 
 * blocks under test
-xtiming clk ce we clki pre_b wlen weq sae nbias vdd 0 replica_timing
+xtiming clk ce we 0 clki pre_b wlen weq sae ten nbias vdd 0 replica_timing
 cw_nbias nbias 0 25f
 xdecoder a1 a2 a3 a4 clki wlen
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
@@ -124,7 +124,7 @@ xcolumns bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + d 0 0 0 0 0 0 0 0 clki pre_b wlen weq vdd 0 column_io
 
 * the sense-amplifier row loads sense enable and the data lines
-xsense dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dlb0 dlb1 dlb2 dlb3 dlb4 dlb5 dlb6 dlb7 sae 0
+xsense dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dlb0 dlb1 dlb2 dlb3 dlb4 dlb5 dlb6 dlb7 sae ten 0 0
 + q0 q1 q2 q3 q4 q5 q6 q7 vop0 vop1 vop2 vop3 vop4 vop5 vop6 vop7
 + von0 von1 von2 von3 von4 von5 von6 von7 nbias vdd vdd 0 sense_row
 cq0 q0 0 10f

@@ -11,6 +11,7 @@ Features
 * Sense enable timed by a replica column and a replica of the preamplifier's output time constant.
 * Eight sense amplifiers, each a resistively loaded NMOS preamplifier ahead of a StrongARM latch, drawn as one row with common-centroid input pairs.
 * Static MARGIN input that halves every preamplifier's tail current, to screen weak columns at test.
+* Preamplifier tails switched on only during a read, and a SLEEP input that stops the bias while the array and Q hold.
 * Every block a hand-written SPICE subcircuit of kit devices, the sense-amplifier row drawn, checked and extracted.
 * A timed real-number SystemVerilog model whose parameters come from block runs at each corner, and a March C- self-test controller in synthesisable SystemVerilog.
 
@@ -20,12 +21,12 @@ Block diagram
 ::
 
     A[4:1] --> row_decoder --> WL[15:0] -------> array (16 x 16 bitcells)
-    CLK, CE, WE --> replica_timing                  |  BL/BLB[15:0]
+    CLK, CE, WE, SLEEP --> replica_timing           |  BL/BLB[15:0]
       (clock buffer, RWL, replica column,           v
        preamplifier RC replica, SAE,       column_io (precharge, write drivers, 2:1 mux)
        PRE_B, WLEN)                                 |  DL/DLB[7:0]
     D[7:0], A[0] ------------------------------>    v
-    MARGIN --> sense_row: bias (extractor, start-up) + 8 sense amplifiers --> Q[7:0]
+    MARGIN, SLEEP --> sense_row: bias (extractor, start-up) + 8 sense amplifiers --> Q[7:0]
                        nbias --> replica_timing (copy of the input pair)
 
 Pins
@@ -41,6 +42,7 @@ A[4:0]     input      word address, A[4:1] selects the row and A[0] the column o
 D[7:0]     input      write data
 Q[7:0]     output     read data, held until the next read, low after power-up
 MARGIN     input      static test input, high halves the tail-mirror ratio N of every preamplifier
+SLEEP      input      high stops the sense bias and holds the clock off, the array and Q hold
 VDD        supply     1.08 to 1.32 V
 VSS        supply     ground
 =========  =========  ====================================================================
@@ -77,6 +79,10 @@ Operation
 ---------
 
 While CLK is low the bitlines are precharged and equalised. The rising edge captures the inputs, turns the precharge off and then raises the addressed word line and the replica word line. In a read the replica column trips, sense enable waits for the replica of the preamplifier's output and fires the StrongARM latches, the word line falls, and Q is updated through each amplifier's SR latch. In a write the driver pulls DL or DLB low through the multiplexer while the word line is high, sense enable stays low and Q is unchanged. Precharge turns on again once CLK is low and the replica word line has fallen. Precharge and word lines never overlap, because both orders are enforced by logic rather than by matched delays.
+
+The preamplifiers draw current only in a read. A read enable, taken from the CE and WE flip-flops at the clock edge, switches the drains of every preamplifier's tail units and of the replica's copy of the input pair. It falls three gate delays after sense enable, once the latches have decided. A cycle with CE low keeps the precharge on and leaves the replica, the tails and sense enable idle, so only the clock buffer and the input flip-flops switch.
+
+SLEEP high holds the internal clock low, stops the extractor and its start-up circuit and pulls the bias line to VSS. The array keeps its supply and data, the bitlines stay precharged, and Q holds its last read. CLK, CE and the other inputs are ignored while SLEEP is high. When SLEEP falls the start-up circuit restarts the bias, and the first access may come at the first clock edge after the wake-up time.
 
 Sources of the figures
 ----------------------
@@ -272,7 +278,7 @@ The write margin is the bitline voltage at which a stored 1 flips with the word 
 Self-test and MARGIN pin
 ------------------------
 
-MARGIN is a static input. When it is high every preamplifier's tail mirror switches half of its 2N unit devices from the bias line to VSS, so the pair runs on half its current and with less gain. A column whose cells or amplifier are weak then fails at test while it would still pass in normal operation, so the tester can screen it. MARGIN is not meant to change during an access. With MARGIN high the CI run read all 64 bits correctly at tt (read_margin_high) with 29.5 mV at the preamplifier inputs when sense enable fired.
+MARGIN is a static input. When it is high every preamplifier's tail keeps the drains of half of its 2N unit devices open, so the pair runs on half its current and with less gain. A column whose cells or amplifier are weak then fails at test while it would still pass in normal operation, so the tester can screen it. MARGIN is not meant to change during an access. Every tail unit's gate stays on the bias line in both states, so MARGIN moves no charge onto it, and a read one cycle after MARGIN falls keeps the margin of a read with MARGIN steady ({{margin_fall}}). With MARGIN high the CI run read all 64 bits correctly at tt (read_margin_high) with 29.5 mV at the preamplifier inputs when sense enable fired.
 
 The self-test controller, biorix_bist (rtl/biorix_bist.sv, described in the document Self-test controller), sits between the system and the macro. A rising edge on its tester pin test_run starts March C- (up w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; up r0) over all 32 words with solid 0x00 and 0xFF data, 320 accesses in 3.24 us at 100 MHz, with the macro's MARGIN driven from the tester pin test_margin. It reports test_done, test_pass, test_fail, the first failing address and the first failing element. Outside a run it registers the system's CE, WE, A, D and MARGIN, so a system access reaches the macro one cycle after it is presented.
 

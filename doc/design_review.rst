@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification, working concrete cases at the worst corner. A second review of the plan added three cases (R1 to R3), and a review of the first circuit, with every block in transistors, added five more (RV1 to RV5). Each fault below had a failing case and was fixed in the plan or in the design. The last column names the check that now covers it. Rows are those of signoff/biorix.toml and its included limits.
+The plan was reviewed before design work by reading it against the specification, working concrete cases at the worst corner. A second review of the plan added three cases (R1 to R3), and a review of the first circuit, with every block in transistors, added five more (RV1 to RV5), and a review of the signed-off macro four more (RV6 to RV9). Each fault below had a failing case and was fixed in the plan or in the design. The last column names the check that now covers it. Rows are those of signoff/biorix.toml and its included limits.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,23 @@ The plan was reviewed before design work by reading it against the specification
      - technique not shown
      - Not fixed. The departure was split into its causes (supply through the PMOS mirror, the mirror ratios, M9 in moderate inversion, the cascode's drain level) and three redesigns of the extractor were tried; the best held the corners to +4.1 and -3.3 % at 27 C but lost temperature tracking and slowed start-up (doc/gmid.rst, Extractor). gmid_tracking is met within 15 % and the miss stays listed in signoff/pending (ib_tracking).
      - row gmid_tracking at every corner and temperature; the gmid bench prints Ib over the unit's specific current at each corner
+   * - RV6
+     - tt, 27 C, CE and WE low. The whole macro drew 395.5 uA with the clock stopped and 478.2 uA at 100 MHz, and 0.979 mA in continuous reads against the 1.0 mA limit. The eight preamplifier tails (about 374 uA) and the extractor (about 33 uA) ran in every cycle. Only the replica's copy of the pair was switched, by pre_b, and a deselected clock still turned the precharge off and on.
+     - margin lost
+     - Each preamplifier's tail is switched at the pair's source side by a read enable, ten, taken from the CE and WE flip-flops at the clock edge and held until three gates after sense enable, when the latches have decided. The replica's copy of the pair is switched by the same signal. A deselected cycle leaves the precharge on and the replica idle. A SLEEP input stops the extractor and its start-up, holds nbias low and keeps the array's supply and the output latches.
+     - rows idle_current, deselect_current, deselect_quiet and sleep_current of the power bench, read_supply_goal of the read bench, wake_up of the wake bench, and the whole-macro sleep_read bench (sleep_read_bits, sleep_read_held)
+   * - RV7
+     - tt, the extracted row. MARGIN high held 24 switched tail gates at VSS, and when it fell their charge was shared with nbias, which only the extractor recharges. The tails ran at 30 % of their current a few ns later and 99 % after 165 ns. At ff_hot, 1.32 V, -40 C a read one cycle after MARGIN fell kept 34.3 mV of sensing margin against 60.6 mV with MARGIN steady.
+     - margin lost
+     - Every tail unit's gate stays on nbias. Both halves of the tail are switched at their drains, three units by ten and three by ten AND NOT MARGIN, so neither the read enable nor MARGIN moves a tail gate.
+     - row margin_fall of the sensemc slice at ff_hot, -40 C (a read one cycle after MARGIN falls against a read with MARGIN steady, within 5 mV)
+   * - RV8
+     - ff_hot, 30 samples of the extracted row. CI's draw gave -12.11 mV and a second draw -12.82 mV, so one draw of 30 bounds the figure only near 15.3 mV. Nominal, the extracted amplifiers read -0.41 to -2.40 mV where the schematic reads -0.002 mV.
+     - margin lost
+     - The systematic part came from the layout, not from the search. Magic gave the whole Metal1 of the neutralising devices' shared net to one finger as junction area, which differed between sa_p and sa_n, and the latch's tracks, trunks and capacitors had different neighbours on the two sides. The neutralising devices are now single fingers, both nets of a pair carry the same Metal1, the supply trunks are mirrored, shield tracks sit where a pair's track met other wiring, and the capacitors are placed symmetrically. The eight extracted amplifiers then read -0.25 to +0.18 mV nominal at tt, ss_cold and ff_hot, against -1.65 to -3.55 mV before (offset bench, ``--at amplifier=N --samples 0``, 2026-12-26). The row grew by 12 %.
+     - row row_offset_extracted and sense_offset, and the 200-sample draw of ``make offset-large`` in the datasheet
+   * - RV9
+     - Any corner. The read bench never measured a read right after a write of the same word, nor a read of the opposite data in the same columns right after a write, where the bitlines must recover from the write driver's full swing.
+     - passes silently
+     - The read bench reads word 30 right after a write of the opposite data to word 0 in the same columns, and words 30 and 31 right after their own writes. These reads are timed and counted like the others.
+     - rows function_corners and read_access

@@ -156,6 +156,9 @@ Offset from sense enable's coupling
 No decision by 2.5 ns at ss_cold
    At ss_cold all 30 samples of ``signoff sim signoff/sense_row.toml offset --corner ss_cold -j 2`` gave no figure, because q had not fallen at 2.5 ns even for a split of -60 mV. Sense enable carried 210 fF of wire, mostly its trunks from the buses at the bottom of the row, and the bench's sg13g2_buf_4 raised it in about 0.8 ns. Sense enable and margin now run across the middle of their own trunks, which brings sae to 88 fF. The bench drives sae through sg13g2_buf_8, whose pull-up is close to that of the timing block's NOR, and reads q at 3.5 ns, so its figure is the static offset. In sample 1 of that run, rerun by hand at -60 mV, the latch then decides at about 1.7 ns and q falls between 2.5 and 3.0 ns, against about 1.5 and 2.0 ns for the schematic row.
 
+Systematic offset of the drawn row (RV8)
+   With the preamplifier balanced to 0.001 mV, the eight extracted amplifiers read -1.69 to -2.51 mV at tt and -2.37 to -3.55 mV at ff_hot, where the schematic reads -0.0004 and -0.002 mV (``signoff sim signoff/sense_row.toml offset --samples 0 --at amplifier=0,1,2,3,4,5,6,7``). The search was not the cause: eight reads instead of three moved amplifier 3 by 0.002 mV and left the schematic's figure as it was. Evening out parts of the extracted netlist by hand found three causes. Magic gives one finger of a device whose source and drain are one net, here the neutralising devices, the net's whole Metal1 as junction area and the other fingers none, which the kit's model replaces by its default; sa_p's longer stubs gave it 16.0 um2 against 13.1 um2 on sa_n, and amplifier 2, where another finger took the area, read 0.7 mV lower than its neighbours. The vdd trunk ran beside sa_n's and nothing beside sa_p's. The two tracks of each pair had different neighbours (sa_p beside von and sa_common, sa_n beside vss and the row), and the second output capacitor stood 9.5 um right of the axis with the first 2.2 um left of it. The neutralising devices are now single-finger units, the stubs of a pair reach the farther track, the supplies take mirrored trunks with the columns beside the axis left empty, vss shield tracks lie where a pair's track would meet the row, the other half of the channel or a lopsided middle, and the capacitors are mirror images. The amplifiers then read -0.18 to 0.05 mV at tt, -0.25 to -0.04 mV at ss_cold and -0.10 to 0.18 mV at ff_hot, the two end ones apart because each lacks one neighbour's 0.22 fF. A row with the shields between the channel halves alone read 0.02 mV at tt but -0.48 mV at ff_hot, because parts of about 1 mV cancelled there. The row grew from 24944 to 27949 um2 and its wiring from 2477 to 3095 fF.
+
 Drawn row in the macro's benches
 --------------------------------
 

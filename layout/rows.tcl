@@ -50,8 +50,10 @@ proc rows::read_mag {cell} {
 
 # tracks of a channel, bottom first: the two nets of a pair at mirrored
 # places from the outside in, other nets between them with the axis nets
-# in the middle, so that both nets of a pair see the same neighbours
-proc rows::order {nets pairs axis} {
+# in the middle, so that both nets of a pair see the same neighbours.
+# Where the middle is not its own mirror image, a shield track, "-", lies
+# on either side of it, or the shield net itself on one side
+proc rows::order {nets pairs axis {shield {}}} {
     set outer {}
     set inner {}
     foreach pair $pairs {
@@ -65,9 +67,25 @@ proc rows::order {nets pairs axis} {
         if {$net in $outer || $net in $inner || $net in $axis} continue
         set net
     }]
+    set here [lmap net $axis {if {$net in $nets} {set net} else continue}]
+    set others [lsearch -all -inline -not -exact $rest $shield]
+    set shielded [expr {$shield ne "" && [llength $outer] && [lindex $outer end] ne $shield
+        && [lindex $inner 0] ne $shield && ([llength $others] || ($shield in $rest && [llength $here]))}]
+    set first {}
+    set last {}
+    if {$shielded} {
+        set first -
+        set last -
+        if {$shield in $rest} {
+            set first $shield
+            set rest [lsearch -all -inline -not -exact $rest $shield]
+        }
+    }
     set middle [expr {[llength $rest] / 2}]
-    set centre [concat [lrange $rest 0 [expr {$middle - 1}]] \
-        [lmap net $axis {if {$net in $nets} {set net} else continue}] [lrange $rest $middle end]]
+    set centre [concat [lrange $rest 0 [expr {$middle - 1}]] $here [lrange $rest $middle end]]
+    if {$shielded} {
+        set centre [concat $first $centre $last]
+    }
     return [concat $outer $centre $inner]
 }
 
@@ -212,9 +230,10 @@ proc rows::expand {devices} {
 # places the rows (bottom first) in cell parent and wires them; globals
 # get a trunk whatever their tracks, the two nets of each pair get mirrored
 # trunks and tracks of equal length, axis nets sit on the cell's axis,
-# wells give the bulk of a pmos unit where it is not vdd. Returns the trunk of every net that has one, and the
-# cell's outline
-proc rows::build {parent units rows globals down {pairs {}} {axis {}} {wells {}}} {
+# wells give the bulk of a pmos unit where it is not vdd, and the net
+# shield, where given, runs shield tracks beside the tracks of the pairs.
+# Returns the trunk of every net that has one, and the cell's outline
+proc rows::build {parent units rows globals down {pairs {}} {axis {}} {wells {}} {shield {}}} {
     variable track_pitch
     variable trunk_pitch
     variable gap
@@ -273,22 +292,41 @@ proc rows::build {parent units rows globals down {pairs {}} {axis {}} {wells {}}
                 }
             }
         }
-        lappend channels [list [order [lsort -unique $lower] $pairs $axis] [order [lsort -unique $upper] $pairs $axis]]
+        lappend channels [list [order [lsort -unique $lower] $pairs $axis $shield] \
+            [order [lsort -unique $upper] $pairs $axis $shield]]
     }
 
-    # heights
+    # heights. A shield track also lies at an end of the channel and
+    # between its two halves wherever a net of a pair would lie there, so
+    # that the mirror image of its neighbour is the other net's neighbour
+    set signals {}
+    foreach pair $pairs {
+        if {$shield ni $pair} {lappend signals {*}$pair}
+    }
     set y 0.0
     set track_y [dict create]
     set row_y {}
     for {set k 0} {$k <= $count} {incr k} {
         lassign [lindex $channels $k] lower upper
-        set y [expr {$y + 0.4}]
-        foreach net $lower {
-            dict set track_y $k,up,$net [expr {$y + $track_pitch / 2}]
-            set y [expr {$y + $track_pitch}]
+        set stack [concat [lmap net $lower {list up $net}] [lmap net $upper {list down $net}]]
+        if {$shield ne ""} {
+            if {[llength $lower] && [llength $upper] &&
+                    ([lindex $lower end] in $signals || [lindex $upper 0] in $signals)} {
+                set stack [linsert $stack [llength $lower] {up -}]
+            }
+            if {[lindex $stack 0 1] in $signals} {set stack [linsert $stack 0 {up -}]}
+            if {[lindex $stack end 1] in $signals} {lappend stack {down -}}
         }
-        foreach net $upper {
-            dict set track_y $k,down,$net [expr {$y + $track_pitch / 2}]
+        set y [expr {$y + 0.4}]
+        set index 0
+        foreach item $stack {
+            lassign $item direction net
+            if {$net eq "-"} {
+                set direction shield$index
+                set net $shield
+                incr index
+            }
+            dict set track_y $k,$direction,$net [expr {$y + $track_pitch / 2}]
             set y [expr {$y + $track_pitch}]
         }
         set y [expr {$y + 0.4}]
@@ -304,6 +342,24 @@ proc rows::build {parent units rows globals down {pairs {}} {axis {}} {wells {}}
     }
     set height $y
 
+    # the two nets of a pair drop onto tracks at different heights; the
+    # stubs of the nearer one run on to the other's track, so that both
+    # carry the same Metal1. Magic's extraction adds a net's Metal1 to the
+    # junction of a device whose source and drain are both on it
+    set reach [dict create]
+    foreach pair $pairs {
+        if {$shield in $pair} continue
+        lassign $pair a b
+        dict for {key y} $track_y {
+            lassign [split $key ,] k direction net
+            if {$net ne $a || ![dict exists $track_y $k,$direction,$b]} continue
+            set yb [dict get $track_y $k,$direction,$b]
+            set far [expr {$direction eq "down" ? min($y, $yb) : max($y, $yb)}]
+            dict set reach $k,$direction,$a $far
+            dict set reach $k,$direction,$b $far
+        }
+    }
+
     # cells, stubs and vias
     set spans [dict create]
     set wellboxes {}
@@ -313,6 +369,7 @@ proc rows::build {parent units rows globals down {pairs {}} {axis {}} {wells {}}
         set base [lindex $row_y $k]
         foreach item $items {
             lassign $item unit cell origin bbox terminals nets bulk
+            set fingers [lindex [dict get $units $unit] 3]
             set ox [expr {$origin + $shift}]
             lassign $bbox bx1 by1 bx2 by2
             box [snap $ox]um [snap $base]um [snap $ox]um [snap $base]um
@@ -320,8 +377,11 @@ proc rows::build {parent units rows globals down {pairs {}} {axis {}} {wells {}}
             if {$bulk ne ""} {
                 lappend wellboxes [list $bulk [expr {$ox + $bx1}] [expr {$base + $by1}] [expr {$ox + $bx2}] [expr {$base + $by2}]]
             }
-            # a unit right of the axis is wired as the mirror of its partner
-            set flip [expr {$ox + ($bx1 + $bx2) / 2 > $width / 2 + 0.01}]
+            # a unit right of the axis is wired as the mirror of its partner.
+            # With an even finger count both ends are sources already, and
+            # exchanging them would give one side of a pair the outer
+            # diffusions, which are larger, and the other the inner ones
+            set flip [expr {$ox + ($bx1 + $bx2) / 2 > $width / 2 + 0.01 && $fingers % 2}]
             foreach t $terminals {
                 lassign $t role tx ty direction
                 if {$flip && $role in {s d}} {set role [dict get {s d d s} $role]}
@@ -330,11 +390,15 @@ proc rows::build {parent units rows globals down {pairs {}} {axis {}} {wells {}}
                 set y0 [expr {$base + $ty}]
                 if {$direction eq "down"} {
                     set yt [dict get $track_y $k,down,$net]
-                    rect metal1 [expr {$x - 0.13}] [expr {$yt - 0.15}] [expr {$x + 0.13}] [expr {$y0 + 0.1}]
+                    set end $yt
+                    if {[dict exists $reach $k,down,$net]} {set end [dict get $reach $k,down,$net]}
+                    rect metal1 [expr {$x - 0.13}] [expr {$end - 0.15}] [expr {$x + 0.13}] [expr {$y0 + 0.1}]
                     dict lappend spans $k,down,$net $x
                 } else {
                     set yt [dict get $track_y [expr {$k + 1}],up,$net]
-                    rect metal1 [expr {$x - 0.13}] [expr {$y0 - 0.1}] [expr {$x + 0.13}] [expr {$yt + 0.15}]
+                    set end $yt
+                    if {[dict exists $reach [expr {$k + 1}],up,$net]} {set end [dict get $reach [expr {$k + 1}],up,$net]}
+                    rect metal1 [expr {$x - 0.13}] [expr {$y0 - 0.1}] [expr {$x + 0.13}] [expr {$end + 0.15}]
                     dict lappend spans [expr {$k + 1}],up,$net $x
                 }
                 via via1 $x $yt
@@ -398,10 +462,11 @@ proc rows::build {parent units rows globals down {pairs {}} {axis {}} {wells {}}
     }
     set taken {}
     set trunks [dict create]
+    # the columns beside the axis stay empty, which keeps sense enable light
     foreach net $axis {
         if {$net ni $trunk_nets} continue
         set centre [expr {$columns / 2}]
-        lappend taken $centre
+        lappend taken $centre [expr {$centre - 1}] [expr {$centre + 1}]
         dict set trunks $net [column $centre $columns $width]
     }
     foreach item [lsort -integer -decreasing -index 1 $weight] {
@@ -462,6 +527,21 @@ proc rows::build {parent units rows globals down {pairs {}} {axis {}} {wells {}}
         }
     }
 
+    # a shield spans the tracks beside it, symmetric about the axis
+    dict for {key yt} $track_y {
+        lassign [split $key ,] k direction net
+        if {![string match shield* $direction]} continue
+        set x1 $width; set x2 0
+        dict for {other range} $extent {
+            lassign [split $other ,] ko
+            if {$ko != $k || abs([dict get $track_y $other] - $yt) > $track_pitch + 0.01} continue
+            set x1 [expr {min($x1, [lindex $range 0], $width - [lindex $range 1])}]
+            set x2 [expr {max($x2, [lindex $range 1], $width - [lindex $range 0])}]
+        }
+        set trunk [dict get $trunks $net]
+        dict set extent $key [list [expr {min($x1, $trunk - 0.15)}] [expr {max($x2, $trunk + 0.15)}]]
+    }
+
     dict for {key range} $extent {
         lassign [split $key ,] k direction net
         set yt [dict get $track_y $key]
@@ -483,6 +563,12 @@ proc rows::build {parent units rows globals down {pairs {}} {axis {}} {wells {}}
         lassign [dict get $trunk_span $other] b1 b2
         dict set trunk_span $net [list [expr {min($a1, $b1)}] [expr {max($a2, $b2)}]]
     }
+    dict for {key yt} $track_y {
+        lassign [split $key ,] k direction net
+        if {![string match shield* $direction]} continue
+        lassign [dict get $trunk_span $net] y1 y2
+        dict set trunk_span $net [list [expr {min($y1, $yt - 0.15)}] [expr {max($y2, $yt + 0.15)}]]
+    }
     dict for {net span} $trunk_span {
         set x [dict get $trunks $net]
         rect metal3 [expr {$x - 0.15}] [lindex $span 0] [expr {$x + 0.15}] [lindex $span 1]
@@ -493,7 +579,7 @@ proc rows::build {parent units rows globals down {pairs {}} {axis {}} {wells {}}
 # a cap_cmim above the rows at x centre; the top plate leaves through
 # TopMetal1 to a via stack clear of the MIM, the bottom plate through a
 # Metal5 tab, and both reach their trunks on Metal4 straps
-proc rows::draw_cap {info centre top w l plate bottom level} {
+proc rows::draw_cap {info centre top w l plate bottom} {
     set trunks [dict get $info trunks]
     lassign [unit_cell cap $w $l 1] cell bbox
     lassign $bbox bx1 by1 bx2 by2
@@ -506,18 +592,17 @@ proc rows::draw_cap {info centre top w l plate bottom level} {
     rect metal5 [expr {$centre - 0.5}] $yb [expr {$centre + 0.5}] [expr {$y + $by1 + 0.1}]
     set ybv [expr {$yb + 0.4}]
     set yv [expr {$y + $by2 + 1.6}]
-    set ys [expr {$yv + 0.7 * $level}]
     rect metal6 [expr {$centre - 0.9}] $y [expr {$centre + 0.9}] [expr {$yv + 0.95}]
-    rect metal5 [expr {$centre - 0.6}] [expr {$yv - 0.6}] [expr {$centre + 0.6}] [expr {$yv + 0.6 + 0.7 * $level}]
+    rect metal5 [expr {$centre - 0.6}] [expr {$yv - 0.6}] [expr {$centre + 0.6}] [expr {$yv + 0.6}]
     rect via5 [expr {$centre - 0.31}] [expr {$yv - 0.31}] [expr {$centre + 0.31}] [expr {$yv + 0.31}]
 
-    foreach {net ypos} [list $bottom $ybv $plate $ys] {
+    foreach {net ypos} [list $bottom $ybv $plate $yv] {
         via via4 $centre $ypos
         set xt [dict get $trunks $net]
         rect metal4 [expr {min($centre, $xt) - 0.2}] [expr {$ypos - 0.2}] [expr {max($centre, $xt) + 0.2}] [expr {$ypos + 0.2}]
         rect metal3 [expr {$xt - 0.15}] [lindex [dict get $info trunk_span $net] 0] [expr {$xt + 0.15}] [expr {$ypos + 0.15}]
         via via3 $xt $ypos
     }
-    dict set info height [expr {max([dict get $info height], $yv + 1.0 + 0.7 * $level)}]
+    dict set info height [expr {max([dict get $info height], $yv + 1.0)}]
     return $info
 }

@@ -4,7 +4,7 @@ source $here/sense_amp.tcl
 source $here/sense_bias.tcl
 
 set amplifiers 8
-set buses {vss vdd sae margin nbias vdds}
+set buses {vss vdd sae ten margin nbias vdds sleep}
 
 file mkdir build/layout/cells
 cd build/layout/cells
@@ -25,12 +25,16 @@ for {set i 0} {$i < $amplifiers} {incr i} {
 }
 set right [expr {$start + $amplifiers * $pitch}]
 
-# supplies and the bias line run along the bottom on Metal4, sense enable
-# and margin across the middle of their own trunks, which keeps sae short
+# supplies and the bias lines run along the bottom on Metal4, sense enable,
+# the read enable and margin across their own trunks, near the middle of
+# each but a track apart, which keeps sae short. A line of the bias alone
+# stops at the bias
 set level 0.8
+set crossing {}
 foreach net $buses {
     set drops {}
     set x1 0.2
+    set x2 [expr {$right - 0.2}]
     if {[dict exists [dict get $bias trunks] $net]} {
         lappend drops [expr {$margin + [dict get $bias trunks $net]}]
     }
@@ -38,6 +42,8 @@ foreach net $buses {
         for {set i 0} {$i < $amplifiers} {incr i} {
             lappend drops [expr {$start + $margin + $i * $pitch + [dict get $amp trunks $net]}]
         }
+    } else {
+        set x2 [expr {[tcl::mathfunc::max {*}$drops] + 1.0}]
     }
     if {$net in $sense_amp_buses || [dict exists [dict get $bias trunks] $net]} {
         set y $level
@@ -45,9 +51,14 @@ foreach net $buses {
     } else {
         lassign [dict get $amp trunk_span $net] y1 y2
         set y [rows::snap [expr {($y1 + $y2) / 2}]]
+        while {[llength [lmap other $crossing {expr {abs($other - $y) < 1.0 ? $other : [continue]}}]]} {
+            set y [expr {$y + 1.0}]
+        }
+        if {$y > $y2 - 0.3} {error "no room for the $net line"}
+        lappend crossing $y
         set x1 [expr {$start - 1.5}]
     }
-    rows::rect metal4 $x1 [expr {$y - 0.25}] [expr {$right - 0.2}] [expr {$y + 0.25}]
+    rows::rect metal4 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     foreach x $drops {rows::via via3 $x $y}
     dict set bus_level $net [list $x1 $y]
 }
@@ -55,7 +66,7 @@ foreach net $buses {
 # ports in the order of the schematic
 set ports {}
 foreach base {dl dlb} {for {set i 0} {$i < $amplifiers} {incr i} {lappend ports $base$i}}
-lappend ports sae margin
+lappend ports sae ten margin sleep
 foreach base {q vop von} {for {set i 0} {$i < $amplifiers} {incr i} {lappend ports $base$i}}
 lappend ports nbias vdd vdds vss
 

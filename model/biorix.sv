@@ -10,31 +10,36 @@ module biorix #(
     input  logic [4:0] A,
     input  logic [7:0] D,
     input  logic       MARGIN,
+    input  logic       SLEEP,
     output logic [7:0] Q
 );
 
-    // Defaults are the tt parameters of the model bench's run for the die
-    // screen (make yield), so the model runs without a parameter file.
+    // Defaults are the parameters of the model bench's run at tt listed in
+    // doc/model.rst, so the model runs without a parameter file.
 
     // stage delays, ns
-    real t_clk_wl = 0.643999;
-    real t_wl_sae = 0.548636;
-    real t_sae_q = 0.901512;
+    real t_clk_wl = 0.646898;
+    real t_wl_sae = 0.553753;
+    real t_sae_q = 0.933255;
 
     // bitline: cell read current (uA) into the selected bitline's load (fF)
-    real i_cell = 56.9944;
-    real c_bitline = 84.2157;
+    real i_cell = 55.8117;
+    real c_bitline = 90.9448;
 
     // sensing under the read's own timing, [0] MARGIN low, [1] MARGIN high:
     // share of the split that the nominal amplifier holds as margin, offset
-    // mean and sigma (mV) of the sampled amplifiers, tail-mirror ratio N
-    real transfer [0:1] = '{0.257607, 0.201228};
-    real offset_mean [0:1] = '{-1.49764, 0.463125};
-    real offset_sigma [0:1] = '{4.65068, 4.5368};
-    real n_tail [0:1] = '{3.0, 1.51221};
+    // mean and sigma (mV) of the sampled amplifiers
+    real transfer [0:1] = '{0.261946, 0.210824};
+    real offset_mean [0:1] = '{2.28524, 5.14091};
+    real offset_sigma [0:1] = '{3.04358, 3.36915};
+
+    // bias settling after SLEEP falls, ns
+    real t_wake = 214.451;
 
     logic [7:0] word [0:31];
     real normal [0:7];
+    logic asleep = 1'b0;
+    real settled_at = 0.0;
 
     // parameter file, one "name value" a line
     task automatic load(input string path);
@@ -63,8 +68,7 @@ module biorix #(
             else if (name == "offset_mean_high_mv") offset_mean[1] = value;
             else if (name == "offset_sigma_low_mv") offset_sigma[0] = value;
             else if (name == "offset_sigma_high_mv") offset_sigma[1] = value;
-            else if (name == "n_low") n_tail[0] = value;
-            else if (name == "n_high") n_tail[1] = value;
+            else if (name == "wake_ns") t_wake = value;
             else $fatal(1, "biorix: unknown parameter %s in %s", name, path);
         end
         $fclose(file);
@@ -111,24 +115,44 @@ module biorix #(
         return (passed - offset_mv(bit_index) > 0.0) ? 1'b0 : 1'b1;
     endfunction
 
-    // inputs captured at the edge, as by the macro's flip-flops
+    // The bias is off while SLEEP is high and settles t_wake after it falls.
+    // An unknown SLEEP counts as high.
+    always @(SLEEP) begin
+        if (SLEEP !== 1'b0) asleep = 1'b1;
+        else if (asleep) begin
+            asleep = 1'b0;
+            settled_at = $realtime + t_wake;
+        end
+    end
+
+    // Inputs are captured at the edge, as by the macro's flip-flops, unless
+    // SLEEP holds the clock off. A read before the bias has settled gives
+    // unknown data, while a write, which does not use the bias, is stored.
+    // With SLEEP unknown an access may or may not happen.
     always @(posedge CLK) begin
-        if (CE === 1'b1 && WE === 1'b1)
-            fork write_word(A, D); join_none
-        else if (CE === 1'b1 && WE === 1'b0)
-            fork read_word(A); join_none
+        if (SLEEP === 1'b0) begin
+            if (CE === 1'b1 && WE === 1'b1)
+                fork write_word(A, D); join_none
+            else if (CE === 1'b1 && WE === 1'b0)
+                fork read_word(A, $realtime >= settled_at); join_none
+        end else if (SLEEP !== 1'b1) begin
+            if (CE === 1'b1 && WE === 1'b1)
+                fork write_word(A, 8'hxx); join_none
+            else if (CE === 1'b1 && WE === 1'b0)
+                fork read_word(A, 1'b0); join_none
+        end
     end
 
     task automatic write_word(input logic [4:0] where, input logic [7:0] value);
         #(t_clk_wl) word[where] = value;
     endtask
 
-    task automatic read_word(input logic [4:0] where);
+    task automatic read_word(input logic [4:0] where, input logic settled);
         logic [7:0] sensed;
 
         #(t_clk_wl + t_wl_sae);
         for (int bit_index = 0; bit_index < 8; bit_index++)
-            sensed[bit_index] = sense(bit_index, word[where][bit_index]);
+            sensed[bit_index] = settled ? sense(bit_index, word[where][bit_index]) : 1'bx;
         #(t_sae_q) Q = sensed;
     endtask
 

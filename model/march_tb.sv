@@ -7,13 +7,14 @@ module march_tb;
     logic [4:0] address = 0;
     logic [7:0] data = 0;
     logic       margin = 0;
+    logic       sleep = 0;
     logic [7:0] q;
     logic [7:0] failed [0:31];
     string      path;
     int         dies;
     int         die;
 
-    biorix dut (.CLK(clk), .CE(ce), .WE(we), .A(address), .D(data), .MARGIN(margin), .Q(q));
+    biorix dut (.CLK(clk), .CE(ce), .WE(we), .A(address), .D(data), .MARGIN(margin), .SLEEP(sleep), .Q(q));
 
     always #5 clk = ~clk;
 

@@ -7,6 +7,7 @@ module read_tb;
     logic [4:0] address = 0;
     logic [7:0] data = 0;
     logic       margin = 0;
+    logic       sleep = 0;
     logic [7:0] q;
     real        edge_time;
     real        access = 0.0;
@@ -15,7 +16,7 @@ module read_tb;
     logic       timed = 0;
     logic [7:0] previous = 0;
 
-    biorix dut (.CLK(clk), .CE(ce), .WE(we), .A(address), .D(data), .MARGIN(margin), .Q(q));
+    biorix dut (.CLK(clk), .CE(ce), .WE(we), .A(address), .D(data), .MARGIN(margin), .SLEEP(sleep), .Q(q));
 
     always #5 clk = ~clk;
 

@@ -1,4 +1,6 @@
-module biorix_bist (
+module biorix_bist #(
+    parameter int WAKE_CYCLES = 100
+) (
     input  logic       clk,
     input  logic       reset_n,
 
@@ -15,12 +17,14 @@ module biorix_bist (
     input  logic [4:0] system_address,
     input  logic [7:0] system_data,
     input  logic       system_margin,
+    input  logic       system_sleep,
 
     output logic       macro_ce,
     output logic       macro_we,
     output logic [4:0] macro_address,
     output logic [7:0] macro_data,
     output logic       macro_margin,
+    output logic       macro_sleep,
     input  logic [7:0] macro_q
 );
 
@@ -33,6 +37,7 @@ module biorix_bist (
     logic [4:0] address;
     logic       write_phase;
     logic [1:0] drain_count;
+    logic [$clog2(WAKE_CYCLES + 1) - 1:0] wake_count;
 
     // tags of the access held in the macro_* registers, then of the read in flight
     logic       issue_read;
@@ -87,8 +92,16 @@ module biorix_bist (
             macro_address     <= 5'd0;
             macro_data        <= 8'h00;
             macro_margin      <= 1'b0;
+            macro_sleep       <= 1'b0;
+            wake_count        <= WAKE_CYCLES;
         end else begin
             run_previous <= test_run;
+
+            // The macro's bias takes up to 1 us to settle after sleep, and the
+            // macro may have been asleep before reset, so the March waits until
+            // WAKE_CYCLES (1 us at 100 MHz) have passed with the macro awake.
+            if (macro_sleep) wake_count <= WAKE_CYCLES;
+            else if (wake_count != 0) wake_count <= wake_count - 1'b1;
 
             // read in flight, checked one cycle after the macro captured it
             check_read    <= issue_read;
@@ -103,12 +116,18 @@ module biorix_bist (
 
             issue_read <= 1'b0;
             case (state)
+                // SLEEP gates the macro's clock, so a change while CLK is high
+                // cuts that cycle short or adds an edge. macro_sleep changes
+                // only at an edge with macro_ce low before and after it, and an
+                // access asked for with system_sleep is dropped, as the macro
+                // would ignore it.
                 IDLE, FINISHED: begin
-                    macro_ce     <= system_ce && !test_run;
+                    macro_ce     <= system_ce && !system_sleep && !macro_sleep && !test_run;
                     macro_we     <= system_we;
                     macro_address <= system_address;
                     macro_data   <= system_data;
                     macro_margin <= test_run ? test_margin : system_margin;
+                    macro_sleep  <= system_sleep && !test_run && (macro_sleep || !macro_ce);
                     if (start) begin
                         state             <= MARCH;
                         element           <= 3'd0;
@@ -123,8 +142,13 @@ module biorix_bist (
                     end
                 end
 
-                MARCH: begin
+                MARCH: if (wake_count != 0) begin
+                    macro_ce      <= 1'b0;
+                    macro_sleep   <= 1'b0;
+                    macro_margin  <= test_margin;
+                end else begin
                     macro_ce      <= 1'b1;
+                    macro_sleep   <= 1'b0;
                     macro_we      <= !reading;
                     macro_address <= address;
                     macro_data    <= {8{write_value}};
@@ -153,6 +177,7 @@ module biorix_bist (
 
                 DRAIN: begin
                     macro_ce     <= 1'b0;
+                    macro_sleep  <= 1'b0;
                     macro_margin <= test_margin;
                     drain_count  <= drain_count + 2'd1;
                     if (drain_count == 2'd2) begin

@@ -13,8 +13,8 @@ xunit drain gate 0 0 sg13_lv_nmos w=6u l=0.5u ad=1.74p as=1.74p pd=12.58u ps=12.
 
 * bias and one sense amplifier at balance, margin low, sense enable low
 vdd vdd 0 {vdd}
-xbias nbias vdd vdd 0 sense_bias
-xsense dl dlb 0 nbias 0 q vop von vdd 0 sense_amp
+xbias nbias 0 vdd vdd 0 sense_bias
+xsense dl dlb 0 nbias vdd 0 q vop von vdd 0 sense_amp
 vdl dl 0 {vdd}
 vdlb dlb 0 {vdd}
 .nodeset v(xsense.held)=0 v(xsense.heldb)=1.2

@@ -175,7 +175,8 @@ proc guesses {log reads} {
 
 # a deck of benches/ with the corner's header, the block netlist and the
 # parameters after its title line; the row's nets get their extracted names
-proc compose {path header netlist parameters} {
+# unless the row is simulated from its schematic
+proc compose {path header netlist parameters {extracted 1}} {
     global root
     set channel [open $path r]
     set lines [split [read $channel] \n]
@@ -196,7 +197,11 @@ proc compose {path header netlist parameters} {
     foreach {name value} $parameters {
         lappend text ".param $name=$value" ".csparam ${name}_value={$name}"
     }
-    lappend text [extracted_names [join $body \n]]
+    set body [join $body \n]
+    if {$extracted} {
+        set body [extracted_names $body]
+    }
+    lappend text $body
     join $text \n
 }
 
@@ -246,12 +251,13 @@ proc main {} {
     set channel [open $cells w]
     puts $channel $netlist
     close $channel
+    set extracted [expr {![regexp -nocase -line {^\.subckt\s+sense_amp\s} $netlist]}]
     set channel [open $env(SIGNOFF_HEADER) r]
     set header [read $channel]
     close $channel
 
     # stage delays, cell current and split from the nominal slice
-    set output [simulate slice [compose [file join $root benches model_slice.sp] $header $cells {}]]
+    set output [simulate slice [compose [file join $root benches model_slice.sp] $header $cells {} $extracted]]
     lassign [figures $output {t_clk_wl_ns t_wl_sae_ns t_sae_q_ns i_cell_ua c_bitline_ff split_mv fall_v_per_ns} slice] \
         t_clk_wl t_wl_sae t_sae_q i_cell c_bitline slice_split fall
     set split [expr {$i_cell * $t_wl_sae / $c_bitline * 1e3}]
@@ -275,7 +281,7 @@ proc main {} {
     for {set amp 0} {$amp < 8} {incr amp} {
         lappend search start_low$amp 0 start_high$amp 0
     }
-    set output [simulate row_nominal [compose $row_deck $header $cells [concat $timing $search]]]
+    set output [simulate row_nominal [compose $row_deck $header $cells [concat $timing $search] $extracted]]
     foreach state {0 1} {
         set nominal($state) [figures $output $names($state) "row nominal"]
         lassign [figures $output [list load_drop_margin$state split_margin$state] "row nominal"] \
@@ -295,7 +301,7 @@ proc main {} {
     set guessed [guesses $output $reads]
     foreach seed {101 102} {
         set output [simulate row_$seed [compose $row_deck "[mismatch_header $header $seed]\n$guessed" $cells \
-            [concat $timing $search]]]
+            [concat $timing $search] $extracted]]
         foreach state {0 1} {
             lappend samples($state) {*}[figures $output $names($state) "row seed $seed"]
         }
@@ -305,13 +311,17 @@ proc main {} {
     }
     set tail_ratio [expr {$drop(0) / $drop(1)}]
 
+    # bias settling after sleep
+    set output [simulate wake [compose [file join $root benches wake.sp] $header $cells {} $extracted]]
+    lassign [figures $output {wake_us} wake] wake_us
+
     # parameter file of the model
     set parameters [list t_clk_wl_ns $t_clk_wl t_wl_sae_ns $t_wl_sae t_sae_q_ns $t_sae_q \
         i_cell_ua $i_cell c_bitline_ff $c_bitline \
         transfer_low $transfer(0) transfer_high $transfer(1) \
         offset_mean_low_mv $mean(0) offset_mean_high_mv $mean(1) \
         offset_sigma_low_mv $sigma(0) offset_sigma_high_mv $sigma(1) \
-        n_low 3 n_high [expr {3.0 / $tail_ratio}]]
+        wake_ns [expr {1e3 * $wake_us}]]
     set file [file join $folder model.parameters]
     set channel [open $file w]
     foreach {name value} $parameters {
@@ -319,18 +329,19 @@ proc main {} {
     }
     close $channel
 
-    # the model in Icarus: its access over the same reads, and the March
+    # the model in Icarus: its access over the same reads, the March and the wake-up
     set build [file join $folder model.vvp]
     exec iverilog -g2012 -o $build [file join $root model biorix.sv] [file join $root model read_tb.sv] \
-        [file join $root model march_tb.sv] -s read_tb -s march_tb 2>@1
+        [file join $root model march_tb.sv] [file join $root model wake_tb.sv] -s read_tb -s march_tb -s wake_tb 2>@1
     set output [exec vvp -n $build +parameters=$file +die=1 2>@1]
     set channel [open [file join $folder model.log] w]
     puts $channel $output
     close $channel
-    lassign [figures $output {model_access_ns failing_bits_low failing_bits_high} model] model_access low high
+    lassign [figures $output {model_access_ns failing_bits_low failing_bits_high wake_errors} model] \
+        model_access low high wake_errors
 
     # the transistors' read
-    set output [simulate read [compose [file join $root benches model_read.sp] $header $cells {}]]
+    set output [simulate read [compose [file join $root benches model_read.sp] $header $cells {} $extracted]]
     lassign [figures $output {access_ns bits_ok} read] access bits
     if {$bits != 16} {
         error "read: $bits of 16 bits read right"
@@ -346,6 +357,7 @@ proc main {} {
     puts "row_split_mv = [format %.2f $row_split(0)]"
     puts "failing_bits_low = $low"
     puts "failing_bits_high = $high"
+    puts "wake_errors = $wake_errors"
     puts "tail_ratio = [format %.4f $tail_ratio]"
 }
 

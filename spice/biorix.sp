@@ -1,9 +1,9 @@
 * biorix 256-bit 6t sram macro, 32 words of 8 bits
 .subckt biorix clk ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7
-+ q0 q1 q2 q3 q4 q5 q6 q7 margin vdd vss
++ q0 q1 q2 q3 q4 q5 q6 q7 margin sleep vdd vss
 
 * timing and enables
-xtiming clk ce we clki pre_b wlen weq sae nbias vdd vss replica_timing
+xtiming clk ce we sleep clki pre_b wlen weq sae ten nbias vdd vss replica_timing
 
 * rows
 xdecoder a1 a2 a3 a4 clki wlen
@@ -19,7 +19,7 @@ xcolumns bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + d0 d1 d2 d3 d4 d5 d6 d7 a0 clki pre_b wlen weq vdd vss column_io
 
 * sensing
-xsense dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dlb0 dlb1 dlb2 dlb3 dlb4 dlb5 dlb6 dlb7 sae margin
+xsense dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dlb0 dlb1 dlb2 dlb3 dlb4 dlb5 dlb6 dlb7 sae ten margin sleep
 + q0 q1 q2 q3 q4 q5 q6 q7 vop0 vop1 vop2 vop3 vop4 vop5 vop6 vop7
 + von0 von1 von2 von3 von4 von5 von6 von7 nbias vdd vdd vss sense_row
 
@@ -30,6 +30,8 @@ cw_wlen wlen vss 15f
 cw_weq weq vss 10f
 cw_sae sae vss 25f
 cw_margin margin vss 15f
+cw_ten ten vss 25f
+cw_sleep sleep vss 15f
 cw_nbias nbias vss 25f
 
 * data-line fan-out from the column-pair pitch (about 6 um, two of the kit's

@@ -5,7 +5,7 @@
 + d0 d1 d2 d3 d4 d5 d6 d7 a0 clki pre_b wlen weq vdd vss
 
 * column select
-xflop_a0 a0 clki a0q a0qb vdd vss dff
+xflop_a0 a0 clki a0q a0qb a0_master_b vdd vss dff
 xselect_b_p select_b a0q vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xselect_b_n select_b a0q vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xselect_p select select_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
@@ -56,7 +56,7 @@ xmux_odd_rn dlb select blb_odd vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p p
 xmux_odd_rp dlb select_b blb_odd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * data flop
-xflop d clki dq dqb vdd vss dff
+xflop d clki dq dqb d_master_b vdd vss dff
 
 * write 1 pulls dlb low, write 0 pulls dl low
 xone_pa one_stack write_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u

@@ -1,15 +1,30 @@
 * clock buffer, enables, precharge and replica sense timing
-.subckt replica_timing clk ce we clki pre_b wlen weq sae nbias vdd vss
+.subckt replica_timing clk ce we sleep clki pre_b wlen weq sae ten nbias vdd vss
 
 * clock buffer, 15 flop clocks and 25 fF of wire
-xclock1_p clk_n clk vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xclock1_n clk_n clk vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* sleep holds clki low, so the flops keep their state and precharge stays on
+xawake_p awake sleep vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xawake_n awake sleep vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xclock1_pa clk_n clk vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xclock1_pb clk_n awake vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xclock1_na clk_n clk clock_stack vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xclock1_nb clock_stack awake vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xclock2_p clki clk_n vdd vdd sg13_lv_pmos w=12u l=0.13u ad=3.48p as=3.48p pd=24.58u ps=24.58u
 xclock2_n clki clk_n vss vss sg13_lv_nmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u
 
 * enable flops
-xflop_ce ce clki ceq ceq_b vdd vss dff
-xflop_we we clki weq weq_b vdd vss dff
+xflop_ce ce clki ceq ceq_b ce_master_b vdd vss dff
+xflop_we we clki weq weq_b we_master_b vdd vss dff
+
+* CE and WE as the flops' masters hold them from the edge, ahead of ceq and
+* weq. Gated by clki, they start a read's tails and hold precharge without the
+* glitch that ceq, still high from the last cycle, gave at the edge
+xselected_p selected ce_master_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xselected_n selected ce_master_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xwriting_p writing we_master_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xwriting_n writing we_master_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xreading_p reading writing vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xreading_n reading writing vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * Precharge releases late on purpose. wlen waits for pre_b, and pre_b must
 * wait until the address flops and predecoders have settled, or the old row
@@ -23,10 +38,13 @@ xdelay3_n delay3 delay2 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p 
 xdelay4_p clki_late delay3 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xdelay4_n clki_late delay3 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
-* precharge off while clki or rwl is high
-xpre1_na pre_n clki_late vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* precharge off while clki is high in a selected cycle, or while rwl is high.
+* A deselected cycle leaves the bitlines precharged
+xpre1_na pre_n clki_late pre_stack vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xpre1_nc pre_stack selected vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xpre1_nb pre_n rwl vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xpre1_pa pre_mid clki_late vdd vdd sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u
+xpre1_pc pre_mid selected vdd vdd sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u
 xpre1_pb pre_n rwl pre_mid vdd sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u
 xpre2_p pre_b pre_n vdd vdd sg13_lv_pmos w=12u l=0.13u ad=3.48p as=3.48p pd=24.58u ps=24.58u
 xpre2_n pre_b pre_n vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
@@ -78,12 +96,12 @@ cw_rdl rdl vss 5f
 cw_rdlb rdlb vss 5f
 
 * sense input, a copy of the preamplifier's pair, loads and tail
-* The tail runs only while precharge is off, which saves about 20 uA at tt.
+* Its tail is switched by ten like the amplifiers', so it loads rdl as they load dl
 xrin_dl rvon rdl rcommon vss sg13_lv_nmos w=8u l=0.5u ad=2.32p as=2.32p pd=16.58u ps=16.58u
 xrin_dlb rvop rdlb rcommon vss sg13_lv_nmos w=8u l=0.5u ad=2.32p as=2.32p pd=16.58u ps=16.58u
 xrload_p vdd rvop vss rppd w=1u l=28u
 xrload_n vdd rvon vss rppd w=1u l=28u
-xrtail_on rcommon pre_b rtail vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xrtail_on rcommon ten rtail vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xrtail1 rtail nbias vss vss sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u
 xrtail2 rtail nbias vss vss sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u
 xrtail3 rtail nbias vss vss sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u
@@ -144,6 +162,30 @@ xsae_nb sae weq vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=
 * end of read for wlen
 xsen_p sae_n sae vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xsen_n sae_n sae vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* tail enable: a read's clock-high phase until the latches have decided
+xread_na read_n selected read_mid1 vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xread_nb read_mid1 reading read_mid2 vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xread_nc read_mid2 clki vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xread_pa read_n selected vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xread_pb read_n reading vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xread_pc read_n clki vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* the latch resolves in up to 0.3 ns at ss_cold, so the tails stop three gates after sae
+xdecided1_p decided1 sae_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xdecided1_n decided1 sae_n vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xdecided2_p decided2 decided1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xdecided2_n decided2 decided1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xdecided3_p decided decided2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xdecided3_n decided decided2 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+* eight amplifiers' switches and inverters, the replica's and 25 fF of wire.
+* decided drives the supply end of the stack. At the output end the wide
+* device's gate charge lifted the weak decided node as ten rose, which slowed
+* the edge and left the preamplifiers less time to settle their common mode
+* before sense enable
+xten_pa ten_mid decided vdd vdd sg13_lv_pmos w=10u l=0.13u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xten_pb ten read_n ten_mid vdd sg13_lv_pmos w=10u l=0.13u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xten_na ten read_n vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u
+xten_nb ten decided vss vss sg13_lv_nmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u
 .ends
 
 * copy of the decoder's row nand and driver

@@ -3,10 +3,10 @@
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
 
 * address flops
-xflop1 a1 clki a1q a1b vdd vss dff
-xflop2 a2 clki a2q a2b vdd vss dff
-xflop3 a3 clki a3q a3b vdd vss dff
-xflop4 a4 clki a4q a4b vdd vss dff
+xflop1 a1 clki a1q a1b a1_master_b vdd vss dff
+xflop2 a2 clki a2q a2b a2_master_b vdd vss dff
+xflop3 a3 clki a3q a3b a3_master_b vdd vss dff
+xflop4 a4 clki a4q a4b a4_master_b vdd vss dff
 
 * low predecoder
 xlow0 low0 a1b a2b vdd vss decoder_and2

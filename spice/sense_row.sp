@@ -2,22 +2,22 @@
 * bias at the left end. Its wires are extracted, so it carries no wire estimates.
 * nbias leaves the row for the replica's copy of the input pair
 .subckt sense_row dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7
-+ dlb0 dlb1 dlb2 dlb3 dlb4 dlb5 dlb6 dlb7 sae margin
++ dlb0 dlb1 dlb2 dlb3 dlb4 dlb5 dlb6 dlb7 sae ten margin sleep
 + q0 q1 q2 q3 q4 q5 q6 q7
 + vop0 vop1 vop2 vop3 vop4 vop5 vop6 vop7
 + von0 von1 von2 von3 von4 von5 von6 von7 nbias vdd vdds vss
-xbias nbias vdds vdd vss sense_bias
-xamp0 dl0 dlb0 sae nbias margin q0 vop0 von0 vdd vss sense_amp
-xamp1 dl1 dlb1 sae nbias margin q1 vop1 von1 vdd vss sense_amp
-xamp2 dl2 dlb2 sae nbias margin q2 vop2 von2 vdd vss sense_amp
-xamp3 dl3 dlb3 sae nbias margin q3 vop3 von3 vdd vss sense_amp
-xamp4 dl4 dlb4 sae nbias margin q4 vop4 von4 vdd vss sense_amp
-xamp5 dl5 dlb5 sae nbias margin q5 vop5 von5 vdd vss sense_amp
-xamp6 dl6 dlb6 sae nbias margin q6 vop6 von6 vdd vss sense_amp
-xamp7 dl7 dlb7 sae nbias margin q7 vop7 von7 vdd vss sense_amp
+xbias nbias sleep vdds vdd vss sense_bias
+xamp0 dl0 dlb0 sae nbias ten margin q0 vop0 von0 vdd vss sense_amp
+xamp1 dl1 dlb1 sae nbias ten margin q1 vop1 von1 vdd vss sense_amp
+xamp2 dl2 dlb2 sae nbias ten margin q2 vop2 von2 vdd vss sense_amp
+xamp3 dl3 dlb3 sae nbias ten margin q3 vop3 von3 vdd vss sense_amp
+xamp4 dl4 dlb4 sae nbias ten margin q4 vop4 von4 vdd vss sense_amp
+xamp5 dl5 dlb5 sae nbias ten margin q5 vop5 von5 vdd vss sense_amp
+xamp6 dl6 dlb6 sae nbias ten margin q6 vop6 von6 vdd vss sense_amp
+xamp7 dl7 dlb7 sae nbias ten margin q7 vop7 von7 vdd vss sense_amp
 .ends
 
-.subckt sense_amp dl dlb sae nbias margin q vop von vdd vss
+.subckt sense_amp dl dlb sae nbias ten margin q vop von vdd vss
 
 * input pair, N = 3 (each device carries 3 Ib), 4 um2 each and l 0.5u as M1.
 * W/L 16 = N*(IC1/ICx)*W1/L1 with the extractor's M1 (W1/L1 96, IC1 0.10 at tt),
@@ -35,29 +35,27 @@ xload_n vdd von vss rppd w=1u l=28u
 xcap_vop vop vss cap_cmim w=5.1u l=5.1u
 xcap_von von vss cap_cmim w=5.1u l=5.1u
 
-* tail, 2N = 6 units of the bias diode (w 2.5u, l 2u), one instance each
-xtail1 common nbias vss vss sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u
-xtail2 common nbias vss vss sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u
-xtail3 common nbias vss vss sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u
-xtail4 common switched vss vss sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u
-xtail5 common switched vss vss sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u
-xtail6 common switched vss vss sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u
+* tail, 2N = 6 units of the bias diode (w 2.5u, l 2u), one instance each.
+* Every gate stays on nbias. The switches sit in the drains, so neither the
+* read enable nor margin moves the tail's channel charge onto nbias
+xtail1 tail_half nbias vss vss sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u
+xtail2 tail_half nbias vss vss sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u
+xtail3 tail_half nbias vss vss sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u
+xtail4 tail_margin nbias vss vss sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u
+xtail5 tail_margin nbias vss vss sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u
+xtail6 tail_margin nbias vss vss sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps=5.58u
 
-* margin switch, break before make
-* Cross-coupled nor gates drive the pass device and the pull-down, so neither
-* turns on before the other's gate is low and nbias is never shorted.
-xmargin_p marginb margin vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmargin_n marginb margin vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-xpass_pa pass_mid margin vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xpass_pb pass_on off_on pass_mid vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xpass_na pass_on margin vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-xpass_nb pass_on off_on vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-xoff_pa off_mid marginb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xoff_pb off_on pass_on off_mid vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xoff_na off_on marginb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-xoff_nb off_on pass_on vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-xpass switched pass_on nbias vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xoff switched off_on vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* tail switches, about 10 mV across each at ss_cold
+xswitch_half common ten tail_half vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xswitch_margin common ten_full tail_margin vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+
+* ten_full = ten and not margin
+xten_inv_p tenb ten vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xten_inv_n tenb ten vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xfull_pa full_mid tenb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xfull_pb ten_full margin full_mid vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xfull_na ten_full tenb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xfull_nb ten_full margin vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 
 * strongarm latch, precharged high while sae is low
 xsa_tail sa_common sae vss vss sg13_lv_nmos w=4.5u l=0.13u ad=1.305p as=1.305p pd=9.58u ps=9.58u
@@ -105,7 +103,7 @@ xout_n q heldb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u 
 * Inversion Coefficient", section 1.2.3. Every nmos is built from the unit
 * device u (w 6u, l 0.5u), so Ib scales with the unit's Ispec per square:
 * Ib = Ispec9*(A*ln(K)/2)^2*(1+sqrt(1-1/A))^2, K 4, A 2, Ib about 7 uA at tt
-.subckt sense_bias nbias vdds vdd vss
+.subckt sense_bias nbias sleep vdds vdd vss
 
 * pmos mirror
 xm2 nc pg vdd vdd sg13_lv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
@@ -146,10 +144,20 @@ xmb nbias nbias vss vss sg13_lv_nmos w=2.5u l=2u ad=0.725p as=0.725p pd=5.58u ps
 * start-up detector: the mirror copy (Ib, 3.9 uA at ss_cold) must beat the weak
 * pull-down (1.9 to 2.6 uA) before st rises and releases the injector
 xmdet st pg vdd vdd sg13_lv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
-xmweak st vdd vss vss sg13_lv_nmos w=0.15u l=10u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+xmweak st awake vss vss sg13_lv_nmos w=0.15u l=10u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
 
 * injectors, the only devices on vdds, off once st is high. Both gates must be fed:
 * current into nc alone leaves M7 off, so vr floats up and M3 stays off
 xmstart nc st vdds vdds sg13_lv_pmos w=0.3u l=1u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 xmstart_vg vg st vdds vdds sg13_lv_pmos w=0.3u l=1u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+
+* sleep: mirror, extractor and bias line off, injectors held off. The weak
+* pull-down turns off too, so st rests high with no current; on waking it
+* pulls st low and the injectors restart the loop
+xawake_p awake sleep vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xawake_n awake sleep vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xsleep_pg pg awake vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xsleep_st st awake vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xsleep_vg vg sleep vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xsleep_nbias nbias sleep vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 .ends

@@ -3,7 +3,7 @@
 module bist_tb;
 
     localparam int ACCESSES = 320;
-    localparam int TIMEOUT_CYCLES = 400;
+    localparam int TIMEOUT_CYCLES = 520;
 
     typedef enum int {
         NONE, STUCK_1, STUCK_0, STUCK_1_TWICE, RISE_BLOCKED, FALL_BLOCKED, FALL_BLOCKED_TWICE,
@@ -23,7 +23,8 @@ module bist_tb;
     logic [4:0] system_address = 5'd0;
     logic [7:0] system_data = 8'h00;
     logic       system_margin = 1'b0;
-    logic       macro_ce, macro_we, macro_margin;
+    logic       system_sleep = 1'b0;
+    logic       macro_ce, macro_we, macro_margin, macro_sleep;
     logic [4:0] macro_address, model_address;
     logic [7:0] macro_data, macro_q;
 
@@ -36,8 +37,8 @@ module bist_tb;
         .clk, .reset_n,
         .test_run, .test_margin, .test_done, .test_pass, .test_fail,
         .test_fail_address, .test_fail_element,
-        .system_ce, .system_we, .system_address, .system_data, .system_margin,
-        .macro_ce, .macro_we, .macro_address, .macro_data, .macro_margin, .macro_q
+        .system_ce, .system_we, .system_address, .system_data, .system_margin, .system_sleep,
+        .macro_ce, .macro_we, .macro_address, .macro_data, .macro_margin, .macro_sleep, .macro_q
     );
 
     // address decoder fault: address 12 selects word 28, word 12 is never reached
@@ -45,7 +46,7 @@ module bist_tb;
 
     biorix dut (
         .CLK(clk), .CE(macro_ce), .WE(macro_we), .A(model_address), .D(macro_data),
-        .MARGIN(macro_margin), .Q(macro_q)
+        .MARGIN(macro_margin), .SLEEP(macro_sleep), .Q(macro_q)
     );
 
     // stuck-at faults
@@ -140,6 +141,25 @@ module bist_tb;
         if (count != ACCESSES) $fatal(1, "bist_tb: %0d expected accesses", count);
     end
 
+    // The macro's SLEEP gates its clock, so it may change only at an edge with
+    // CE low before and after it. Checked at every edge of the whole test.
+    localparam real WAKE_NS = 1000.0;
+    logic sleep_before = 1'b0;
+    logic ce_before = 1'b0;
+    real  asleep_edge = 0.0;
+    int   sleep_errors = 0;
+
+    always @(posedge clk) begin
+        if (!$isunknown(sleep_before) && !$isunknown(macro_sleep) && macro_sleep !== sleep_before
+                && (ce_before !== 1'b0 || macro_ce !== 1'b0)) begin
+            $display("  macro_sleep changed beside an access at %0.1f ns", $realtime);
+            sleep_errors++;
+        end
+        if (macro_sleep !== 1'b0) asleep_edge = $realtime;
+        sleep_before = macro_sleep;
+        ce_before = macro_ce;
+    end
+
     // sequence check at every edge of a run
     logic checking = 1'b0;
     int   access_count;
@@ -149,6 +169,17 @@ module bist_tb;
         // a read that returns unknown data would pass the controller's compare
         if (checking && bist.check_read === 1'b1 && $isunknown(macro_q)) begin
             if (sequence_errors == 0) $display("  unknown q %b", macro_q);
+            sequence_errors++;
+        end
+
+        // the macro stays awake from the cycle after the start, and the first
+        // access waits out the longest wake-up time that the wake_up row allows
+        if (checking && bist.state !== 2'd0 && macro_sleep !== 1'b0) begin
+            if (sequence_errors == 0) $display("  macro asleep during the run");
+            sequence_errors++;
+        end
+        if (checking && macro_ce === 1'b1 && $realtime - asleep_edge < WAKE_NS) begin
+            if (sequence_errors == 0) $display("  access %0.1f ns after the macro woke", $realtime - asleep_edge);
             sequence_errors++;
         end
 
@@ -187,7 +218,8 @@ module bist_tb;
 
     // one march run, each departure from the expected result counting once
     task automatic march(input string name, input fault_kind kind, input logic margin,
-            input logic expect_fail, input logic [4:0] expect_address, input logic [2:0] expect_element);
+            input logic expect_fail, input logic [4:0] expect_address, input logic [2:0] expect_element,
+            input logic asleep = 1'b0);
         int    waited;
         int    errors;
         string expected;
@@ -200,6 +232,17 @@ module bist_tb;
         fault = kind;
         test_margin = margin;
         reset_controller();
+
+        // asleep long enough that the wait after reset has run out
+        errors = 0;
+        if (asleep) begin
+            system_sleep = 1'b1;
+            cycles(2 * bist.WAKE_CYCLES);
+            if (macro_sleep !== 1'b1) begin
+                $display("%s: the macro is not asleep before the run", name);
+                errors++;
+            end
+        end
 
         // a system write held on the pins must not reach the macro during the run
         system_ce = 1'b1;
@@ -220,7 +263,6 @@ module bist_tb;
         cycles(2);
         checking = 1'b0;
 
-        errors = 0;
         if (test_done !== 1'b1) begin
             $display("%s: never finished", name);
             errors++;
@@ -244,6 +286,11 @@ module bist_tb;
         system_we = 1'b0;
         test_run = 1'b0;
         cycles(2);
+        if (macro_sleep !== system_sleep) begin
+            $display("%s: macro_sleep %b after the run, system_sleep %b", name, macro_sleep, system_sleep);
+            failures++;
+        end
+        system_sleep = 1'b0;
         fault = NONE;
     endtask
 
@@ -275,12 +322,51 @@ module bist_tb;
         system_margin = 1'b0;
     endtask
 
+    // System sleep: an access asked for with system_sleep is dropped, sleep
+    // waits for a cycle without an access, the macro ignores its pins while
+    // asleep, and after the wake-up time it reads what it held.
+    task automatic system_sleep_access();
+        int errors;
+
+        reset_controller();
+        system_ce = 1'b1;
+        system_we = 1'b1;
+        system_address = 5'd20;
+        system_data = 8'h66;
+        cycles(1);
+        system_sleep = 1'b1;
+        system_address = 5'd21;
+        system_data = 8'h99;
+        cycles(1);
+        system_address = 5'd20;
+        system_data = 8'h00;
+        cycles(5);
+
+        errors = 0;
+        if (macro_sleep !== 1'b1 || macro_ce !== 1'b0) errors++;
+        system_we = 1'b0;
+        system_sleep = 1'b0;
+        cycles(1);
+        system_ce = 1'b0;
+        repeat (int'(WAKE_NS / 10.0)) @(posedge clk);
+        #1;
+        system_ce = 1'b1;
+        cycles(1);
+        system_ce = 1'b0;
+        cycles(2);
+        if (macro_q !== 8'h66 || dut.word[20] !== 8'h66 || dut.word[21] === 8'h99) errors++;
+        $display("%-28s q %h  expected 66  %s", "system sleep", macro_q, errors == 0 ? "ok" : "MISMATCH");
+        failures += errors;
+    endtask
+
     initial begin
         #0.5;
         system_access();
+        system_sleep_access();
 
         march("fault free",              NONE,                       1'b0, 1'b0, 5'd0,  3'd0);
         march("fault free",              NONE,                       1'b1, 1'b0, 5'd0,  3'd0);
+        march("fault free, asleep at start", NONE,                   1'b0, 1'b0, 5'd0,  3'd0, 1'b1);
         march("stuck at 1, word 20",     STUCK_1,                    1'b0, 1'b1, 5'd20, 3'd1);
         march("stuck at 1, words 20, 4", STUCK_1_TWICE,              1'b0, 1'b1, 5'd4,  3'd1);
         march("stuck at 0, word 31",     STUCK_0,                    1'b1, 1'b1, 5'd31, 3'd2);
@@ -293,6 +379,8 @@ module bist_tb;
         march("fall of 3 sets 17",       COUPLE_FALL_SET_UPWARD,     1'b1, 1'b1, 5'd17, 3'd5);
         march("address 12 selects 28",   DECODER_ALIAS,              1'b0, 1'b1, 5'd28, 3'd1);
 
+        if (sleep_errors != 0) $display("macro_sleep changed beside an access %0d times", sleep_errors);
+        failures += sleep_errors;
         $display("failures = %0d", failures);
         $finish;
     end

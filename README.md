@@ -8,12 +8,12 @@ Every block is a hand-written SPICE subcircuit of kit transistors under spice/. 
 
 ```
  A[4:1] --> row_decoder --> WL[15:0] -------> array (16 x 16 bitcells)
- CLK, CE, WE --> replica_timing                  |  BL/BLB[15:0]
+ CLK, CE, WE, SLEEP --> replica_timing           |  BL/BLB[15:0]
    (clock buffer, RWL, replica column,           v
     preamplifier RC replica, SAE,       column_io (precharge, write drivers, 2:1 mux)
     PRE_B, WLEN)                                 |  DL/DLB[7:0]
  D[7:0], A[0] ------------------------------>    v
- MARGIN --> sense_row (drawn): bias (extractor, start-up) + 8 sense amplifiers --> Q[7:0]
+ MARGIN, SLEEP --> sense_row (drawn): bias (extractor, start-up) + 8 sense amplifiers --> Q[7:0]
                     nbias --> replica_timing (copy of the input pair)
 ```
 
@@ -28,9 +28,10 @@ Every block is a hand-written SPICE subcircuit of kit transistors under spice/. 
 | D[7:0] | input | write data |
 | Q[7:0] | output | read data, held until the next read; low after power-up |
 | MARGIN | input | static test input; high halves the tail-mirror ratio N of every preamplifier |
+| SLEEP | input | high stops the sense bias and ignores CLK and the other inputs; the array and Q hold |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
-A, D, WE and CE are captured on the rising clock edge and must be held 0.3 ns after it.
+A, D, WE and CE are captured on the rising clock edge and must be held 0.3 ns after it. The preamplifiers draw current only in a read, from the clock edge until the latches have decided, and a cycle with CE low leaves the bitlines precharged. After SLEEP falls the first access may start once the wake-up time has passed.
 
 ## Results
 
