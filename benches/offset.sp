@@ -121,17 +121,16 @@ let have_negative = 0
 let side = 0
 let balance_kept = 1
 
-* the preamplifier's balance, where vop and von cross, starts the search; it
-* is interpolated from operating points 5 mV either side of zero
+* The preamplifier's balance, where vop and von cross, starts the search. It
+* is interpolated from a sweep to 5 mV either side of zero, whose second point
+* starts from the first; a separate operating point there failed every
+* stepping at ss_cold and hung in the transient start.
 let output_low = 0
 let output_high = 0
-alter vsplit dc = -0.005
-op
-let output_low = v(vop_read) - v(von_read)
-destroy all
-alter vsplit dc = 0.005
-op
-let output_high = v(vop_read) - v(von_read)
+dc vsplit -0.005 0.005 0.01
+let output = v(vop_read) - v(von_read)
+let output_low = output[0]
+let output_high = output[1]
 destroy all
 let valid = (output_high gt output_low)
 let balance_kept = -0.005 - 0.01 * output_low / (output_high - output_low + 1e-9 * (output_high eq output_low))

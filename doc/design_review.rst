@@ -35,7 +35,7 @@ The plan was reviewed before design work by reading it against the specification
    * - DR5
      - Any corner. Reads that do not flip Q give no edge, so the access measure failed and voided the run.
      - blocks read_access
-     - 17 cycles: one read that sets Q, then two rounds of four writes and four reads over words 0, 1, 30 and 31 with 0x55 and 0xAA, every timed read flipping every Q bit.
+     - 17 cycles: one read that sets Q, then two rounds of four writes and four reads over words 0, 1, 30 and 31 with 0x55 and 0xAA, every timed read flipping every Q bit. The reads after writes of RV9 made it 18 cycles with the same eight timed reads.
      - read bench (scripts/gen_benches.tcl); rows read_access, bitline_split, function_corners, read_supply_current
    * - DR6
      - A configuration of kind analog cannot include the locked limits of kind models, so DRC, LVS and the layout fault could never run.

@@ -57,6 +57,16 @@ Sense input of the replica an ideal capacitor
 Write-enable flop judged before it settled
    The first input timing bench asked every flop output to be within 10 % of the new rail 1.5 nominal delays after the clock edge, and to stay there. weq drives the wide NOR gates of the replica timing, so its output was only at 0.997 V then and every write-enable item failed in the first run, which gave no figures (a copy of the deck stopped after two runs, ``signoff sim`` at tt, 27 C). Each flop's own settling time to 90 % of the swing is now taken from the first run, and the output must be settled by 1.1 times that time.
 
+Tail enable from the registered chip enable
+   The first read enable was taken from the outputs of the CE and WE flip-flops, gated by the clock. At a clock edge after a read, ceq still held the last cycle's value while clki rose, which gave the enable a glitch at that edge. The enable now takes CE and WE from the flip-flops' masters, which hold the new values from the edge, ahead of ceq and weq.
+
+Slow rise of the read enable
+   The read enable's NOR had its wide pull-up stack under the weak node that marks the latches' decision, which the stack lifted as it switched, so ten rose slowly and the preamplifiers had less time to settle before sense enable (46.2 % of the settled common-mode drop at ss_cold, 85 C). The stack is swapped so that the decision signal drives the supply end, with a 10 um pull-up and a 4 um NAND ahead of it, which gave 77.2 % there at 34 ps more read access (``signoff sim signoff/biorix.toml read --corner ss_cold --at temp=85``, 2026-12-26). Wider pull-ups of 16 and 32 um made the edge slower. The row tail_enable_settled stays listed.
+
+Switching SLEEP while the clock is high
+   SLEEP gates the macro's clock with a NAND, so a change while CLK is high cuts that cycle short or adds an edge, and the self-test controller's registers change right after the rising edge. The controller now changes the macro's SLEEP only at an edge with CE low before and after, and drops an access asked for together with sleep. Its testbench fails any change of SLEEP next to an access and any access less than 1 us after waking.
+
+
 Sense amplifier and bias
 ------------------------
 
@@ -209,6 +219,22 @@ Sense enable of the sadev bench from a one-unit buffer
 
 CI CPU time over its budget in a second run
    Two CI runs of the same benches (commits 911e461 and eb809ce, the second changing only documents) took 114.9 and 126.7 CPU minutes against 120. Most benches ran slower in the second, the sensemc samples by half (40.5 against 27.5 s a sample on average), with no run stopped or repeated, so the spread came from the machine and not from the decks. The pattern now runs at gear reltol 3e-3, since its row counts bits (682 against 1017 CPU seconds at tt), and the gm/ID bench alters its sources in place instead of resetting the extracted row for each operating point (14 against 21 s a run), to leave room under the budget. The CI run of commit f5b3c30, with both, took 124.4 CPU minutes. Its pattern and gm/ID runs took 5.5 minutes less than in the first run, but its reads took 13 % and its offset samples 24 % longer. The budget stays listed (ci_cpu_minutes).
+
+Latch measures missing on the extracted row
+   The first read deck with the read enable measured each latch's decision on its inner nets outp and outm. signoff renames inner nets only for a cell that the deck instances itself, so with the extracted row every such measure failed and voided the run. Each gap is now a behavioural source that adds the schematic and the extracted names, the missing one held at 0 V through rshunt. The power and sleep_read decks had set the output latches with ``.ic`` for the same reason and no longer do; their first read sets the latches.
+
+Sensing margin search that never bracketed
+   With the tails switched, sense enable comes later, the sensing margin rose to about 280 mV at ff_hot, -40 C and the latch's decision strength saturated, so the four-read search stepped from zero by 1.1 times the preamplifier's output, never bracketed the margin and printed 721 mV. The search now reads at zero and at three quarters of the split, then steps by a quarter of the split until it brackets, and refines by regula falsi, five reads in all.
+
+Column slice back in gmin stepping
+   Every read of the sensemc slice again went through gmin stepping after the tails were switched. Its guesses still held the preamplifier outputs and common nodes of running tails, and the q nets disagreed with the output latches' guesses, so the operating point came out with every output latch at balance (held and heldb near 0.7 V) and the replica column's six load cells at balance too. The guesses are now taken again from the slice's operating point at ff_hot, -40 C, with the output latches holding 1 and the load cells 0, and the whole-macro decks start those load cells at 0 with ``.ic``. A nominal run with MARGIN falling took 4.3 against 5.2 CPU minutes with no gmin stepping and the same margin within 0.04 mV.
+
+Offset bench hung at ss_cold
+   The first guesses for the tail switches' drains in the offset bench were 0.55 V, taken at tt. At ss_cold, where they sit near 0.41 V, the operating point of sample 11 failed, fell back to a transient start and ran for more than 18 CPU minutes. Those guesses are gone. Ninety samples at tt, ss_cold and ff_hot then ran with no transient start, 30 of them through gmin stepping.
+
+Wake-up read one output step late
+   The first wake bench let ngspice take 150 ns output steps and timed the wake-up from the first step outside the 2 % band, which read 0.237 us where a 10 ns step gives 0.277 us (tt, 85 C), and it printed zero for a negative time. The step is now held to 10 ns, the time runs from the buffered SLEEP crossing half the supply, and a row already within the band when SLEEP falls gives no figure.
+
 
 Self-test controller
 --------------------

@@ -257,37 +257,10 @@ Two rows of the project's own hold the decision at the read's own timing.
 sense_input (read bench, every corner at −40 and 85 °C)
    A nominal reference amplifier in the read deck, with sense enable low, sees a split that closes from 1 V to none over the run, slowly against its time constant, so its output is the settled output for any split. For each of the 64 timed bits, the preamplifier's output at sense enable is looked up on that curve, and the split that settles to it is the input the amplifier sees when it fires. The worst over the bits must be at least 15 mV, the limit of sense_offset, so that any amplifier within the static offset limit decides the right way. Because the reference split falls, its lag makes the looked-up input low. The deck also prints share_min, the preamplifier's output at sense enable over the settled output for the split at sense enable.
 
-sense_margin_mismatch (sensemc bench, 30 samples at ff_hot, −40 °C)
-   A column slice (replica timing, a copy of the row driver, a column of 16 cells and the odd column's cell, one column_slice of the column I/O, the bias and one sense amplifier, with the other columns' loads on the shared nets) reads a stored 0 once from power-up, with every device sampled. A static search source in series with dl at the amplifier's input stands for added offset. The margin is the source at which the latch's decision strength (outm − outp where the first output falls through half the supply) crosses zero, found in four reads by regula falsi. The split at sense enable minus this margin is the split the sample needs. Mean minus three sigma must stay above zero. The per-sample margin and its sigma give the Gaussian offset of the timed model. ``signoff sim signoff/biorix.toml sensemc --corner C`` prints them for the row's 30 samples at −40 °C, and ``--at temp=T`` moves the temperature.
+sense_margin_mismatch (sensemc bench, 30 samples at sf_hot, 85 °C)
+   A column slice (replica timing, a copy of the row driver, a column of 16 cells and the odd column's cell, one column_slice of the column I/O, the bias and one sense amplifier, with the other columns' loads on the shared nets) reads a stored 0 with every device sampled, its output latch holding 1 so that the read flips q. A static search source in series with dl at the amplifier's input stands for added offset. The margin is the source at which the latch's decision strength (outm − outp where the first output falls through half the supply) crosses zero, found in five reads: at zero, at three quarters of the split, then quarter-split steps until bracketed and regula falsi. The split at sense enable minus this margin is the split the sample needs. Mean minus three sigma must stay above zero. ``signoff sim signoff/biorix.toml sensemc --corner C --at temp=T`` prints the samples at any corner.
 
-Nominal figures of the sensemc bench (``signoff sim signoff/biorix.toml sensemc --corner C --at temp=T --samples 0``, schematic):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Split at sense enable, mV
-     - Margin, mV
-   * - tt, 27 °C
-     - 355
-     - 115.7
-   * - ss_cold, −40 °C
-     - 316
-     - 151.8
-   * - ff_hot, 85 °C
-     - 367
-     - 105.1
-   * - ff_hot, −40 °C
-     - 433
-     - 91.4
-   * - sf_hot, 85 °C
-     - 266
-     - 116.7
-   * - fs_hot, 85 °C
-     - 293
-     - 125.1
-
-Thirty samples at ff_hot, −40 °C, where the nominal margin is least, give margins from 80.5 to 116.1 mV, a sigma of 9.45 mV and a mean minus three sigma of 62.7 mV, in 351 CPU seconds. Thirty samples at tt, −40 °C give 99.0 to 135.7 mV with a sigma of 9.14 mV. The sigma holds the spread of the split at sense enable (20.8 mV sigma at ff_hot, −40 °C) as well as the amplifier's offset, because every device of the slice is sampled. The same slice on the circuit before the replica of the preamplifier (commit 97c0f18) gives a nominal margin of 17.1 mV at ff_hot, 85 °C, and over 30 samples there a mean of 13.4 mV, a sigma of 3.67 mV and a mean minus three sigma of 2.4 mV.
+With the tails switched by the read enable, sense enable comes later after the clock edge and the margin is far larger than with the tails always on. In nominal runs on the final row (``signoff sim signoff/biorix.toml sensemc --corner C --at temp=T --at margin_fall=1 --samples 0``, 2026-12-26) the margin of a read that follows a read of the other column is 232.2 mV at ff_hot, −40 °C (split 379.2 mV) and 174.1 mV at sf_hot, 85 °C, the least of the corners run, so the sampled row stands there. With the tails always on the least was at ff_hot, −40 °C, 60.6 mV on the signed-off macro of commit 620e52a. The same deck with MARGIN falling one cycle before the measured read gives the margin_fall row (within 0.24 mV of the steady read in those runs).
 
 Whole-macro read (``signoff sim signoff/biorix.toml read --corner C --at temp=T``, schematic), with the figures of the CI run of 2026-12-24 on commit 06c1ed0 for the circuit before:
 

@@ -27,4 +27,4 @@ ss_cold    2.08            0.91 GHz    218                  177                2
 ff_hot     2.06            2.02 GHz    279                  463                540
 =========  ==============  ==========  ===================  =================  ===========
 
-At its largest, 0.54 mV rms at ff_hot, the noise is about a seventh of the offset's sigma of the extracted row there (3.49 mV, doc/sense_row.rst) and a hundredth of the 60 mV split that bitline_split guarantees, so it adds about 1 % to the offset in power and does not bear on a read.
+At its largest, 0.54 mV rms at ff_hot, the noise is about a sixth of the offset's sigma of the extracted row there (3.09 mV over 30 samples of the redrawn row, ``signoff sim signoff/sense_row.toml offset --corner ff_hot``, 2026-12-26) and a hundredth of the 60 mV split that bitline_split guarantees, so it adds about 3 % to the offset in power and does not bear on a read. The noise figures were taken on the row before it was redrawn.

@@ -385,8 +385,9 @@ foreach {op word value measured} {
 # configuration's gear at 1e-4 and makes access times a few percent longer
 # (doc/simulation.rst). gmin=1e-10 took four stopped runs past their stops on
 # 'timestep too small', but runs still stop now and then, hence the retries.
-# The pattern stopped at 598 ns with trapezoidal integration, so it keeps gear,
-# at reltol 3e-3 since its row counts bits and times nothing.
+# The pattern stopped at 598 ns with trapezoidal integration, so it keeps gear.
+# At reltol 3e-3 it stopped at 130 ns on the switched tails' circuit, and
+# signoff voids a run that stopped even where the retry finished.
 set read_lines [deck "biorix read: access, split and supply current over words 0, 1, 30 and 31, with reads after writes" $read \
     "method=trap reltol=1e-3 trtol=12 rshunt=1e12 gmin=1e-10 klu" \
     {"method=gear reltol=1e-3 trtol=7" "method=gear reltol=1e-4 trtol=7"} {idd_ma 14 18 write_ma 1 4} 1]
@@ -409,8 +410,8 @@ for {set step 0} {$step < 32} {incr step} {
     lappend pattern [list r $word [expr {($word * 0x4b + 0x36) & 0xff}] 1]
 }
 set pattern_lines [deck "biorix pattern: all 32 words written and read back" $pattern \
-    "method=gear reltol=3e-3 rshunt=1e12 gmin=1e-10 klu" \
-    {"method=gear reltol=1e-3" "method=gear reltol=1e-4"} {}]
+    "method=gear reltol=1e-3 rshunt=1e12 gmin=1e-10 klu" \
+    {"method=gear reltol=1e-4"} {}]
 set pattern_lines [finish $pattern_lines {bits_ok split_mv}]
 
 # model_read: the shortest whole-macro read for the model's access time.
