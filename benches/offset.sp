@@ -1,7 +1,10 @@
 biorix offset: decision threshold of one amplifier of the sense-amplifier row, searched on the input split
 
-* KLU solves the extracted row in about half the time of the default solver
-.options klu
+* KLU solves the extracted row in about half the time of the default solver.
+* rshunt, 1 pA a volt from each node, lets the operating points of ss_cold
+* samples 8 and 9 converge, which otherwise failed every stepping and hung
+* in the transient start; it moved other samples by under 0.01 mV
+.options klu rshunt=1e12
 
 .csparam vddc={vdd}
 .include benches/row_nodeset.inc

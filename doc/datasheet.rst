@@ -1,7 +1,7 @@
 Biorix datasheet
 ================
 
-Biorix is a 256-bit single-port 6T SRAM macro, organised as 32 words of 8 bits, on the sg13_lv devices of the IHP SG13G2 PDK at 1.2 V. It serves as the scratchpad buffer of an inference accelerator's tile. A read starts on the rising clock edge and delivers its word within 3.41 ns at the slowest corner, against a limit of 4.0 ns. The sense amplifiers are sized by inversion coefficient and biased from a specific current extractor, so the input pair keeps its gm/ID at every threshold corner.
+Biorix is a 256-bit single-port 6T SRAM macro, organised as 32 words of 8 bits, on the sg13_lv devices of the IHP SG13G2 PDK at 1.2 V. It serves as the scratchpad buffer of an inference accelerator's tile. A read starts on the rising clock edge and delivers its word within 3.76 ns at the slowest corner, against a limit of 4.0 ns. The sense amplifiers are sized by inversion coefficient and biased from a specific current extractor, so the input pair keeps its gm/ID at every threshold corner.
 
 Features
 --------
@@ -92,15 +92,17 @@ Every figure below names one of these runs. The blocks are simulated from their 
 =====  =================================================================  ======================================
 Run    Command                                                            Netlist
 =====  =================================================================  ======================================
-CI     ``.ci/run`` on a clean clone of commit 15b9855, which runs         schematic blocks, extracted row
+CI     ``.ci/run`` on a clean clone of commit 7a7d635, which runs         schematic blocks, extracted row
        ``signoff run`` on signoff/biorix.toml and signoff/sense_row.toml
 IT     ``signoff sim crossings/biorix.toml input_timing --corner C``      schematic blocks, extracted row
        ``--at temp=T`` (``make input-timing``), on commit 89e21a7
 YIELD  ``make yield`` on commit 7ff3139: the model bench at each corner,  model, with parameters from
        then the model's March over 1,000 sampled dies                     schematic blocks and the extracted row
+LARGE  ``make offset-large`` on the layout of commit 7affc3d: 200         extracted row
+       samples of the offset bench at ff_hot
 =====  =================================================================  ======================================
 
-The CI run ended SIGNOFF PASS on biorix and on sense_row. It took 114.9 CPU minutes in 31 minutes of wall time. The plots are drawn by scripts/plots.tcl from the CI run's folder (``make plots RUN=FOLDER``).
+The CI run ended SIGNOFF PASS on sense_row and SIGNOFF FAIL on biorix, because one offset sample at ss_cold hung in its operating point and sense_offset had no figure (README, Results). It took 169 CPU minutes in 46 minutes of wall time, 30 of them in that hung sample. Runs IT and YIELD were made on the circuit before the switched tails and SLEEP, whose read enable now also loads the masters of the CE and WE flip-flops, and were not repeated. The plots are drawn by scripts/plots.tcl from the CI run's folder (``make plots RUN=FOLDER``).
 
 Timing
 ------
@@ -148,35 +150,57 @@ Read access runs from CLK at half the supply to Q at half the supply, worst over
 ========  ========  ========
 Corner    -40 C     85 C
 ========  ========  ========
-tt        2.09 ns   2.18 ns
-ss_cold   3.41 ns   3.41 ns
-ff_hot    1.42 ns   1.55 ns
-sf_hot    2.68 ns   2.68 ns
-fs_hot    2.68 ns   2.70 ns
+tt        2.30 ns   2.37 ns
+ss_cold   3.74 ns   3.76 ns
+ff_hot    1.54 ns   1.67 ns
+sf_hot    2.95 ns   2.95 ns
+fs_hot    2.95 ns   2.95 ns
 ========  ========  ========
 
-At tt and 27 C a read takes 2.13 ns. Every read of the same runs returned the written data, 64 bits at each corner and temperature, and the full pattern at tt wrote and read back all 256 bits.
+At tt and 27 C a read takes 2.31 ns. Every read of the same runs returned the written data, 64 bits at each corner and temperature, and the full pattern at tt wrote and read back all 256 bits. Three of the eight timed reads come right after a write: word 30 after a write of the opposite data to word 0 in the same columns, and words 30 and 31 after their own writes.
 
 .. image:: read_waveform.png
 
-The plot shows the slowest read of bit 0 at ss_cold and 85 C, from a copy of the CI run's read deck that also writes the waveforms. The word line shown is the highest of the sixteen at each instant, which is the selected one.
+The plot shows the slowest read of bit 0 at ss_cold and 85 C, from a copy of the read deck of an earlier CI run (commit 15b9855), before the tails were switched, that also writes the waveforms. The word line shown is the highest of the sixteen at each instant, which is the selected one.
 
 Electrical characteristics
 --------------------------
 
-Supply current and leakage
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+Supply current, power modes and leakage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-==================================================  ==========  ==========  ====================  ====
-Parameter                                           Limit       Figure      Where                 Run
-==================================================  ==========  ==========  ====================  ====
-supply current, continuous reads at 100 MHz         1.0 mA      0.979 mA    tt, 27 C              CI
-same, MARGIN high                                                0.808 mA    tt, 27 C              CI
-array leakage a bit (256 bits in standby)           2.0 nA      1.62 nA     ff_hot, 1.32 V, 85 C  CI
-bias start-up after a 10 ns supply ramp             5 us        0.39 us     ss_cold, 85 C         CI
-==================================================  ==========  ==========  ====================  ====
+The preamplifier tails conduct only in a read, a deselected cycle leaves the precharge on and the replica idle, and SLEEP stops the bias (Operation). Energies are the average supply current over the cycles named, times the supply and the 10 ns period (run CI).
 
-The supply current is averaged over the four reads of a round of the read bench. The bias start-up time runs from the end of the supply ramp until the bias block's current stays within 2 % of its final value. After a 100 us ramp the bias has settled by the end of the ramp at every corner.
+==================================================  ==========  ====================  ======================  ========
+Parameter                                           Limit       tt, 27 C              Worst                   Bench
+==================================================  ==========  ====================  ======================  ========
+supply current, continuous reads at 100 MHz         1.0 mA      0.829 mA              (tt only)               read
+same, goal of the power modes                       0.75 mA     0.829 mA, missed      (tt only)               read
+same, MARGIN high                                               0.758 mA              (tt only)               read
+energy a read at 100 MHz                                        9.95 pJ               (tt only)               read
+energy a write at 100 MHz (three writes)                        3.41 pJ               (tt only)               read
+current in deselected cycles (CE low), 100 MHz      80 uA       61.5 uA               76.7 uA, ff_hot         power
+idle current (CE low, clock stopped)                50 uA       30.4 uA               40.7 uA, ff_hot         power
+sleep current (SLEEP high)                          5 uA        0.62 uA               2.42 uA, ff_hot         power
+wake-up time, SLEEP falling to bias within 2 %      1 us        0.24 us (-40 C),      0.381 us, ss_cold,      wake
+                                                                0.28 us (85 C)        85 C
+array leakage a bit (256 bits in standby)           2.0 nA                            1.62 nA, ff_hot         leak
+bias start-up after a 10 ns supply ramp             5 us                              0.38 us, ss_cold, 85 C  startup
+==================================================  ==========  ====================  ======================  ========
+
+The deselected, idle and sleep limits hold at tt. The same figures at the other corners are below (run CI, each corner at its own temperature).
+
+========  ===========  ==========  ==========
+Corner    Deselected   Idle        Sleep
+========  ===========  ==========  ==========
+tt        61.5 uA      30.4 uA     0.62 uA
+ss_cold   45.4 uA      18.1 uA     0.48 uA
+ff_hot    76.7 uA      40.7 uA     2.42 uA
+sf_hot    57.9 uA      29.7 uA     1.02 uA
+fs_hot    60.0 uA      31.8 uA     0.94 uA
+========  ===========  ==========  ==========
+
+The idle current is mostly the extractor's, and with SLEEP high only leakage remains. Wake-up runs from SLEEP falling until the sense row's current stays within 2 % of its final value, the later of a row asleep since power-up and one that slept after running. It is 0.19 to 0.38 us over the corners at -40 and 85 C. After waking, a whole-macro run at tt read back four words written before SLEEP, at the first clock edge 1 us after SLEEP fell, with Q holding the last read through the sleep (sleep_read). SLEEP may change only while CLK is low. The read supply current is averaged over four consecutive reads of the read bench and the write current over three consecutive writes. The bias start-up time runs from the end of the supply ramp until the bias block's current stays within 2 % of its final value. After a 100 us ramp the bias has settled by the end of the ramp at every corner.
 
 Sense amplifier offset
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -186,14 +210,14 @@ The static offset is the preamplifier's input-referred decision threshold, untri
 ========  ======================  ====
 Corner    Mean -/+ 3 sigma        Run
 ========  ======================  ====
-tt        -10.42 to 6.90 mV       CI
-ss_cold   -10.30 to 6.96 mV       CI
-ff_hot    -12.11 to 6.86 mV       CI
-sf_hot    -10.49 to 7.60 mV       CI
-fs_hot    -10.94 to 7.19 mV       CI
+tt        -8.88 to 8.30 mV        CI
+ss_cold   -8.79 to 8.19 mV        SS
+ff_hot    -9.59 to 8.79 mV        CI
+sf_hot    -9.23 to 8.46 mV        CI
+fs_hot    -9.16 to 8.64 mV        CI
 ========  ======================  ====
 
-The sense_row configuration of the same run gives -10.43 to 6.89 mV at tt.
+The CI figures are computed from the samples' logs, because the sign-off gave sense_offset no figure in that run. SS is ``signoff sim signoff/biorix.toml offset --corner ss_cold`` with the offset bench's rshunt fix (2026-12-26). The sense_row configuration of the CI run gives -8.88 to 8.30 mV at tt. A larger draw of 200 samples at ff_hot (run LARGE) gives a mean of +0.04 mV, a sigma of 3.09 mV and -9.23 to +9.32 mV.
 
 .. image:: offset_samples.png
 
@@ -202,14 +226,14 @@ Under the read's own timing the preamplifier must pass enough of the bitline spl
 ========  ========  ========
 Corner    -40 C     85 C
 ========  ========  ========
-tt        31.3 mV   40.4 mV
-ss_cold   35.7 mV   48.2 mV
-ff_hot    30.8 mV   36.7 mV
-sf_hot    36.0 mV   45.1 mV
-fs_hot    39.6 mV   50.2 mV
+tt        63.3 mV   65.3 mV
+ss_cold   68.2 mV   71.2 mV
+ff_hot    57.1 mV   62.6 mV
+sf_hot    62.4 mV   61.6 mV
+fs_hot    73.3 mV   73.1 mV
 ========  ========  ========
 
-At tt and 27 C the figure is 38.9 mV, and 29.5 mV with MARGIN high. In a column slice with 30 mismatch samples of the amplifier at ff_hot and -40 C, where the nominal margin is least, a stored 0 is still read with 45.9 mV to spare at the mean less three sigma (run CI).
+At tt and 27 C the figure is 67.3 mV, and 36.8 mV with MARGIN high. In a column slice with 30 mismatch samples of the amplifier at sf_hot and 85 C, where the nominal margin is least, a stored 0 is still read with 161.8 mV to spare at the mean less three sigma (run CI). The tails start at the clock edge, and at ss_cold the preamplifier's common mode has dropped 70.8 % (-40 C) and 77.2 % (85 C) of its settled value when the latch fires, against 99 to 130 % at the other corners, which is listed as an open item. The latch has decided 0.10 ns (ff_hot, 85 C) or more before the tails turn off.
 
 Bitline split
 ~~~~~~~~~~~~~
@@ -219,11 +243,11 @@ The smallest split between the data lines when sense enable fires must be at lea
 ========  ========  ========
 Corner    -40 C     85 C
 ========  ========  ========
-tt        325 mV    287 mV
-ss_cold   271 mV    253 mV
-ff_hot    380 mV    321 mV
-sf_hot    260 mV    235 mV
-fs_hot    304 mV    276 mV
+tt        301 mV    258 mV
+ss_cold   251 mV    220 mV
+ff_hot    343 mV    294 mV
+sf_hot    236 mV    204 mV
+fs_hot    272 mV    239 mV
 ========  ========  ========
 
 gm/ID tracking
@@ -234,11 +258,11 @@ The input pair's gm/ID, multiplied by T/300 K, must stay within 15 % of its desi
 ========  ========  ========  ========
 Corner    -40 C     27 C      85 C
 ========  ========  ========  ========
-tt        -3.62 %   -2.87 %   -2.89 %
-ss_cold   8.16 %    6.19 %    4.70 %
-ff_hot    -11.04 %  -8.99 %   -8.30 %
-sf_hot    2.39 %    1.70 %    0.83 %
-fs_hot    -1.31 %   -0.98 %   -0.98 %
+tt        -3.34 %   -2.96 %   -3.15 %
+ss_cold   8.94 %    6.45 %    4.68 %
+ff_hot    -11.07 %  -9.28 %   -8.62 %
+sf_hot    3.01 %    1.86 %    0.78 %
+fs_hot    -0.91 %   -0.97 %   -1.13 %
 ========  ========  ========  ========
 
 .. image:: gmid_temperature.png
@@ -278,9 +302,9 @@ The write margin is the bitline voltage at which a stored 1 flips with the word 
 Self-test and MARGIN pin
 ------------------------
 
-MARGIN is a static input. When it is high every preamplifier's tail keeps the drains of half of its 2N unit devices open, so the pair runs on half its current and with less gain. A column whose cells or amplifier are weak then fails at test while it would still pass in normal operation, so the tester can screen it. MARGIN is not meant to change during an access. Every tail unit's gate stays on the bias line in both states, so MARGIN moves no charge onto it, and a read one cycle after MARGIN falls keeps the margin of a read with MARGIN steady ({{margin_fall}}). With MARGIN high the CI run read all 64 bits correctly at tt (read_margin_high) with 29.5 mV at the preamplifier inputs when sense enable fired.
+MARGIN is a static input. When it is high every preamplifier's tail keeps the drains of half of its 2N unit devices open, so the pair runs on half its current and with less gain. A column whose cells or amplifier are weak then fails at test while it would still pass in normal operation, so the tester can screen it. MARGIN is not meant to change during an access. Every tail unit's gate stays on the bias line in both states, so MARGIN moves no charge onto it, and a read one cycle after MARGIN falls keeps the margin of a read with MARGIN steady (margin_fall, 0.24 mV at ff_hot and -40 C in run CI). With MARGIN high the CI run read all 64 bits correctly at tt (read_margin_high) with 36.8 mV at the preamplifier inputs when sense enable fired.
 
-The self-test controller, biorix_bist (rtl/biorix_bist.sv, described in the document Self-test controller), sits between the system and the macro. A rising edge on its tester pin test_run starts March C- (up w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; up r0) over all 32 words with solid 0x00 and 0xFF data, 320 accesses in 3.24 us at 100 MHz, with the macro's MARGIN driven from the tester pin test_margin. It reports test_done, test_pass, test_fail, the first failing address and the first failing element. Outside a run it registers the system's CE, WE, A, D and MARGIN, so a system access reaches the macro one cycle after it is presented.
+The self-test controller, biorix_bist (rtl/biorix_bist.sv, described in the document Self-test controller), sits between the system and the macro. A rising edge on its tester pin test_run starts March C- (up w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; up r0) over all 32 words with solid 0x00 and 0xFF data, 320 accesses in 3.24 us at 100 MHz, with the macro's MARGIN driven from the tester pin test_margin. It reports test_done, test_pass, test_fail, the first failing address and the first failing element. Outside a run it registers the system's CE, WE, A, D, MARGIN and SLEEP, so a system access reaches the macro one cycle after it is presented. It changes the macro's SLEEP only at an edge with CE low on both sides, holds the macro awake through a run, and starts a run only 100 cycles (1 us at 100 MHz) after the macro last slept.
 
 ========================================================  =====  ========  ===
 Figure                                                    Limit  Figure    Run
@@ -303,23 +327,23 @@ model/biorix.sv is a timed real-number SystemVerilog model of the macro with its
 Corner    Access, model   Access, transistors   access_err_pct    Split       Offset sigma
                                                                   (model)     low, high
 ========  ==============  ====================  ================  ==========  ===============
-tt        2.095 ns        2.111 ns              -0.74 %           371 mV      4.65, 4.54 mV
-ss_cold   3.404 ns        3.413 ns              -0.25 %           322 mV      4.75, 6.46 mV
-ff_hot    1.530 ns        1.512 ns              +1.17 %           391 mV      5.66, 4.47 mV
-sf_hot    2.651 ns        2.674 ns              -0.85 %           274 mV      4.31, 4.60 mV
-fs_hot    2.651 ns        2.679 ns              -1.03 %           316 mV      5.80, 4.58 mV
+tt        2.293 ns        2.293 ns              -0.01 %           322 mV      3.60, 3.65 mV
+ss_cold   3.689 ns        3.784 ns              -2.52 %           287 mV      4.67, 5.30 mV
+ff_hot    1.652 ns        1.651 ns              +0.07 %           350 mV      5.68, 3.30 mV
+sf_hot    2.879 ns        2.896 ns              -0.60 %           244 mV      3.07, 3.32 mV
+fs_hot    2.900 ns        2.923 ns              -0.78 %           264 mV      4.99, 3.31 mV
 ========  ==============  ====================  ================  ==========  ===============
 
 Each corner runs at its own temperature (tt at 27 C, ss_cold at -40 C, the others at 85 C). The limit on access_err_pct is 10 % either way. The short transistor read is the whole macro on schematic blocks with the extracted row, and its access is a little shorter than the read bench's, which reads four words over more cycles.
 
-A March C- on the model with die seed 1 found no failing bit at any corner with MARGIN low or high (run CI). Over 1,000 sampled dies at each corner, in both MARGIN states, no die had a failing bit (run YIELD). The least margin there is 13.4 sigma of the fitted Gaussian (ff_hot, MARGIN high), and 16 samples fix sigma only to about 18 %, so the screen says nothing of tails beyond that Gaussian.
+The wake-up time of the model is the wake bench's figure at the corner's own temperature, 201 to 357 ns, and the model's wake-up test found no error at any corner (run CI). The row runs that give the offsets hold the read enable high, so their tails run before the read, unlike the macro's (an open item). A March C- on the model with die seed 1 found no failing bit at any corner with MARGIN low or high (run CI). Over 1,000 sampled dies at each corner, in both MARGIN states, no die had a failing bit (run YIELD, on the circuit before the switched tails). The least margin there is 13.4 sigma of the fitted Gaussian (ff_hot, MARGIN high), and 16 samples fix sigma only to about 18 %, so the screen says nothing of tails beyond that Gaussian.
 
 Sense-amplifier row
 -------------------
 
 .. image:: sense_row.png
 
-The eight sense amplifiers and the specific current extractor are drawn as one cell, sense_row, by Magic scripts from the kit's device generators. The row is 206.7 by 119.4 um (24673 um2), with the amplifiers at a pitch of 20.18 um. In the CI run the kit's DRC found no violation, LVS matched 433 devices and 46 ports, and the extraction held 2580 fF of wiring. The project's own script measured 17.77 um from the farthest N+ active outside a well to a substrate tie, within the 20 um of LU.b, and no wide-metal spacing violation. Its drawing is described in the document Sense-amplifier row.
+The eight sense amplifiers and the specific current extractor are drawn as one cell, sense_row, by Magic scripts from the kit's device generators. The row is 206.8 by 135.1 um (27949 um2), with the amplifiers at a pitch of 19.1 um. It is drawn symmetric about each pair of nets of the preamplifier and the latch, with single-finger neutralising devices, mirrored supply trunks and shield tracks, which removed a nominal offset of -1.7 to -3.6 mV that the first drawing added. The eight amplifiers read -0.25 to +0.18 mV nominal at tt, ss_cold and ff_hot (offset bench with ``--at amplifier=N --samples 0`` on the layout of commit 7affc3d). In the CI run the kit's DRC found no violation, LVS matched 407 devices and 48 ports, and the extraction held 3095 fF of wiring. The project's own script measured 17.77 um from the farthest N+ active outside a well to a substrate tie, within the 20 um of LU.b, and no wide-metal spacing violation. Its drawing is described in the document Sense-amplifier row.
 
 Planted faults
 --------------
@@ -334,7 +358,7 @@ startup_gate_source    start-up device's gate tied to its own source     bias_st
 startup_stuck          start-up that never lets go                       bias_startup_typical gives no figure
 pair_finger_drain      one finger of the input pair on the other drain   LVS of the sense-amplifier row
 tail_half_model        tail mirror wired with N instead of 2N units      model_tail_ratio, the model's ratio is 1
-march_ascending        a descending March C- element run ascending       bist_bench counts 16 failures
+march_ascending        a descending March C- element run ascending       bist_bench counts 17 failures
 =====================  ================================================  ==========================================
 
 Open items
@@ -346,7 +370,13 @@ These items are not met. Each stands in signoff/pending with its best figure.
 Item                       Requirement                        Best figure
 =========================  =================================  ===========================================
 ib_tracking                extractor current follows Ispec    Ib/Ispec 0.630 (ss_cold) to 0.880 (ff_hot)
-                                                              against 0.758 at tt, 27 C (run CI)
-offset stretch goal        within 8 mV                        -12.11 mV at ff_hot (run CI)
-read access stretch goal   at most 3.0 ns                     3.41 ns at ss_cold, 85 C (run CI)
+                                                              against 0.758 at tt, 27 C (run of commit
+                                                              15b9855)
+offset stretch goal        within 8 mV                        -9.59 mV at ff_hot (run CI)
+read access stretch goal   at most 3.0 ns                     3.76 ns at ss_cold, 85 C (run CI)
+read supply goal           at most 0.75 mA at tt              0.829 mA (run CI)
+tail_enable_settled        common mode at sense enable at     70.8 % at ss_cold, -40 C (run CI)
+                           least 90 % of its settled drop
+model_row_tails            model's offsets from switched      row runs hold the read enable high
+                           tails
 =========================  =================================  ===========================================

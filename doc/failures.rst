@@ -230,7 +230,7 @@ Column slice back in gmin stepping
    Every read of the sensemc slice again went through gmin stepping after the tails were switched. Its guesses still held the preamplifier outputs and common nodes of running tails, and the q nets disagreed with the output latches' guesses, so the operating point came out with every output latch at balance (held and heldb near 0.7 V) and the replica column's six load cells at balance too. The guesses are now taken again from the slice's operating point at ff_hot, -40 C, with the output latches holding 1 and the load cells 0, and the whole-macro decks start those load cells at 0 with ``.ic``. A nominal run with MARGIN falling took 4.3 against 5.2 CPU minutes with no gmin stepping and the same margin within 0.04 mV.
 
 Offset bench hung at ss_cold
-   The first guesses for the tail switches' drains in the offset bench were 0.55 V, taken at tt. At ss_cold, where they sit near 0.41 V, the operating point of sample 11 failed, fell back to a transient start and ran for more than 18 CPU minutes. Those guesses are gone. Ninety samples at tt, ss_cold and ff_hot then ran with no transient start, 30 of them through gmin stepping.
+   The first guesses for the tail switches' drains in the offset bench were 0.55 V, taken at tt. At ss_cold, where they sit near 0.41 V, the operating point of sample 11 failed, fell back to a transient start and ran for more than 18 CPU minutes. Those guesses are gone. Ninety samples at tt, ss_cold and ff_hot then ran with no transient start, 30 of them through gmin stepping. In the CI run of commit 7affc3d sample 8 at ss_cold hung the same way in the second of the two operating points that find the preamplifier's balance, and the sign-off stopped it after 30 minutes, so sense_offset had no figure. The balance now comes from one DC sweep whose second point starts from the first. In the CI run of commit 7a7d635 sample 9 at ss_cold then hung in the operating point of a search read. With rshunt=1e12 (1 pA a volt from each node) both samples converge, and samples 3, 11 and 17 moved by under 0.01 mV (ngspice on the CI runs' decks).
 
 Wake-up read one output step late
    The first wake bench let ngspice take 150 ns output steps and timed the wake-up from the first step outside the 2 % band, which read 0.237 us where a 10 ns step gives 0.277 us (tt, 85 C), and it printed zero for a negative time. The step is now held to 10 ns, the time runs from the buffered SLEEP crossing half the supply, and a row already within the band when SLEEP falls gives no figure.

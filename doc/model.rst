@@ -74,38 +74,44 @@ The planted tail-mirror fault (tests/faults/tail_half.patch) leaves N units in b
 Results
 -------
 
-Every figure below is from one run of ``signoff sim signoff/biorix.toml model --corner tt -j 1`` on the working tree of issue 12, with the switched tails, SLEEP and the wake run (2026-12-25). The slice and the whole-macro read are schematic blocks with the drawn row extracted (capacitance only), the row and wake runs are the extracted row alone, and the access marked model is the model's in Icarus. The other four corners were last run on commit 15b9855, before those changes, and are not repeated here until they have been run again.
+Every figure below is from the model bench of the CI run of commit 7a7d635 (2026-12-26), each corner at its own temperature (tt at 27 C, ss_cold at -40 C, the others at 85 C). The slice and the whole-macro read are schematic blocks with the drawn row extracted (capacitance only), the row and wake runs are the extracted row alone, and the access marked model is the model's in Icarus.
 
 ========  ===========  ================  ==============  =========  =========  ========  =========
 Corner    Access,      Access,           access_err_pct  t_clk_wl   t_wl_sae   t_sae_q   Split
           model (ns)   transistors (ns)                  (ns)       (ns)       (ns)      (mV)
 ========  ===========  ================  ==============  =========  =========  ========  =========
-tt        2.134        2.1577            -1.10           0.647      0.554      0.933     339.8
+tt        2.293        2.293             -0.01           0.636      0.546      1.111     321.8
+ss_cold   3.689        3.784             -2.52           0.979      0.893      1.818     286.5
+ff_hot    1.652        1.651             +0.07           0.472      0.400      0.779     350.2
+sf_hot    2.879        2.896             -0.60           0.804      0.668      1.407     243.7
+fs_hot    2.900        2.923             -0.78           0.830      0.647      1.423     264.3
 ========  ===========  ================  ==============  =========  =========  ========  =========
 
-The run meets model_access (within 10 %). The sensing parameters of the same run, with i_cell and c_bitline of the slice and the wake-up time:
+Every corner meets model_access (within 10 %). The sensing parameters of the same runs, with i_cell and c_bitline of the slice and the wake-up time:
 
 ========  ========  =========  ==============  ===============  ==============  ======  =======
 Corner    i_cell    c_bitline  transfer        offset mean      offset sigma    tail    wake
           (uA)      (fF)       low, high       low, high (mV)   low, high (mV)  ratio   (ns)
 ========  ========  =========  ==============  ===============  ==============  ======  =======
-tt        55.8      90.9       0.262, 0.211    +2.29, +5.14     3.04, 3.37      1.998   214.5
+tt        54.1      91.7       0.251, 0.200    +0.36, +0.67     3.60, 3.65      1.998   211.8
+ss_cold   30.2      94.0       0.352, 0.305    +0.81, +1.82     4.67, 5.30      1.999   201.5
+ff_hot    80.6      92.2       0.222, 0.164    +0.26, +0.31     5.68, 3.30      1.998   212.5
+sf_hot    34.5      94.5       0.353, 0.296    +0.40, +0.66     3.07, 3.32      1.998   324.2
+fs_hot    40.8      99.9       0.334, 0.268    +0.35, +0.53     4.99, 3.31      1.998   357.0
 ========  ========  =========  ==============  ===============  ==============  ======  =======
 
-The nominal amplifier holds 0.262 of the split as margin with MARGIN low (89.0 mV) and 0.211 with MARGIN high (71.6 mV), against offsets of 3.0 and 3.4 mV one sigma, so the March with die seed 1 found no failing bit in either state (failing_bits_low and failing_bits_high both 0). The nominal amplifiers read 1 with 3.8 mV more margin than 0 with MARGIN low and 8.9 mV more with MARGIN high, and the mean offsets, which favour 1, carry that difference. The tail ratio meets model_tail_ratio, and the wake test printed ``wake_errors = 0``.
-
-The wake run at tt and 27 C gave 214.5 ns for the row asleep since power-up and 204.5 ns for the one that slept after running. The model takes the corner's own figure, so at the temperature ends the wake-up time can be longer: the bench wake gave 232 ns at -40 C and 277 ns at 85 C at tt (``signoff sim signoff/biorix.toml wake --corner tt``, 2026-12-25), all within the 1 us of the row wake_up.
+The March with die seed 1 found no failing bit at any corner in either MARGIN state (failing_bits_low and failing_bits_high both 0), and the wake test printed ``wake_errors = 0`` at every corner. The row runs of the model bench hold the read enable high, so the offsets are those of preamplifiers whose tails run before the read, while the macro's tails start at the clock edge. This is listed in signoff/pending (model_row_tails). An earlier run at tt on the row before its redraw (``signoff sim signoff/biorix.toml model --corner tt``, 2026-12-25) gave mean offsets of +2.29 and +5.14 mV, which the symmetric redraw of the row removed.
 
 The planted tail fault, applied to a copy of the project at commit 66c2c77 with ``make layout`` and ``signoff sim signoff/biorix.toml model --corner tt``, gave tail_ratio 1 (row model_tail_ratio missed) and transfer 0.205 in both states, while model_access still held (-0.72 %). The clean bench gives 1.998 in the run above (met).
 
-The CPU time of the run, from the times of the decks and logs in its folder, was 12 s for the slice, 20 s for the nominal row, 28 s for the two sampled rows, 24 s for the wake run and 66 s for the whole-macro read, 150 s in all, one thread with other work on the machine.
+The CPU time of the tt run of 2026-12-25, from the times of the decks and logs in its folder, was 12 s for the slice, 20 s for the nominal row, 28 s for the two sampled rows, 24 s for the wake run and 66 s for the whole-macro read, 150 s in all, one thread with other work on the machine.
 
 Die screen
 ----------
 
-``make yield`` runs the model bench once at each corner and then the March over die seeds 1 to 1000 with MARGIN low and high, on the parameters of that corner (``tclsh scripts/yield.tcl 1000 2``, about 12 s of Icarus a corner). It has not been run on the present circuit. The March alone, run over dies 1 to 1000 on the parameters of the tt run above (``vvp`` of model/march_tb.sv with ``+dies=1000``, 13 s), found no failing die in either MARGIN state.
+``make yield`` runs the model bench once at each corner and then the March over die seeds 1 to 1000 with MARGIN low and high, on the parameters of that corner (``tclsh scripts/yield.tcl 1000 2``, about 12 s of Icarus a corner). It has not been run on the present circuit. The March alone, run over dies 1 to 1000 on the parameters of the tt run of 2026-12-25 on the row before its redraw (``vvp`` of model/march_tb.sv with ``+dies=1000``, 13 s), found no failing die in either MARGIN state.
 
-The least margin at tt is 19.7 sigma (MARGIN high, a stored 0: 71.6 mV less a mean offset of 5.1 mV, against a sigma of 3.37 mV), so 8,000 sampled amplifiers of a Gaussian model cannot be expected to fail. The screen says nothing of tails beyond the Gaussian fitted to 16 samples.
+In that run the least margin at tt was 19.7 sigma (MARGIN high, a stored 0: 71.6 mV less a mean offset of 5.1 mV, against a sigma of 3.37 mV), so 8,000 sampled amplifiers of a Gaussian model cannot be expected to fail. The screen says nothing of tails beyond the Gaussian fitted to 16 samples.
 
 Limitations
 -----------

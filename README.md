@@ -35,76 +35,104 @@ A, D, WE and CE are captured on the rising clock edge and must be held 0.3 ns af
 
 ## Results
 
-Figures from the CI run of commit 15b9855 on 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run` on signoff/biorix.toml and signoff/sense_row.toml). Every transistor figure is the same, to the digits that the sign-off prints, as in the earlier CI runs of commits 911e461, eb809ce, f5b3c30, 1a0b200 and c20af01. The blocks are simulated from their schematics, and the sense-amplifier row from its extracted layout (capacitance only) in every bench that holds it. Each figure is the worst over the corners and temperatures that its row names. The run ended SIGNOFF PASS on biorix and on sense_row. All twelve whole-macro reads ran to the end without a retry. A second CI run, of commit 13b0230, which shares one statistics procedure between the model bench and the plot script and changes documents, gave the same figures and verdicts in 30 minutes and 112.5 CPU minutes. A third, of commit de2cc3b, whose generator writes the same decks from one latch procedure, gave them again in 31 minutes and 117.7 CPU minutes. The datasheet (doc/datasheet.rst) gives every figure by corner and temperature.
+Figures from the CI run of commit 7a7d635 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run` on signoff/biorix.toml and signoff/sense_row.toml). The blocks are simulated from their schematics, and the sense-amplifier row from its extracted layout (capacitance only) in every bench that holds it. Each figure is the worst over the corners and temperatures that its row names. The run ended SIGNOFF PASS on sense_row and SIGNOFF FAIL on biorix: the operating point of one offset sample (ss_cold, sample 9) failed every stepping and hung until the sign-off stopped it after 30 minutes, so sense_offset had no figure. The offset bench now adds rshunt=1e12, with which that sample converges, and `signoff sim signoff/biorix.toml offset --corner ss_cold` then gave all 30 samples and -8.79 to +8.19 mV (2026-12-26). A full CI run of the fix has not been made. Every other binding row was met, and the only other failures are the two own rows listed in signoff/pending. The datasheet (doc/datasheet.rst) gives every figure by corner and temperature.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_all_words (pattern) | 256 bits | 256 bits | tt | met |
-| function_corners (read) | 64 bits | 64 bits | every corner, -40 and 85 C | met |
-| read_access | at most 4.0 ns | 3.41 ns | ss_cold, 85 C | met |
-| read_access_stretch | at most 3.0 ns | 3.41 ns | ss_cold, 85 C | missed (stretch) |
-| bitline_split | at least 60 mV | 235.5 mV | sf_hot, 85 C | met |
-| sense_offset (3 sigma of 30, extracted row) | within 15 mV | -12.11 mV | ff_hot | met |
-| sense_offset_stretch | within 8 mV | -12.11 mV | ff_hot | missed (stretch) |
-| gmid_tracking | within 15 % | -11.04 % | ff_hot, -40 C | met |
+| function_corners (read, with reads right after writes) | 64 bits | 64 bits | every corner, -40 and 85 C | met |
+| read_access | at most 4.0 ns | 3.76 ns | ss_cold, 85 C | met |
+| read_access_stretch | at most 3.0 ns | 3.76 ns | ss_cold, 85 C | missed (stretch) |
+| bitline_split | at least 60 mV | 203.7 mV | sf_hot, 85 C | met |
+| sense_offset (3 sigma of 30, extracted row) | within 15 mV | -9.59 mV (from the samples' logs) | ff_hot | no figure in CI (ss_cold sample 9 hung); met in the later ss_cold run |
+| sense_offset_stretch | within 8 mV | -9.59 mV | ff_hot | missed (stretch) |
+| gmid_tracking | within 15 % | -11.07 % | ff_hot, -40 C | met |
 | read_snm | at least 150 mV | 183.5 mV | fs_hot | met |
 | array_leakage | at most 2.0 nA a bit | 1.62 nA | ff_hot | met |
-| read_supply_current | at most 1.0 mA | 0.979 mA | tt | met |
-| bias_startup | at most 5 us | 0.39 us | ss_cold, 85 C, 10 ns ramp | met |
-| model_access (timed model against a whole-macro read) | within 10 % | +1.17 % | ff_hot | met |
+| read_supply_current | at most 1.0 mA | 0.829 mA | tt | met |
+| read_supply_goal (own) | at most 0.75 mA | 0.829 mA | tt | missed, listed |
+| idle_current (own, CE low, clock stopped) | at most 50 uA | 30.4 uA | tt | met |
+| idle current at every corner (stretch) | at most 50 uA | 40.7 uA | ff_hot | met |
+| deselect_current (own, CE low, 100 MHz) | at most 80 uA | 61.5 uA | tt | met |
+| deselected current at every corner (stretch) | at most 80 uA | 76.7 uA | ff_hot | met |
+| deselect_quiet (own, precharge on, replica and tails idle) | 1 | 1 | every corner | met |
+| sleep_current (own, SLEEP high) | at most 5 uA | 2.42 uA | ff_hot, 85 C | met |
+| wake_up (own, SLEEP falling to the bias within 2 %) | at most 1 us | 0.381 us | ss_cold, 85 C | met |
+| sleep_read_bits, sleep_read_held (own, write, sleep, wake, read) | 32 bits, 1 | 32 bits, 1 | tt | met |
+| margin_fall (own, read one cycle after MARGIN falls) | within 5 mV | 0.24 mV | ff_hot, -40 C | met |
+| tail_enable_hold (own, tails stop after the latch decides) | at least 0 ns | 0.099 ns | ff_hot, 85 C | met |
+| tail_enable_settled (own, preamplifier common mode at sense enable) | at least 90 % | 70.8 % | ss_cold, -40 C | missed, listed |
+| bias_startup | at most 5 us | 0.38 us | ss_cold, 85 C, 10 ns ramp | met |
+| model_access (timed model against a whole-macro read) | within 10 % | -2.52 % | ss_cold | met |
 | bist_bench (self-checking testbench, Icarus) | no failure | 0 | | met |
 | bist_reset (unknown outputs after reset, Icarus) | none | 0 | | met |
-| bist_setup_slack (routed controller, 100 MHz, 5 % derate) | at least 0 ns | 3.82 ns | slow corner | met |
-| bist_hold_slack (same) | at least 0 ns | 0.096 ns | fast corner | met |
+| bist_setup_slack (routed controller, 100 MHz, 5 % derate) | at least 0 ns | 3.84 ns | slow corner | met |
+| bist_hold_slack (same) | at least 0 ns | 0.090 ns | fast corner | met |
 | bist_route (detailed router) | no violation | 0 | | met |
-| row_offset_extracted (sense_row, 3 sigma of 30) | within 15 mV | -10.43 mV | tt | met |
+| row_offset_extracted (sense_row, 3 sigma of 30) | within 15 mV | -8.88 mV | tt | met |
 | kit_rule_tie_distance (own, LU.b) | at most 20 um | 17.77 um | layout | met |
 | kit_rule_wide_space (own, Metal1 to TopMetal2) | no violation | 0 | layout | met |
-| sense_input (own, input each preamplifier sees at sense enable) | at least 15 mV | 30.8 mV (29.5 mV with MARGIN high at tt) | ff_hot, -40 C | met |
-| sense_margin_mismatch (own, sensemc, 3 sigma of 30) | above 0 mV | 45.9 mV | ff_hot, -40 C | met |
+| sense_input (own, input each preamplifier sees at sense enable) | at least 15 mV | 57.1 mV (36.8 mV with MARGIN high at tt) | ff_hot, -40 C | met |
+| sense_margin_mismatch (own, sensemc, 3 sigma of 30) | above 0 mV | 161.8 mV | sf_hot, 85 C | met |
 | read_margin_high (own, MARGIN high) | 64 bits | 64 bits | tt | met |
 | cell_read_snm_mismatch (own, 3 sigma of 30) | above 0 mV | 141.0 mV | fs_hot | met |
 | cell_write_margin_mismatch (own, 3 sigma) | above 0 mV | 214.0 mV | sf_hot, -40 C | met |
 | cell_read_current_mismatch_sf (own, 3 sigma) | at least 21 uA | 29.8 uA | sf_hot | met |
 | cell_read_current_mismatch_ff (own, 3 sigma) | at least 54 uA | 77.1 uA | ff_hot | met |
-| gmid_tracking_typical, bias_startup_typical (own, the faults' rows) | as their rows | -2.87 %, 0.23 us | tt | met |
-| model_tail_ratio (own, the model's tail ratio for the tail fault) | 1.8 to 2.2 | 1.984 | tt | met |
+| gmid_tracking_typical, bias_startup_typical (own, the faults' rows) | as their rows | -2.96 %, 0.22 us | tt | met |
+| model_tail_ratio (own, the model's tail ratio for the tail fault) | 1.8 to 2.2 | 1.998 | tt | met |
 
-The sign-off runs the samples of row_offset_extracted at tt only. At ss_cold and ff_hot the same deck on the same layout, in the biorix configuration of the same run, gave -10.30 and -12.11 mV (doc/sense_row.rst).
+### Power
+
+The preamplifier tails and the replica's copy of the input pair conduct only in a read, from the clock edge until three gate delays after sense enable. A cycle with CE low leaves the precharge on and the replica idle, and SLEEP stops the extractor. Figures at 100 MHz and 1.2 V at tt, 27 C, and each mode's worst corner, from the same CI run:
+
+| Figure | tt, 27 C | Worst corner | Bench |
+|---|---|---|---|
+| energy a read (continuous reads) | 9.95 pJ (0.829 mA) | | read |
+| energy a write (three consecutive writes) | 3.41 pJ (0.284 mA) | | read |
+| current in deselected cycles (CE low) | 61.5 uA | 76.7 uA, ff_hot | power |
+| idle current (CE low, clock stopped) | 30.4 uA | 40.7 uA, ff_hot | power |
+| sleep current (SLEEP high) | 0.62 uA | 2.42 uA, ff_hot | power |
+| wake-up time after SLEEP falls | 0.24 us at -40 C, 0.28 us at 85 C | 0.381 us, ss_cold, 85 C | wake |
+
+Before this mode the macro drew 395.5 uA idle and 478.2 uA in deselected cycles at tt, and 0.979 mA in continuous reads (design review RV6). The idle current is now mostly the extractor's. SLEEP may change only while CLK is low, and the first access may come at the first clock edge after the wake-up time; the self-test controller holds the macro awake through a test and waits 1 us after a sleep before it starts.
+
+Two rows of the project's own stay missed and listed in signoff/pending with their attempts. Continuous reads draw 0.829 mA at tt against the goal of 0.75 mA. At ss_cold the preamplifier's common mode has dropped only 70.8 % (-40 C) and 77.2 % (85 C) of its settled value when the latch fires, against 90 % in the row, because the tails start at the clock edge and the slow corner's output time constant is longest; the preamplifiers still pass 68.2 and 71.2 mV of input to the latch there (sense_input). The model bench's row runs hold the read enable high, so the model's offsets are those of preamplifiers whose tails run before the read (model_row_tails).
+
+### Drawn row
 
 ![The drawn sense-amplifier row](doc/sense_row.png)
 
-The drawn row (doc/sense_row.rst) is 206.7 by 119.4 um, 24673 um2, with the amplifiers at a pitch of 20.18 um. In that run it passes the kit's DRC with no violation, matches its schematic in LVS (433 devices, 46 ports), and extracts to 2580 fF of wiring. The six planted faults were caught: the tail mirror with N units (gmid_tracking_typical gives no figure, and the model's tail ratio falls to 1, failing model_tail_ratio), the start-up gate on its source and the start-up that never lets go (bias_startup_typical gives no figure), one finger of the input pair on the other drain (the row's LVS), and a descending March element run ascending in the self-test controller (bist_bench counts 16 failures).
+The drawn row (doc/sense_row.rst) is redrawn symmetric about each pair of nets of the latch and the preamplifier, which removed the nominal offset of -1.7 to -3.6 mV that the first drawing added (design review RV8). It is 206.8 by 135.1 um, 27949 um2, with the amplifiers at a pitch of 19.1 um. In that run it passes the kit's DRC with no violation, matches its schematic in LVS (407 devices, 48 ports), and extracts to 3095 fF of wiring. The six planted faults were caught: the tail mirror with N units (gmid_tracking_typical gives no figure, and the model's tail ratio falls to 1, failing model_tail_ratio), the start-up gate on its source and the start-up that never lets go (bias_startup_typical gives no figure), one finger of the input pair on the other drain (the row's LVS), and a descending March element run ascending in the self-test controller (bist_bench counts 17 failures). A draw of 200 samples of the extracted row at ff_hot outside CI (`make offset-large`) gives a mean of +0.04 mV, a sigma of 3.09 mV and -9.23 to +9.32 mV at three sigma.
 
-Sense enable waits for a replica of the preamplifier's output RC, so the preamplifier has settled when the latch fires (design review RV1). Against the first circuit, this, the drawn row and the simulator settings of doc/simulation.rst moved read access from 2.16 to 3.41 ns at the slowest corner and supply current from 0.84 to 0.98 mA at tt. In the CI runs the preamplifier passed at least 30.8 mV of input to the latch at sense enable (sense_input; 29.5 mV with MARGIN high), and the sampled amplifiers of the sensemc slice kept 45.9 mV of margin at three sigma where that margin is least. `signoff sim signoff/biorix.toml sensemc --corner C --samples 30` prints the margin of each sample at any corner.
+Sense enable waits for a replica of the preamplifier's output RC, whose tail starts with the amplifiers' at the clock edge, so read access rose from 3.41 to 3.76 ns at the slowest corner with the switched tails and the redrawn row, and the split and the input that each preamplifier passes at sense enable rose with it (sense_input 57.1 mV worst against 30.8 mV before).
 
-The timed real-number model (model/biorix.sv, doc/model.rst) takes its stage delays, cell current, bitline load and the offset of each amplifier under the read's own timing from block runs that its command bench makes at each corner, 16 mismatch samples of the extracted row in each MARGIN state among them. Its read access is within 1.2 % of a short whole-macro transistor read at every corner (model_access). A March C- on the model found no failing bit at any corner, and over 1,000 sampled dies a corner (`make yield`) no die failed with MARGIN low or high. The March C- self-test controller (rtl/biorix_bist.sv, doc/bist.rst) passes its testbench on the model with eleven injected faults and routes at 100 MHz in the stock OpenROAD flow.
+The timed real-number model (model/biorix.sv, doc/model.rst) takes its stage delays, cell current, bitline load, the offset of each amplifier under the read's own timing and the wake-up time from block runs that its command bench makes at each corner. Its read access is within 2.6 % of a short whole-macro transistor read at every corner (model_access), and reads before the wake-up time return unknown data. The March C- self-test controller (rtl/biorix_bist.sv, doc/bist.rst) passes its testbench on the model with eleven injected faults and the sleep cases, and routes at 100 MHz in the stock OpenROAD flow.
 
 The output latch of each amplifier powers up holding Q low: its reset_nb pull-down is wider than its twin, so a slow supply ramp cannot leave the latch at balance with both inverters conducting, which had doubled the row's current in simulation (doc/failures.rst).
 
-Outside CI: the preamplifier and latch add an estimated 0.28 to 0.54 mV rms of input-referred noise (doc/noise.rst, `make noise`), and `make crossings` ran each block's shortest bench at seven crossings of the ranges (doc/crossings.rst). The two misses of the first crossing runs were mended, and every crossing was run again afterwards with every bench giving its figures and meeting its rows (commit 882d2f1). The extractor's Ib still follows the threshold corner (Ib/Ispec 0.63 to 0.88 at 27 C, doc/gmid.rst), which gmid_tracking absorbs but which is listed (ib_tracking).
+Outside CI: the preamplifier and latch add an estimated 0.28 to 0.54 mV rms of input-referred noise (doc/noise.rst, `make noise`, on the row before its redraw), and `make crossings` ran each block's shortest bench at seven crossings of the ranges (doc/crossings.rst) on the circuit before the switched tails. The extractor's Ib still follows the threshold corner (Ib/Ispec 0.63 to 0.88 at 27 C, doc/gmid.rst), which gmid_tracking absorbs but which is listed (ib_tracking).
 
 ## CI cost
 
-The CI run of commit 15b9855 took 114.9 CPU minutes (user and system time of `.ci/run` and all that it started, by its own `times` and by `/usr/bin/time`) in 31 minutes of wall time, alone on 8 cores, against the budget of 150 that holds once the model and the controller's flow are in CI. The earlier runs without them took 114.9 to 126.7 CPU minutes. The same benches cost up to half as much again with what else runs beside them, so this run, with the model, the flow and two more faults, sits at the low end of that spread. Adding the 15 minutes that the new benches and faults took here to the earlier runs gives about 130 to 142 CPU minutes for a busier run, an estimate that no run has checked. CI runs the sign-off four runs at a time, or on as many cores as there are if fewer. The table sums, for each bench of that run, the time from each run's deck (or a command's first file) to the end of its log in the sign-off's run folders. With four runs on eight cores no run waited for a core, so these are close to the runs' CPU time. The flow reports its own CPU time on its two cores. The rest is the layout, the generated files, the tests and the sign-off's own work.
+The CI run of commit 7a7d635 took 169 CPU minutes (user and system time of `.ci/run` and all that it started, by its own `times` and by `/usr/bin/time`) in 46 minutes of wall time on 8 cores, against the budget of 150. Thirty of those minutes went to the one offset sample at ss_cold that hung until the sign-off stopped it, which the offset bench's rshunt now prevents, so a run without it would take about 139 CPU minutes, an estimate that no run has checked. The budget stays listed in signoff/pending (ci_cpu_minutes) until a run shows it. CI runs the sign-off four runs at a time, or on as many cores as there are if fewer. The table sums, for each bench of that run, the time from each run's first file to the end of its log in the sign-off's run folders. The model bench and the controller's flow are command benches whose own time is not in those folders (about 11 and 2 CPU minutes in earlier runs).
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-| biorix | read (12 whole-macro reads) | 12 | 35.7 |
-| biorix | offset (5 corners, 30 samples, extracted row) | 150 | 24.8 |
-| biorix | sensemc (30 samples at ff_hot, -40 C) | 30 | 12.5 |
-| biorix | model (5 corners: slice, row with 32 samples, Icarus, short whole-macro read) | 5 | 10.9 |
-| biorix | pattern (256 bits at tt) | 1 | 9.5 |
-| biorix | startup (5 corners, 2 temperatures, 2 ramps) | 21 | 4.9 |
-| biorix | gmid (5 corners, 3 temperatures) | 15 | 4.7 |
-| biorix | bist_flow (stock OpenROAD flow, two cores) | 1 | 1.7 |
+| biorix | read (12 whole-macro reads) | 12 | 40.2 |
+| biorix | sensemc (30 samples at sf_hot, 85 C, and the MARGIN-fall run) | 31 | 22.5 |
+| biorix | offset (5 corners, 30 samples, extracted row; without the hung sample) | 149 | 18.2 |
+| biorix | pattern (256 bits at tt) | 1 | 15.5 |
+| biorix | power (5 corners) | 5 | 5.5 |
+| biorix | startup (5 corners, 2 temperatures, 2 ramps) | 21 | 5.3 |
+| biorix | gmid (5 corners, 3 temperatures) | 15 | 4.6 |
+| biorix | wake (5 corners, 2 temperatures) | 10 | 3.6 |
+| biorix | sleep_read (tt) | 1 | 1.9 |
 | biorix | cellmc, snm, leak | 156 | 0.9 |
-| biorix | bist, bist_reset (Icarus) | 2 | 0.0 |
-| biorix | faults (one run each; the model's tail fault 2.2) | 5 | 3.0 |
-| sense_row | offset (30 samples at tt), drc, lvs, pex, kit_rules | 31 | 5.4 |
-| | total of .ci/run | | 114.9 |
+| sense_row | offset (30 samples at tt), drc, lvs, pex, kit_rules | 31 | 3.4 |
+| | total of .ci/run, with the hung sample, the model, the flow, the faults and the layout | | 169 |
 
-The settings that brought the reads and samples there from 226 CPU minutes are in doc/simulation.rst. On a machine with 2 cores the same run would take about an hour of wall time, an estimate from its CPU time that no run has checked.
+The settings that brought the reads and samples there are in doc/simulation.rst. On a machine with 2 cores the same run would take well over an hour of wall time, an estimate from its CPU time that no run has checked.
 
 ## Running it
 
@@ -123,7 +151,7 @@ On a fresh Debian machine with `signoff`, ngspice, Magic and the kit in place, t
 |---|---|
 | spice/ | one subcircuit a block; sense_row.sp holds the row with its amplifier and bias; array.sp is generated by scripts/gen_array.tcl |
 | layout/ | Magic Tcl scripts that draw the sense-amplifier row, the EXTBlock step, the GDS reader and the kit-rule script |
-| benches/ | ngspice decks; read.sp, pattern.sp and row_nodeset.inc are generated by scripts/gen_benches.tcl |
+| benches/ | ngspice decks; read.sp, pattern.sp, power.sp, sleep_read.sp, model_read.sp, model_row.sp and the two .inc guess files are generated by scripts/gen_benches.tcl |
 | scripts/ | Tcl: gm/ID extraction, read margin, generators, crossings, the model bench, plots |
 | model/ | the timed real-number SystemVerilog model of the macro and its testbenches |
 | rtl/ | the March C- self-test controller, synthesisable SystemVerilog |
