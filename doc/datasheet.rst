@@ -221,6 +221,8 @@ The CI figures are computed from the samples' logs, because the sign-off gave se
 
 .. image:: offset_samples.png
 
+The plot is from the CI run of commit 15b9855, before the row was redrawn. It was not drawn again from the run above, whose ss_cold sample 9 gave no figure, and the plotting script refuses a run with a missing sample.
+
 Under the read's own timing the preamplifier must pass enough of the bitline split to the latch before sense enable. The input that each preamplifier sees at sense enable, worst over the 64 timed bits of the read bench, must be at least 15 mV, so that an amplifier within the static offset limit decides correctly (run CI).
 
 ========  ========  ========
