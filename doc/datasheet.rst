@@ -92,7 +92,7 @@ Every figure below names one of these runs. The blocks are simulated from their 
 =====  =================================================================  ======================================
 Run    Command                                                            Netlist
 =====  =================================================================  ======================================
-CI     ``.ci/run`` on a clean clone of commit 7a7d635, which runs         schematic blocks, extracted row
+CI     ``.ci/run`` on a clean clone of commit 750265e, which runs         schematic blocks, extracted row
        ``signoff run`` on signoff/biorix.toml and signoff/sense_row.toml
 IT     ``signoff sim crossings/biorix.toml input_timing --corner C``      schematic blocks, extracted row
        ``--at temp=T`` (``make input-timing``), on commit 89e21a7
@@ -102,7 +102,7 @@ LARGE  ``make offset-large`` on the layout of commit 7affc3d: 200         extrac
        samples of the offset bench at ff_hot
 =====  =================================================================  ======================================
 
-The CI run ended SIGNOFF PASS on sense_row and SIGNOFF FAIL on biorix, because one offset sample at ss_cold hung in its operating point and sense_offset had no figure (README, Results). It took 169 CPU minutes in 46 minutes of wall time, 30 of them in that hung sample. Runs IT and YIELD were made on the circuit before the switched tails and SLEEP, whose read enable now also loads the masters of the CE and WE flip-flops, and were not repeated. The plots are drawn by scripts/plots.tcl from the CI run's folder (``make plots RUN=FOLDER``).
+The CI run ended SIGNOFF PASS on sense_row and SIGNOFF OPEN on biorix, open only on the two rows of the project's own that signoff/pending lists (README, Results). It took 144.7 CPU minutes in 40 minutes of wall time. Runs IT and YIELD were made on the circuit before the switched tails and SLEEP, whose read enable now also loads the masters of the CE and WE flip-flops, and were not repeated. The plots are drawn by scripts/plots.tcl from the CI run's folder (``make plots RUN=FOLDER``).
 
 Timing
 ------
@@ -161,7 +161,7 @@ At tt and 27 C a read takes 2.31 ns. Every read of the same runs returned the wr
 
 .. image:: read_waveform.png
 
-The plot shows the slowest read of bit 0 at ss_cold and 85 C, from a copy of the read deck of an earlier CI run (commit 15b9855), before the tails were switched, that also writes the waveforms. The word line shown is the highest of the sixteen at each instant, which is the selected one.
+The plot shows the slowest read of bit 0 at ss_cold and 85 C, from a copy of the read deck of run CI that also writes the waveforms. The word line shown is the highest of the sixteen at each instant, which is the selected one.
 
 Electrical characteristics
 --------------------------
@@ -207,21 +207,21 @@ Sense amplifier offset
 
 The static offset is the preamplifier's input-referred decision threshold, untrimmed, from 30 fixed-seed mismatch samples of the extracted row. The limit is 15 mV either way for the mean plus or minus three sigma, with a stretch goal of 8 mV.
 
-========  ======================  ====
-Corner    Mean -/+ 3 sigma        Run
-========  ======================  ====
-tt        -8.88 to 8.30 mV        CI
-ss_cold   -8.79 to 8.19 mV        SS
-ff_hot    -9.59 to 8.79 mV        CI
-sf_hot    -9.23 to 8.46 mV        CI
-fs_hot    -9.16 to 8.64 mV        CI
-========  ======================  ====
+========  ======================
+Corner    Mean -/+ 3 sigma
+========  ======================
+tt        -8.93 to 8.31 mV
+ss_cold   -8.79 to 8.19 mV
+ff_hot    -9.59 to 8.85 mV
+sf_hot    -9.23 to 8.45 mV
+fs_hot    -9.16 to 8.64 mV
+========  ======================
 
-The CI figures are computed from the samples' logs, because the sign-off gave sense_offset no figure in that run. SS is ``signoff sim signoff/biorix.toml offset --corner ss_cold`` with the offset bench's rshunt fix (2026-12-26). The sense_row configuration of the CI run gives -8.88 to 8.30 mV at tt. A larger draw of 200 samples at ff_hot (run LARGE) gives a mean of +0.04 mV, a sigma of 3.09 mV and -9.23 to +9.32 mV.
+All figures are from run CI. The sign-off prints only the worst (-9.59 mV at ff_hot), and the other corners are computed from the samples' logs of the same run. The sense_row configuration of that run gives -8.84 to 8.24 mV at tt. A larger draw of 200 samples at ff_hot (run LARGE) gives a mean of +0.04 mV, a sigma of 3.09 mV and -9.23 to +9.32 mV.
 
 .. image:: offset_samples.png
 
-The plot is from the CI run of commit 15b9855, before the row was redrawn. It was not drawn again from the run above, whose ss_cold sample 9 gave no figure, and the plotting script refuses a run with a missing sample.
+The plot is drawn from the samples of run CI.
 
 Under the read's own timing the preamplifier must pass enough of the bitline split to the latch before sense enable. The input that each preamplifier sees at sense enable, worst over the 64 timed bits of the read bench, must be at least 15 mV, so that an amplifier within the static offset limit decides correctly (run CI).
 

@@ -35,7 +35,7 @@ A, D, WE and CE are captured on the rising clock edge and must be held 0.3 ns af
 
 ## Results
 
-Figures from the CI run of commit 7a7d635 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run` on signoff/biorix.toml and signoff/sense_row.toml). The blocks are simulated from their schematics, and the sense-amplifier row from its extracted layout (capacitance only) in every bench that holds it. Each figure is the worst over the corners and temperatures that its row names. The run ended SIGNOFF PASS on sense_row and SIGNOFF FAIL on biorix: the operating point of one offset sample (ss_cold, sample 9) failed every stepping and hung until the sign-off stopped it after 30 minutes, so sense_offset had no figure. The offset bench now adds rshunt=1e12, with which that sample converges, and `signoff sim signoff/biorix.toml offset --corner ss_cold` then gave all 30 samples and -8.79 to +8.19 mV (2026-12-26). A full CI run of the fix has not been made. Every other binding row was met, and the only other failures are the two own rows listed in signoff/pending. The datasheet (doc/datasheet.rst) gives every figure by corner and temperature.
+Figures from the CI run of commit 750265e on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run` on signoff/biorix.toml and signoff/sense_row.toml). The blocks are simulated from their schematics, and the sense-amplifier row from its extracted layout (capacitance only) in every bench that holds it. Each figure is the worst over the corners and temperatures that its row names. The run ended SIGNOFF PASS on sense_row and SIGNOFF OPEN on biorix. Every binding row was met, and the only failures are the two rows of the project's own listed in signoff/pending. The datasheet (doc/datasheet.rst) gives every figure by corner and temperature.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -44,7 +44,7 @@ Figures from the CI run of commit 7a7d635 on 2026-12-26 (`.ci/run` on a clean cl
 | read_access | at most 4.0 ns | 3.76 ns | ss_cold, 85 C | met |
 | read_access_stretch | at most 3.0 ns | 3.76 ns | ss_cold, 85 C | missed (stretch) |
 | bitline_split | at least 60 mV | 203.7 mV | sf_hot, 85 C | met |
-| sense_offset (3 sigma of 30, extracted row) | within 15 mV | -9.59 mV (from the samples' logs) | ff_hot | no figure in CI (ss_cold sample 9 hung); met in the later ss_cold run |
+| sense_offset (3 sigma of 30, extracted row) | within 15 mV | -9.59 mV | ff_hot | met |
 | sense_offset_stretch | within 8 mV | -9.59 mV | ff_hot | missed (stretch) |
 | gmid_tracking | within 15 % | -11.07 % | ff_hot, -40 C | met |
 | read_snm | at least 150 mV | 183.5 mV | fs_hot | met |
@@ -69,7 +69,7 @@ Figures from the CI run of commit 7a7d635 on 2026-12-26 (`.ci/run` on a clean cl
 | bist_setup_slack (routed controller, 100 MHz, 5 % derate) | at least 0 ns | 3.84 ns | slow corner | met |
 | bist_hold_slack (same) | at least 0 ns | 0.090 ns | fast corner | met |
 | bist_route (detailed router) | no violation | 0 | | met |
-| row_offset_extracted (sense_row, 3 sigma of 30) | within 15 mV | -8.88 mV | tt | met |
+| row_offset_extracted (sense_row, 3 sigma of 30) | within 15 mV | -8.84 mV | tt | met |
 | kit_rule_tie_distance (own, LU.b) | at most 20 um | 17.77 um | layout | met |
 | kit_rule_wide_space (own, Metal1 to TopMetal2) | no violation | 0 | layout | met |
 | sense_input (own, input each preamplifier sees at sense enable) | at least 15 mV | 57.1 mV (36.8 mV with MARGIN high at tt) | ff_hot, -40 C | met |
@@ -115,22 +115,22 @@ Outside CI: the preamplifier and latch add an estimated 0.28 to 0.54 mV rms of i
 
 ## CI cost
 
-The CI run of commit 7a7d635 took 169 CPU minutes (user and system time of `.ci/run` and all that it started, by its own `times` and by `/usr/bin/time`) in 46 minutes of wall time on 8 cores, against the budget of 150. Thirty of those minutes went to the one offset sample at ss_cold that hung until the sign-off stopped it, which the offset bench's rshunt now prevents, so a run without it would take about 139 CPU minutes, an estimate that no run has checked. The budget stays listed in signoff/pending (ci_cpu_minutes) until a run shows it. CI runs the sign-off four runs at a time, or on as many cores as there are if fewer. The table sums, for each bench of that run, the time from each run's first file to the end of its log in the sign-off's run folders. The model bench and the controller's flow are command benches whose own time is not in those folders (about 11 and 2 CPU minutes in earlier runs).
+The CI run of commit 750265e took 144.7 CPU minutes (user and system time of `.ci/run` and all that it started, by its own `times` and by `/usr/bin/time`) in 40 minutes of wall time on 8 cores, against the budget of 150, with other work running beside it. CI runs the sign-off four runs at a time, or on as many cores as there are if fewer. The table sums, for each bench of that run, the time from each run's first file to the end of its log in the sign-off's run folders. The model bench and the controller's flow are command benches whose own time is not in those folders (about 11 and 2 CPU minutes in earlier runs).
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-| biorix | read (12 whole-macro reads) | 12 | 40.2 |
-| biorix | sensemc (30 samples at sf_hot, 85 C, and the MARGIN-fall run) | 31 | 22.5 |
-| biorix | offset (5 corners, 30 samples, extracted row; without the hung sample) | 149 | 18.2 |
+| biorix | read (12 whole-macro reads) | 12 | 40.7 |
+| biorix | sensemc (30 samples at sf_hot, 85 C, and the MARGIN-fall run) | 31 | 20.8 |
+| biorix | offset (5 corners, 30 samples, extracted row) | 150 | 19.7 |
 | biorix | pattern (256 bits at tt) | 1 | 15.5 |
-| biorix | power (5 corners) | 5 | 5.5 |
-| biorix | startup (5 corners, 2 temperatures, 2 ramps) | 21 | 5.3 |
+| biorix | power (5 corners) | 5 | 6.1 |
+| biorix | startup (5 corners, 2 temperatures, 2 ramps) | 21 | 4.9 |
 | biorix | gmid (5 corners, 3 temperatures) | 15 | 4.6 |
-| biorix | wake (5 corners, 2 temperatures) | 10 | 3.6 |
-| biorix | sleep_read (tt) | 1 | 1.9 |
-| biorix | cellmc, snm, leak | 156 | 0.9 |
-| sense_row | offset (30 samples at tt), drc, lvs, pex, kit_rules | 31 | 3.4 |
-| | total of .ci/run, with the hung sample, the model, the flow, the faults and the layout | | 169 |
+| biorix | wake (5 corners, 2 temperatures) | 10 | 4.1 |
+| biorix | sleep_read (tt) | 1 | 2.1 |
+| biorix | cellmc, snm, leak | 156 | 1.1 |
+| sense_row | offset (30 samples at tt), drc, lvs, pex, kit_rules | 31 | 4.2 |
+| | total of .ci/run, with the model, the flow, the faults and the layout | | 144.7 |
 
 The settings that brought the reads and samples there are in doc/simulation.rst. On a machine with 2 cores the same run would take well over an hour of wall time, an estimate from its CPU time that no run has checked.
 
