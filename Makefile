@@ -1,13 +1,14 @@
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
 MAGIC ?= magic
+KLAYOUT ?= klayout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/biorix.toml
 
 generated := spice/array.sp benches/read.sp benches/pattern.sp benches/row_nodeset.inc benches/slice_nodeset.inc benches/gmid_design.inc \
 	benches/model_read.sp benches/model_row.sp benches/power.sp benches/sleep_read.sp
 
-.PHONY: all layout check-generated test read signoff crossings noise input-timing offset-large plots yield clean
+.PHONY: all layout row-layout array-layout check-generated test read signoff crossings noise input-timing offset-large plots pictures yield clean
 
 all: $(generated) layout
 
@@ -21,13 +22,23 @@ benches/read.sp benches/pattern.sp benches/row_nodeset.inc benches/slice_nodeset
 benches/gmid_design.inc: scripts/gmid.tcl scripts/gmid_sweep.sp spice/sense_row.sp
 	$(TCLSH) scripts/gmid.tcl
 
+layout: row-layout array-layout
+
 # the drawn sense-amplifier row, redrawn on every call because a planted
 # fault patches its scripts; Magic leaves out EXTBlock over the rppd bodies
-layout:
-	rm -rf build/layout
+row-layout:
+	rm -rf build/layout/cells build/layout/sense_row_magic.gds build/layout/sense_row.gds
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sense_row.tcl < /dev/null
 	test -s build/layout/sense_row_magic.gds
 	$(TCLSH) layout/extblock.tcl build/layout/sense_row_magic.gds build/layout/sense_row.gds
+
+# the bitcell array, and the cell alone on its tap row, redrawn on every
+# call for the same reason
+array-layout:
+	rm -rf build/layout/array build/layout/array.gds build/layout/bitcell.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl < /dev/null
+	test -s build/layout/array.gds
+	test -s build/layout/bitcell.gds
 
 # regenerate from scratch and compare with the committed copies
 check-generated:
@@ -62,6 +73,13 @@ offset-large: all
 RUN ?= build/signoff/biorix
 plots:
 	$(TCLSH) scripts/plots.tcl $(RUN) doc
+
+# the layout pictures in doc/: the whole row, and the array's lower left
+# corner of 4 by 4 cells with its tap row
+pictures: layout
+	$(KLAYOUT) -zz -r layout/picture.py
+	$(KLAYOUT) -zz -r layout/picture.py -rd gds=build/layout/array.gds -rd cell=array -rd png=doc/array_corner.png \
+		-rd window=-0.5,-1.45,16,4.65 -rd size=1320x488 -rd text=0.2
 
 # the model's die screen: the model bench at each corner, then the March
 # over 1,000 sampled dies in both MARGIN states, outside CI

@@ -73,134 +73,136 @@ vmargin margin_source 0 0
 xbuffer_margin margin margin_source vdrive 0 sg13g2_buf_1
 
 * cells hold 0 at the start
-.ic v(xdut.xarray.xcell_0_0.q)=0 v(xdut.xarray.xcell_0_0.qb)={vdd} v(xdut.xarray.xcell_0_1.q)=0 v(xdut.xarray.xcell_0_1.qb)={vdd}
-.ic v(xdut.xarray.xcell_0_2.q)=0 v(xdut.xarray.xcell_0_2.qb)={vdd} v(xdut.xarray.xcell_0_3.q)=0 v(xdut.xarray.xcell_0_3.qb)={vdd}
-.ic v(xdut.xarray.xcell_0_4.q)=0 v(xdut.xarray.xcell_0_4.qb)={vdd} v(xdut.xarray.xcell_0_5.q)=0 v(xdut.xarray.xcell_0_5.qb)={vdd}
-.ic v(xdut.xarray.xcell_0_6.q)=0 v(xdut.xarray.xcell_0_6.qb)={vdd} v(xdut.xarray.xcell_0_7.q)=0 v(xdut.xarray.xcell_0_7.qb)={vdd}
-.ic v(xdut.xarray.xcell_0_8.q)=0 v(xdut.xarray.xcell_0_8.qb)={vdd} v(xdut.xarray.xcell_0_9.q)=0 v(xdut.xarray.xcell_0_9.qb)={vdd}
-.ic v(xdut.xarray.xcell_0_10.q)=0 v(xdut.xarray.xcell_0_10.qb)={vdd} v(xdut.xarray.xcell_0_11.q)=0 v(xdut.xarray.xcell_0_11.qb)={vdd}
-.ic v(xdut.xarray.xcell_0_12.q)=0 v(xdut.xarray.xcell_0_12.qb)={vdd} v(xdut.xarray.xcell_0_13.q)=0 v(xdut.xarray.xcell_0_13.qb)={vdd}
-.ic v(xdut.xarray.xcell_0_14.q)=0 v(xdut.xarray.xcell_0_14.qb)={vdd} v(xdut.xarray.xcell_0_15.q)=0 v(xdut.xarray.xcell_0_15.qb)={vdd}
-.ic v(xdut.xarray.xcell_1_0.q)=0 v(xdut.xarray.xcell_1_0.qb)={vdd} v(xdut.xarray.xcell_1_1.q)=0 v(xdut.xarray.xcell_1_1.qb)={vdd}
-.ic v(xdut.xarray.xcell_1_2.q)=0 v(xdut.xarray.xcell_1_2.qb)={vdd} v(xdut.xarray.xcell_1_3.q)=0 v(xdut.xarray.xcell_1_3.qb)={vdd}
-.ic v(xdut.xarray.xcell_1_4.q)=0 v(xdut.xarray.xcell_1_4.qb)={vdd} v(xdut.xarray.xcell_1_5.q)=0 v(xdut.xarray.xcell_1_5.qb)={vdd}
-.ic v(xdut.xarray.xcell_1_6.q)=0 v(xdut.xarray.xcell_1_6.qb)={vdd} v(xdut.xarray.xcell_1_7.q)=0 v(xdut.xarray.xcell_1_7.qb)={vdd}
-.ic v(xdut.xarray.xcell_1_8.q)=0 v(xdut.xarray.xcell_1_8.qb)={vdd} v(xdut.xarray.xcell_1_9.q)=0 v(xdut.xarray.xcell_1_9.qb)={vdd}
-.ic v(xdut.xarray.xcell_1_10.q)=0 v(xdut.xarray.xcell_1_10.qb)={vdd} v(xdut.xarray.xcell_1_11.q)=0 v(xdut.xarray.xcell_1_11.qb)={vdd}
-.ic v(xdut.xarray.xcell_1_12.q)=0 v(xdut.xarray.xcell_1_12.qb)={vdd} v(xdut.xarray.xcell_1_13.q)=0 v(xdut.xarray.xcell_1_13.qb)={vdd}
-.ic v(xdut.xarray.xcell_1_14.q)=0 v(xdut.xarray.xcell_1_14.qb)={vdd} v(xdut.xarray.xcell_1_15.q)=0 v(xdut.xarray.xcell_1_15.qb)={vdd}
-.ic v(xdut.xarray.xcell_2_0.q)=0 v(xdut.xarray.xcell_2_0.qb)={vdd} v(xdut.xarray.xcell_2_1.q)=0 v(xdut.xarray.xcell_2_1.qb)={vdd}
-.ic v(xdut.xarray.xcell_2_2.q)=0 v(xdut.xarray.xcell_2_2.qb)={vdd} v(xdut.xarray.xcell_2_3.q)=0 v(xdut.xarray.xcell_2_3.qb)={vdd}
-.ic v(xdut.xarray.xcell_2_4.q)=0 v(xdut.xarray.xcell_2_4.qb)={vdd} v(xdut.xarray.xcell_2_5.q)=0 v(xdut.xarray.xcell_2_5.qb)={vdd}
-.ic v(xdut.xarray.xcell_2_6.q)=0 v(xdut.xarray.xcell_2_6.qb)={vdd} v(xdut.xarray.xcell_2_7.q)=0 v(xdut.xarray.xcell_2_7.qb)={vdd}
-.ic v(xdut.xarray.xcell_2_8.q)=0 v(xdut.xarray.xcell_2_8.qb)={vdd} v(xdut.xarray.xcell_2_9.q)=0 v(xdut.xarray.xcell_2_9.qb)={vdd}
-.ic v(xdut.xarray.xcell_2_10.q)=0 v(xdut.xarray.xcell_2_10.qb)={vdd} v(xdut.xarray.xcell_2_11.q)=0 v(xdut.xarray.xcell_2_11.qb)={vdd}
-.ic v(xdut.xarray.xcell_2_12.q)=0 v(xdut.xarray.xcell_2_12.qb)={vdd} v(xdut.xarray.xcell_2_13.q)=0 v(xdut.xarray.xcell_2_13.qb)={vdd}
-.ic v(xdut.xarray.xcell_2_14.q)=0 v(xdut.xarray.xcell_2_14.qb)={vdd} v(xdut.xarray.xcell_2_15.q)=0 v(xdut.xarray.xcell_2_15.qb)={vdd}
-.ic v(xdut.xarray.xcell_3_0.q)=0 v(xdut.xarray.xcell_3_0.qb)={vdd} v(xdut.xarray.xcell_3_1.q)=0 v(xdut.xarray.xcell_3_1.qb)={vdd}
-.ic v(xdut.xarray.xcell_3_2.q)=0 v(xdut.xarray.xcell_3_2.qb)={vdd} v(xdut.xarray.xcell_3_3.q)=0 v(xdut.xarray.xcell_3_3.qb)={vdd}
-.ic v(xdut.xarray.xcell_3_4.q)=0 v(xdut.xarray.xcell_3_4.qb)={vdd} v(xdut.xarray.xcell_3_5.q)=0 v(xdut.xarray.xcell_3_5.qb)={vdd}
-.ic v(xdut.xarray.xcell_3_6.q)=0 v(xdut.xarray.xcell_3_6.qb)={vdd} v(xdut.xarray.xcell_3_7.q)=0 v(xdut.xarray.xcell_3_7.qb)={vdd}
-.ic v(xdut.xarray.xcell_3_8.q)=0 v(xdut.xarray.xcell_3_8.qb)={vdd} v(xdut.xarray.xcell_3_9.q)=0 v(xdut.xarray.xcell_3_9.qb)={vdd}
-.ic v(xdut.xarray.xcell_3_10.q)=0 v(xdut.xarray.xcell_3_10.qb)={vdd} v(xdut.xarray.xcell_3_11.q)=0 v(xdut.xarray.xcell_3_11.qb)={vdd}
-.ic v(xdut.xarray.xcell_3_12.q)=0 v(xdut.xarray.xcell_3_12.qb)={vdd} v(xdut.xarray.xcell_3_13.q)=0 v(xdut.xarray.xcell_3_13.qb)={vdd}
-.ic v(xdut.xarray.xcell_3_14.q)=0 v(xdut.xarray.xcell_3_14.qb)={vdd} v(xdut.xarray.xcell_3_15.q)=0 v(xdut.xarray.xcell_3_15.qb)={vdd}
-.ic v(xdut.xarray.xcell_4_0.q)=0 v(xdut.xarray.xcell_4_0.qb)={vdd} v(xdut.xarray.xcell_4_1.q)=0 v(xdut.xarray.xcell_4_1.qb)={vdd}
-.ic v(xdut.xarray.xcell_4_2.q)=0 v(xdut.xarray.xcell_4_2.qb)={vdd} v(xdut.xarray.xcell_4_3.q)=0 v(xdut.xarray.xcell_4_3.qb)={vdd}
-.ic v(xdut.xarray.xcell_4_4.q)=0 v(xdut.xarray.xcell_4_4.qb)={vdd} v(xdut.xarray.xcell_4_5.q)=0 v(xdut.xarray.xcell_4_5.qb)={vdd}
-.ic v(xdut.xarray.xcell_4_6.q)=0 v(xdut.xarray.xcell_4_6.qb)={vdd} v(xdut.xarray.xcell_4_7.q)=0 v(xdut.xarray.xcell_4_7.qb)={vdd}
-.ic v(xdut.xarray.xcell_4_8.q)=0 v(xdut.xarray.xcell_4_8.qb)={vdd} v(xdut.xarray.xcell_4_9.q)=0 v(xdut.xarray.xcell_4_9.qb)={vdd}
-.ic v(xdut.xarray.xcell_4_10.q)=0 v(xdut.xarray.xcell_4_10.qb)={vdd} v(xdut.xarray.xcell_4_11.q)=0 v(xdut.xarray.xcell_4_11.qb)={vdd}
-.ic v(xdut.xarray.xcell_4_12.q)=0 v(xdut.xarray.xcell_4_12.qb)={vdd} v(xdut.xarray.xcell_4_13.q)=0 v(xdut.xarray.xcell_4_13.qb)={vdd}
-.ic v(xdut.xarray.xcell_4_14.q)=0 v(xdut.xarray.xcell_4_14.qb)={vdd} v(xdut.xarray.xcell_4_15.q)=0 v(xdut.xarray.xcell_4_15.qb)={vdd}
-.ic v(xdut.xarray.xcell_5_0.q)=0 v(xdut.xarray.xcell_5_0.qb)={vdd} v(xdut.xarray.xcell_5_1.q)=0 v(xdut.xarray.xcell_5_1.qb)={vdd}
-.ic v(xdut.xarray.xcell_5_2.q)=0 v(xdut.xarray.xcell_5_2.qb)={vdd} v(xdut.xarray.xcell_5_3.q)=0 v(xdut.xarray.xcell_5_3.qb)={vdd}
-.ic v(xdut.xarray.xcell_5_4.q)=0 v(xdut.xarray.xcell_5_4.qb)={vdd} v(xdut.xarray.xcell_5_5.q)=0 v(xdut.xarray.xcell_5_5.qb)={vdd}
-.ic v(xdut.xarray.xcell_5_6.q)=0 v(xdut.xarray.xcell_5_6.qb)={vdd} v(xdut.xarray.xcell_5_7.q)=0 v(xdut.xarray.xcell_5_7.qb)={vdd}
-.ic v(xdut.xarray.xcell_5_8.q)=0 v(xdut.xarray.xcell_5_8.qb)={vdd} v(xdut.xarray.xcell_5_9.q)=0 v(xdut.xarray.xcell_5_9.qb)={vdd}
-.ic v(xdut.xarray.xcell_5_10.q)=0 v(xdut.xarray.xcell_5_10.qb)={vdd} v(xdut.xarray.xcell_5_11.q)=0 v(xdut.xarray.xcell_5_11.qb)={vdd}
-.ic v(xdut.xarray.xcell_5_12.q)=0 v(xdut.xarray.xcell_5_12.qb)={vdd} v(xdut.xarray.xcell_5_13.q)=0 v(xdut.xarray.xcell_5_13.qb)={vdd}
-.ic v(xdut.xarray.xcell_5_14.q)=0 v(xdut.xarray.xcell_5_14.qb)={vdd} v(xdut.xarray.xcell_5_15.q)=0 v(xdut.xarray.xcell_5_15.qb)={vdd}
-.ic v(xdut.xarray.xcell_6_0.q)=0 v(xdut.xarray.xcell_6_0.qb)={vdd} v(xdut.xarray.xcell_6_1.q)=0 v(xdut.xarray.xcell_6_1.qb)={vdd}
-.ic v(xdut.xarray.xcell_6_2.q)=0 v(xdut.xarray.xcell_6_2.qb)={vdd} v(xdut.xarray.xcell_6_3.q)=0 v(xdut.xarray.xcell_6_3.qb)={vdd}
-.ic v(xdut.xarray.xcell_6_4.q)=0 v(xdut.xarray.xcell_6_4.qb)={vdd} v(xdut.xarray.xcell_6_5.q)=0 v(xdut.xarray.xcell_6_5.qb)={vdd}
-.ic v(xdut.xarray.xcell_6_6.q)=0 v(xdut.xarray.xcell_6_6.qb)={vdd} v(xdut.xarray.xcell_6_7.q)=0 v(xdut.xarray.xcell_6_7.qb)={vdd}
-.ic v(xdut.xarray.xcell_6_8.q)=0 v(xdut.xarray.xcell_6_8.qb)={vdd} v(xdut.xarray.xcell_6_9.q)=0 v(xdut.xarray.xcell_6_9.qb)={vdd}
-.ic v(xdut.xarray.xcell_6_10.q)=0 v(xdut.xarray.xcell_6_10.qb)={vdd} v(xdut.xarray.xcell_6_11.q)=0 v(xdut.xarray.xcell_6_11.qb)={vdd}
-.ic v(xdut.xarray.xcell_6_12.q)=0 v(xdut.xarray.xcell_6_12.qb)={vdd} v(xdut.xarray.xcell_6_13.q)=0 v(xdut.xarray.xcell_6_13.qb)={vdd}
-.ic v(xdut.xarray.xcell_6_14.q)=0 v(xdut.xarray.xcell_6_14.qb)={vdd} v(xdut.xarray.xcell_6_15.q)=0 v(xdut.xarray.xcell_6_15.qb)={vdd}
-.ic v(xdut.xarray.xcell_7_0.q)=0 v(xdut.xarray.xcell_7_0.qb)={vdd} v(xdut.xarray.xcell_7_1.q)=0 v(xdut.xarray.xcell_7_1.qb)={vdd}
-.ic v(xdut.xarray.xcell_7_2.q)=0 v(xdut.xarray.xcell_7_2.qb)={vdd} v(xdut.xarray.xcell_7_3.q)=0 v(xdut.xarray.xcell_7_3.qb)={vdd}
-.ic v(xdut.xarray.xcell_7_4.q)=0 v(xdut.xarray.xcell_7_4.qb)={vdd} v(xdut.xarray.xcell_7_5.q)=0 v(xdut.xarray.xcell_7_5.qb)={vdd}
-.ic v(xdut.xarray.xcell_7_6.q)=0 v(xdut.xarray.xcell_7_6.qb)={vdd} v(xdut.xarray.xcell_7_7.q)=0 v(xdut.xarray.xcell_7_7.qb)={vdd}
-.ic v(xdut.xarray.xcell_7_8.q)=0 v(xdut.xarray.xcell_7_8.qb)={vdd} v(xdut.xarray.xcell_7_9.q)=0 v(xdut.xarray.xcell_7_9.qb)={vdd}
-.ic v(xdut.xarray.xcell_7_10.q)=0 v(xdut.xarray.xcell_7_10.qb)={vdd} v(xdut.xarray.xcell_7_11.q)=0 v(xdut.xarray.xcell_7_11.qb)={vdd}
-.ic v(xdut.xarray.xcell_7_12.q)=0 v(xdut.xarray.xcell_7_12.qb)={vdd} v(xdut.xarray.xcell_7_13.q)=0 v(xdut.xarray.xcell_7_13.qb)={vdd}
-.ic v(xdut.xarray.xcell_7_14.q)=0 v(xdut.xarray.xcell_7_14.qb)={vdd} v(xdut.xarray.xcell_7_15.q)=0 v(xdut.xarray.xcell_7_15.qb)={vdd}
-.ic v(xdut.xarray.xcell_8_0.q)=0 v(xdut.xarray.xcell_8_0.qb)={vdd} v(xdut.xarray.xcell_8_1.q)=0 v(xdut.xarray.xcell_8_1.qb)={vdd}
-.ic v(xdut.xarray.xcell_8_2.q)=0 v(xdut.xarray.xcell_8_2.qb)={vdd} v(xdut.xarray.xcell_8_3.q)=0 v(xdut.xarray.xcell_8_3.qb)={vdd}
-.ic v(xdut.xarray.xcell_8_4.q)=0 v(xdut.xarray.xcell_8_4.qb)={vdd} v(xdut.xarray.xcell_8_5.q)=0 v(xdut.xarray.xcell_8_5.qb)={vdd}
-.ic v(xdut.xarray.xcell_8_6.q)=0 v(xdut.xarray.xcell_8_6.qb)={vdd} v(xdut.xarray.xcell_8_7.q)=0 v(xdut.xarray.xcell_8_7.qb)={vdd}
-.ic v(xdut.xarray.xcell_8_8.q)=0 v(xdut.xarray.xcell_8_8.qb)={vdd} v(xdut.xarray.xcell_8_9.q)=0 v(xdut.xarray.xcell_8_9.qb)={vdd}
-.ic v(xdut.xarray.xcell_8_10.q)=0 v(xdut.xarray.xcell_8_10.qb)={vdd} v(xdut.xarray.xcell_8_11.q)=0 v(xdut.xarray.xcell_8_11.qb)={vdd}
-.ic v(xdut.xarray.xcell_8_12.q)=0 v(xdut.xarray.xcell_8_12.qb)={vdd} v(xdut.xarray.xcell_8_13.q)=0 v(xdut.xarray.xcell_8_13.qb)={vdd}
-.ic v(xdut.xarray.xcell_8_14.q)=0 v(xdut.xarray.xcell_8_14.qb)={vdd} v(xdut.xarray.xcell_8_15.q)=0 v(xdut.xarray.xcell_8_15.qb)={vdd}
-.ic v(xdut.xarray.xcell_9_0.q)=0 v(xdut.xarray.xcell_9_0.qb)={vdd} v(xdut.xarray.xcell_9_1.q)=0 v(xdut.xarray.xcell_9_1.qb)={vdd}
-.ic v(xdut.xarray.xcell_9_2.q)=0 v(xdut.xarray.xcell_9_2.qb)={vdd} v(xdut.xarray.xcell_9_3.q)=0 v(xdut.xarray.xcell_9_3.qb)={vdd}
-.ic v(xdut.xarray.xcell_9_4.q)=0 v(xdut.xarray.xcell_9_4.qb)={vdd} v(xdut.xarray.xcell_9_5.q)=0 v(xdut.xarray.xcell_9_5.qb)={vdd}
-.ic v(xdut.xarray.xcell_9_6.q)=0 v(xdut.xarray.xcell_9_6.qb)={vdd} v(xdut.xarray.xcell_9_7.q)=0 v(xdut.xarray.xcell_9_7.qb)={vdd}
-.ic v(xdut.xarray.xcell_9_8.q)=0 v(xdut.xarray.xcell_9_8.qb)={vdd} v(xdut.xarray.xcell_9_9.q)=0 v(xdut.xarray.xcell_9_9.qb)={vdd}
-.ic v(xdut.xarray.xcell_9_10.q)=0 v(xdut.xarray.xcell_9_10.qb)={vdd} v(xdut.xarray.xcell_9_11.q)=0 v(xdut.xarray.xcell_9_11.qb)={vdd}
-.ic v(xdut.xarray.xcell_9_12.q)=0 v(xdut.xarray.xcell_9_12.qb)={vdd} v(xdut.xarray.xcell_9_13.q)=0 v(xdut.xarray.xcell_9_13.qb)={vdd}
-.ic v(xdut.xarray.xcell_9_14.q)=0 v(xdut.xarray.xcell_9_14.qb)={vdd} v(xdut.xarray.xcell_9_15.q)=0 v(xdut.xarray.xcell_9_15.qb)={vdd}
-.ic v(xdut.xarray.xcell_10_0.q)=0 v(xdut.xarray.xcell_10_0.qb)={vdd} v(xdut.xarray.xcell_10_1.q)=0 v(xdut.xarray.xcell_10_1.qb)={vdd}
-.ic v(xdut.xarray.xcell_10_2.q)=0 v(xdut.xarray.xcell_10_2.qb)={vdd} v(xdut.xarray.xcell_10_3.q)=0 v(xdut.xarray.xcell_10_3.qb)={vdd}
-.ic v(xdut.xarray.xcell_10_4.q)=0 v(xdut.xarray.xcell_10_4.qb)={vdd} v(xdut.xarray.xcell_10_5.q)=0 v(xdut.xarray.xcell_10_5.qb)={vdd}
-.ic v(xdut.xarray.xcell_10_6.q)=0 v(xdut.xarray.xcell_10_6.qb)={vdd} v(xdut.xarray.xcell_10_7.q)=0 v(xdut.xarray.xcell_10_7.qb)={vdd}
-.ic v(xdut.xarray.xcell_10_8.q)=0 v(xdut.xarray.xcell_10_8.qb)={vdd} v(xdut.xarray.xcell_10_9.q)=0 v(xdut.xarray.xcell_10_9.qb)={vdd}
-.ic v(xdut.xarray.xcell_10_10.q)=0 v(xdut.xarray.xcell_10_10.qb)={vdd} v(xdut.xarray.xcell_10_11.q)=0 v(xdut.xarray.xcell_10_11.qb)={vdd}
-.ic v(xdut.xarray.xcell_10_12.q)=0 v(xdut.xarray.xcell_10_12.qb)={vdd} v(xdut.xarray.xcell_10_13.q)=0 v(xdut.xarray.xcell_10_13.qb)={vdd}
-.ic v(xdut.xarray.xcell_10_14.q)=0 v(xdut.xarray.xcell_10_14.qb)={vdd} v(xdut.xarray.xcell_10_15.q)=0 v(xdut.xarray.xcell_10_15.qb)={vdd}
-.ic v(xdut.xarray.xcell_11_0.q)=0 v(xdut.xarray.xcell_11_0.qb)={vdd} v(xdut.xarray.xcell_11_1.q)=0 v(xdut.xarray.xcell_11_1.qb)={vdd}
-.ic v(xdut.xarray.xcell_11_2.q)=0 v(xdut.xarray.xcell_11_2.qb)={vdd} v(xdut.xarray.xcell_11_3.q)=0 v(xdut.xarray.xcell_11_3.qb)={vdd}
-.ic v(xdut.xarray.xcell_11_4.q)=0 v(xdut.xarray.xcell_11_4.qb)={vdd} v(xdut.xarray.xcell_11_5.q)=0 v(xdut.xarray.xcell_11_5.qb)={vdd}
-.ic v(xdut.xarray.xcell_11_6.q)=0 v(xdut.xarray.xcell_11_6.qb)={vdd} v(xdut.xarray.xcell_11_7.q)=0 v(xdut.xarray.xcell_11_7.qb)={vdd}
-.ic v(xdut.xarray.xcell_11_8.q)=0 v(xdut.xarray.xcell_11_8.qb)={vdd} v(xdut.xarray.xcell_11_9.q)=0 v(xdut.xarray.xcell_11_9.qb)={vdd}
-.ic v(xdut.xarray.xcell_11_10.q)=0 v(xdut.xarray.xcell_11_10.qb)={vdd} v(xdut.xarray.xcell_11_11.q)=0 v(xdut.xarray.xcell_11_11.qb)={vdd}
-.ic v(xdut.xarray.xcell_11_12.q)=0 v(xdut.xarray.xcell_11_12.qb)={vdd} v(xdut.xarray.xcell_11_13.q)=0 v(xdut.xarray.xcell_11_13.qb)={vdd}
-.ic v(xdut.xarray.xcell_11_14.q)=0 v(xdut.xarray.xcell_11_14.qb)={vdd} v(xdut.xarray.xcell_11_15.q)=0 v(xdut.xarray.xcell_11_15.qb)={vdd}
-.ic v(xdut.xarray.xcell_12_0.q)=0 v(xdut.xarray.xcell_12_0.qb)={vdd} v(xdut.xarray.xcell_12_1.q)=0 v(xdut.xarray.xcell_12_1.qb)={vdd}
-.ic v(xdut.xarray.xcell_12_2.q)=0 v(xdut.xarray.xcell_12_2.qb)={vdd} v(xdut.xarray.xcell_12_3.q)=0 v(xdut.xarray.xcell_12_3.qb)={vdd}
-.ic v(xdut.xarray.xcell_12_4.q)=0 v(xdut.xarray.xcell_12_4.qb)={vdd} v(xdut.xarray.xcell_12_5.q)=0 v(xdut.xarray.xcell_12_5.qb)={vdd}
-.ic v(xdut.xarray.xcell_12_6.q)=0 v(xdut.xarray.xcell_12_6.qb)={vdd} v(xdut.xarray.xcell_12_7.q)=0 v(xdut.xarray.xcell_12_7.qb)={vdd}
-.ic v(xdut.xarray.xcell_12_8.q)=0 v(xdut.xarray.xcell_12_8.qb)={vdd} v(xdut.xarray.xcell_12_9.q)=0 v(xdut.xarray.xcell_12_9.qb)={vdd}
-.ic v(xdut.xarray.xcell_12_10.q)=0 v(xdut.xarray.xcell_12_10.qb)={vdd} v(xdut.xarray.xcell_12_11.q)=0 v(xdut.xarray.xcell_12_11.qb)={vdd}
-.ic v(xdut.xarray.xcell_12_12.q)=0 v(xdut.xarray.xcell_12_12.qb)={vdd} v(xdut.xarray.xcell_12_13.q)=0 v(xdut.xarray.xcell_12_13.qb)={vdd}
-.ic v(xdut.xarray.xcell_12_14.q)=0 v(xdut.xarray.xcell_12_14.qb)={vdd} v(xdut.xarray.xcell_12_15.q)=0 v(xdut.xarray.xcell_12_15.qb)={vdd}
-.ic v(xdut.xarray.xcell_13_0.q)=0 v(xdut.xarray.xcell_13_0.qb)={vdd} v(xdut.xarray.xcell_13_1.q)=0 v(xdut.xarray.xcell_13_1.qb)={vdd}
-.ic v(xdut.xarray.xcell_13_2.q)=0 v(xdut.xarray.xcell_13_2.qb)={vdd} v(xdut.xarray.xcell_13_3.q)=0 v(xdut.xarray.xcell_13_3.qb)={vdd}
-.ic v(xdut.xarray.xcell_13_4.q)=0 v(xdut.xarray.xcell_13_4.qb)={vdd} v(xdut.xarray.xcell_13_5.q)=0 v(xdut.xarray.xcell_13_5.qb)={vdd}
-.ic v(xdut.xarray.xcell_13_6.q)=0 v(xdut.xarray.xcell_13_6.qb)={vdd} v(xdut.xarray.xcell_13_7.q)=0 v(xdut.xarray.xcell_13_7.qb)={vdd}
-.ic v(xdut.xarray.xcell_13_8.q)=0 v(xdut.xarray.xcell_13_8.qb)={vdd} v(xdut.xarray.xcell_13_9.q)=0 v(xdut.xarray.xcell_13_9.qb)={vdd}
-.ic v(xdut.xarray.xcell_13_10.q)=0 v(xdut.xarray.xcell_13_10.qb)={vdd} v(xdut.xarray.xcell_13_11.q)=0 v(xdut.xarray.xcell_13_11.qb)={vdd}
-.ic v(xdut.xarray.xcell_13_12.q)=0 v(xdut.xarray.xcell_13_12.qb)={vdd} v(xdut.xarray.xcell_13_13.q)=0 v(xdut.xarray.xcell_13_13.qb)={vdd}
-.ic v(xdut.xarray.xcell_13_14.q)=0 v(xdut.xarray.xcell_13_14.qb)={vdd} v(xdut.xarray.xcell_13_15.q)=0 v(xdut.xarray.xcell_13_15.qb)={vdd}
-.ic v(xdut.xarray.xcell_14_0.q)=0 v(xdut.xarray.xcell_14_0.qb)={vdd} v(xdut.xarray.xcell_14_1.q)=0 v(xdut.xarray.xcell_14_1.qb)={vdd}
-.ic v(xdut.xarray.xcell_14_2.q)=0 v(xdut.xarray.xcell_14_2.qb)={vdd} v(xdut.xarray.xcell_14_3.q)=0 v(xdut.xarray.xcell_14_3.qb)={vdd}
-.ic v(xdut.xarray.xcell_14_4.q)=0 v(xdut.xarray.xcell_14_4.qb)={vdd} v(xdut.xarray.xcell_14_5.q)=0 v(xdut.xarray.xcell_14_5.qb)={vdd}
-.ic v(xdut.xarray.xcell_14_6.q)=0 v(xdut.xarray.xcell_14_6.qb)={vdd} v(xdut.xarray.xcell_14_7.q)=0 v(xdut.xarray.xcell_14_7.qb)={vdd}
-.ic v(xdut.xarray.xcell_14_8.q)=0 v(xdut.xarray.xcell_14_8.qb)={vdd} v(xdut.xarray.xcell_14_9.q)=0 v(xdut.xarray.xcell_14_9.qb)={vdd}
-.ic v(xdut.xarray.xcell_14_10.q)=0 v(xdut.xarray.xcell_14_10.qb)={vdd} v(xdut.xarray.xcell_14_11.q)=0 v(xdut.xarray.xcell_14_11.qb)={vdd}
-.ic v(xdut.xarray.xcell_14_12.q)=0 v(xdut.xarray.xcell_14_12.qb)={vdd} v(xdut.xarray.xcell_14_13.q)=0 v(xdut.xarray.xcell_14_13.qb)={vdd}
-.ic v(xdut.xarray.xcell_14_14.q)=0 v(xdut.xarray.xcell_14_14.qb)={vdd} v(xdut.xarray.xcell_14_15.q)=0 v(xdut.xarray.xcell_14_15.qb)={vdd}
-.ic v(xdut.xarray.xcell_15_0.q)=0 v(xdut.xarray.xcell_15_0.qb)={vdd} v(xdut.xarray.xcell_15_1.q)=0 v(xdut.xarray.xcell_15_1.qb)={vdd}
-.ic v(xdut.xarray.xcell_15_2.q)=0 v(xdut.xarray.xcell_15_2.qb)={vdd} v(xdut.xarray.xcell_15_3.q)=0 v(xdut.xarray.xcell_15_3.qb)={vdd}
-.ic v(xdut.xarray.xcell_15_4.q)=0 v(xdut.xarray.xcell_15_4.qb)={vdd} v(xdut.xarray.xcell_15_5.q)=0 v(xdut.xarray.xcell_15_5.qb)={vdd}
-.ic v(xdut.xarray.xcell_15_6.q)=0 v(xdut.xarray.xcell_15_6.qb)={vdd} v(xdut.xarray.xcell_15_7.q)=0 v(xdut.xarray.xcell_15_7.qb)={vdd}
-.ic v(xdut.xarray.xcell_15_8.q)=0 v(xdut.xarray.xcell_15_8.qb)={vdd} v(xdut.xarray.xcell_15_9.q)=0 v(xdut.xarray.xcell_15_9.qb)={vdd}
-.ic v(xdut.xarray.xcell_15_10.q)=0 v(xdut.xarray.xcell_15_10.qb)={vdd} v(xdut.xarray.xcell_15_11.q)=0 v(xdut.xarray.xcell_15_11.qb)={vdd}
-.ic v(xdut.xarray.xcell_15_12.q)=0 v(xdut.xarray.xcell_15_12.qb)={vdd} v(xdut.xarray.xcell_15_13.q)=0 v(xdut.xarray.xcell_15_13.qb)={vdd}
-.ic v(xdut.xarray.xcell_15_14.q)=0 v(xdut.xarray.xcell_15_14.qb)={vdd} v(xdut.xarray.xcell_15_15.q)=0 v(xdut.xarray.xcell_15_15.qb)={vdd}
+* The cells take the extracted array's flat names, since signoff renames only
+* in a cell that the deck instances itself
+.ic v(xdut.xarray.xcell_0_0_q)=0 v(xdut.xarray.xcell_0_0_qb)={vdd} v(xdut.xarray.xcell_0_1_q)=0 v(xdut.xarray.xcell_0_1_qb)={vdd}
+.ic v(xdut.xarray.xcell_0_2_q)=0 v(xdut.xarray.xcell_0_2_qb)={vdd} v(xdut.xarray.xcell_0_3_q)=0 v(xdut.xarray.xcell_0_3_qb)={vdd}
+.ic v(xdut.xarray.xcell_0_4_q)=0 v(xdut.xarray.xcell_0_4_qb)={vdd} v(xdut.xarray.xcell_0_5_q)=0 v(xdut.xarray.xcell_0_5_qb)={vdd}
+.ic v(xdut.xarray.xcell_0_6_q)=0 v(xdut.xarray.xcell_0_6_qb)={vdd} v(xdut.xarray.xcell_0_7_q)=0 v(xdut.xarray.xcell_0_7_qb)={vdd}
+.ic v(xdut.xarray.xcell_0_8_q)=0 v(xdut.xarray.xcell_0_8_qb)={vdd} v(xdut.xarray.xcell_0_9_q)=0 v(xdut.xarray.xcell_0_9_qb)={vdd}
+.ic v(xdut.xarray.xcell_0_10_q)=0 v(xdut.xarray.xcell_0_10_qb)={vdd} v(xdut.xarray.xcell_0_11_q)=0 v(xdut.xarray.xcell_0_11_qb)={vdd}
+.ic v(xdut.xarray.xcell_0_12_q)=0 v(xdut.xarray.xcell_0_12_qb)={vdd} v(xdut.xarray.xcell_0_13_q)=0 v(xdut.xarray.xcell_0_13_qb)={vdd}
+.ic v(xdut.xarray.xcell_0_14_q)=0 v(xdut.xarray.xcell_0_14_qb)={vdd} v(xdut.xarray.xcell_0_15_q)=0 v(xdut.xarray.xcell_0_15_qb)={vdd}
+.ic v(xdut.xarray.xcell_1_0_q)=0 v(xdut.xarray.xcell_1_0_qb)={vdd} v(xdut.xarray.xcell_1_1_q)=0 v(xdut.xarray.xcell_1_1_qb)={vdd}
+.ic v(xdut.xarray.xcell_1_2_q)=0 v(xdut.xarray.xcell_1_2_qb)={vdd} v(xdut.xarray.xcell_1_3_q)=0 v(xdut.xarray.xcell_1_3_qb)={vdd}
+.ic v(xdut.xarray.xcell_1_4_q)=0 v(xdut.xarray.xcell_1_4_qb)={vdd} v(xdut.xarray.xcell_1_5_q)=0 v(xdut.xarray.xcell_1_5_qb)={vdd}
+.ic v(xdut.xarray.xcell_1_6_q)=0 v(xdut.xarray.xcell_1_6_qb)={vdd} v(xdut.xarray.xcell_1_7_q)=0 v(xdut.xarray.xcell_1_7_qb)={vdd}
+.ic v(xdut.xarray.xcell_1_8_q)=0 v(xdut.xarray.xcell_1_8_qb)={vdd} v(xdut.xarray.xcell_1_9_q)=0 v(xdut.xarray.xcell_1_9_qb)={vdd}
+.ic v(xdut.xarray.xcell_1_10_q)=0 v(xdut.xarray.xcell_1_10_qb)={vdd} v(xdut.xarray.xcell_1_11_q)=0 v(xdut.xarray.xcell_1_11_qb)={vdd}
+.ic v(xdut.xarray.xcell_1_12_q)=0 v(xdut.xarray.xcell_1_12_qb)={vdd} v(xdut.xarray.xcell_1_13_q)=0 v(xdut.xarray.xcell_1_13_qb)={vdd}
+.ic v(xdut.xarray.xcell_1_14_q)=0 v(xdut.xarray.xcell_1_14_qb)={vdd} v(xdut.xarray.xcell_1_15_q)=0 v(xdut.xarray.xcell_1_15_qb)={vdd}
+.ic v(xdut.xarray.xcell_2_0_q)=0 v(xdut.xarray.xcell_2_0_qb)={vdd} v(xdut.xarray.xcell_2_1_q)=0 v(xdut.xarray.xcell_2_1_qb)={vdd}
+.ic v(xdut.xarray.xcell_2_2_q)=0 v(xdut.xarray.xcell_2_2_qb)={vdd} v(xdut.xarray.xcell_2_3_q)=0 v(xdut.xarray.xcell_2_3_qb)={vdd}
+.ic v(xdut.xarray.xcell_2_4_q)=0 v(xdut.xarray.xcell_2_4_qb)={vdd} v(xdut.xarray.xcell_2_5_q)=0 v(xdut.xarray.xcell_2_5_qb)={vdd}
+.ic v(xdut.xarray.xcell_2_6_q)=0 v(xdut.xarray.xcell_2_6_qb)={vdd} v(xdut.xarray.xcell_2_7_q)=0 v(xdut.xarray.xcell_2_7_qb)={vdd}
+.ic v(xdut.xarray.xcell_2_8_q)=0 v(xdut.xarray.xcell_2_8_qb)={vdd} v(xdut.xarray.xcell_2_9_q)=0 v(xdut.xarray.xcell_2_9_qb)={vdd}
+.ic v(xdut.xarray.xcell_2_10_q)=0 v(xdut.xarray.xcell_2_10_qb)={vdd} v(xdut.xarray.xcell_2_11_q)=0 v(xdut.xarray.xcell_2_11_qb)={vdd}
+.ic v(xdut.xarray.xcell_2_12_q)=0 v(xdut.xarray.xcell_2_12_qb)={vdd} v(xdut.xarray.xcell_2_13_q)=0 v(xdut.xarray.xcell_2_13_qb)={vdd}
+.ic v(xdut.xarray.xcell_2_14_q)=0 v(xdut.xarray.xcell_2_14_qb)={vdd} v(xdut.xarray.xcell_2_15_q)=0 v(xdut.xarray.xcell_2_15_qb)={vdd}
+.ic v(xdut.xarray.xcell_3_0_q)=0 v(xdut.xarray.xcell_3_0_qb)={vdd} v(xdut.xarray.xcell_3_1_q)=0 v(xdut.xarray.xcell_3_1_qb)={vdd}
+.ic v(xdut.xarray.xcell_3_2_q)=0 v(xdut.xarray.xcell_3_2_qb)={vdd} v(xdut.xarray.xcell_3_3_q)=0 v(xdut.xarray.xcell_3_3_qb)={vdd}
+.ic v(xdut.xarray.xcell_3_4_q)=0 v(xdut.xarray.xcell_3_4_qb)={vdd} v(xdut.xarray.xcell_3_5_q)=0 v(xdut.xarray.xcell_3_5_qb)={vdd}
+.ic v(xdut.xarray.xcell_3_6_q)=0 v(xdut.xarray.xcell_3_6_qb)={vdd} v(xdut.xarray.xcell_3_7_q)=0 v(xdut.xarray.xcell_3_7_qb)={vdd}
+.ic v(xdut.xarray.xcell_3_8_q)=0 v(xdut.xarray.xcell_3_8_qb)={vdd} v(xdut.xarray.xcell_3_9_q)=0 v(xdut.xarray.xcell_3_9_qb)={vdd}
+.ic v(xdut.xarray.xcell_3_10_q)=0 v(xdut.xarray.xcell_3_10_qb)={vdd} v(xdut.xarray.xcell_3_11_q)=0 v(xdut.xarray.xcell_3_11_qb)={vdd}
+.ic v(xdut.xarray.xcell_3_12_q)=0 v(xdut.xarray.xcell_3_12_qb)={vdd} v(xdut.xarray.xcell_3_13_q)=0 v(xdut.xarray.xcell_3_13_qb)={vdd}
+.ic v(xdut.xarray.xcell_3_14_q)=0 v(xdut.xarray.xcell_3_14_qb)={vdd} v(xdut.xarray.xcell_3_15_q)=0 v(xdut.xarray.xcell_3_15_qb)={vdd}
+.ic v(xdut.xarray.xcell_4_0_q)=0 v(xdut.xarray.xcell_4_0_qb)={vdd} v(xdut.xarray.xcell_4_1_q)=0 v(xdut.xarray.xcell_4_1_qb)={vdd}
+.ic v(xdut.xarray.xcell_4_2_q)=0 v(xdut.xarray.xcell_4_2_qb)={vdd} v(xdut.xarray.xcell_4_3_q)=0 v(xdut.xarray.xcell_4_3_qb)={vdd}
+.ic v(xdut.xarray.xcell_4_4_q)=0 v(xdut.xarray.xcell_4_4_qb)={vdd} v(xdut.xarray.xcell_4_5_q)=0 v(xdut.xarray.xcell_4_5_qb)={vdd}
+.ic v(xdut.xarray.xcell_4_6_q)=0 v(xdut.xarray.xcell_4_6_qb)={vdd} v(xdut.xarray.xcell_4_7_q)=0 v(xdut.xarray.xcell_4_7_qb)={vdd}
+.ic v(xdut.xarray.xcell_4_8_q)=0 v(xdut.xarray.xcell_4_8_qb)={vdd} v(xdut.xarray.xcell_4_9_q)=0 v(xdut.xarray.xcell_4_9_qb)={vdd}
+.ic v(xdut.xarray.xcell_4_10_q)=0 v(xdut.xarray.xcell_4_10_qb)={vdd} v(xdut.xarray.xcell_4_11_q)=0 v(xdut.xarray.xcell_4_11_qb)={vdd}
+.ic v(xdut.xarray.xcell_4_12_q)=0 v(xdut.xarray.xcell_4_12_qb)={vdd} v(xdut.xarray.xcell_4_13_q)=0 v(xdut.xarray.xcell_4_13_qb)={vdd}
+.ic v(xdut.xarray.xcell_4_14_q)=0 v(xdut.xarray.xcell_4_14_qb)={vdd} v(xdut.xarray.xcell_4_15_q)=0 v(xdut.xarray.xcell_4_15_qb)={vdd}
+.ic v(xdut.xarray.xcell_5_0_q)=0 v(xdut.xarray.xcell_5_0_qb)={vdd} v(xdut.xarray.xcell_5_1_q)=0 v(xdut.xarray.xcell_5_1_qb)={vdd}
+.ic v(xdut.xarray.xcell_5_2_q)=0 v(xdut.xarray.xcell_5_2_qb)={vdd} v(xdut.xarray.xcell_5_3_q)=0 v(xdut.xarray.xcell_5_3_qb)={vdd}
+.ic v(xdut.xarray.xcell_5_4_q)=0 v(xdut.xarray.xcell_5_4_qb)={vdd} v(xdut.xarray.xcell_5_5_q)=0 v(xdut.xarray.xcell_5_5_qb)={vdd}
+.ic v(xdut.xarray.xcell_5_6_q)=0 v(xdut.xarray.xcell_5_6_qb)={vdd} v(xdut.xarray.xcell_5_7_q)=0 v(xdut.xarray.xcell_5_7_qb)={vdd}
+.ic v(xdut.xarray.xcell_5_8_q)=0 v(xdut.xarray.xcell_5_8_qb)={vdd} v(xdut.xarray.xcell_5_9_q)=0 v(xdut.xarray.xcell_5_9_qb)={vdd}
+.ic v(xdut.xarray.xcell_5_10_q)=0 v(xdut.xarray.xcell_5_10_qb)={vdd} v(xdut.xarray.xcell_5_11_q)=0 v(xdut.xarray.xcell_5_11_qb)={vdd}
+.ic v(xdut.xarray.xcell_5_12_q)=0 v(xdut.xarray.xcell_5_12_qb)={vdd} v(xdut.xarray.xcell_5_13_q)=0 v(xdut.xarray.xcell_5_13_qb)={vdd}
+.ic v(xdut.xarray.xcell_5_14_q)=0 v(xdut.xarray.xcell_5_14_qb)={vdd} v(xdut.xarray.xcell_5_15_q)=0 v(xdut.xarray.xcell_5_15_qb)={vdd}
+.ic v(xdut.xarray.xcell_6_0_q)=0 v(xdut.xarray.xcell_6_0_qb)={vdd} v(xdut.xarray.xcell_6_1_q)=0 v(xdut.xarray.xcell_6_1_qb)={vdd}
+.ic v(xdut.xarray.xcell_6_2_q)=0 v(xdut.xarray.xcell_6_2_qb)={vdd} v(xdut.xarray.xcell_6_3_q)=0 v(xdut.xarray.xcell_6_3_qb)={vdd}
+.ic v(xdut.xarray.xcell_6_4_q)=0 v(xdut.xarray.xcell_6_4_qb)={vdd} v(xdut.xarray.xcell_6_5_q)=0 v(xdut.xarray.xcell_6_5_qb)={vdd}
+.ic v(xdut.xarray.xcell_6_6_q)=0 v(xdut.xarray.xcell_6_6_qb)={vdd} v(xdut.xarray.xcell_6_7_q)=0 v(xdut.xarray.xcell_6_7_qb)={vdd}
+.ic v(xdut.xarray.xcell_6_8_q)=0 v(xdut.xarray.xcell_6_8_qb)={vdd} v(xdut.xarray.xcell_6_9_q)=0 v(xdut.xarray.xcell_6_9_qb)={vdd}
+.ic v(xdut.xarray.xcell_6_10_q)=0 v(xdut.xarray.xcell_6_10_qb)={vdd} v(xdut.xarray.xcell_6_11_q)=0 v(xdut.xarray.xcell_6_11_qb)={vdd}
+.ic v(xdut.xarray.xcell_6_12_q)=0 v(xdut.xarray.xcell_6_12_qb)={vdd} v(xdut.xarray.xcell_6_13_q)=0 v(xdut.xarray.xcell_6_13_qb)={vdd}
+.ic v(xdut.xarray.xcell_6_14_q)=0 v(xdut.xarray.xcell_6_14_qb)={vdd} v(xdut.xarray.xcell_6_15_q)=0 v(xdut.xarray.xcell_6_15_qb)={vdd}
+.ic v(xdut.xarray.xcell_7_0_q)=0 v(xdut.xarray.xcell_7_0_qb)={vdd} v(xdut.xarray.xcell_7_1_q)=0 v(xdut.xarray.xcell_7_1_qb)={vdd}
+.ic v(xdut.xarray.xcell_7_2_q)=0 v(xdut.xarray.xcell_7_2_qb)={vdd} v(xdut.xarray.xcell_7_3_q)=0 v(xdut.xarray.xcell_7_3_qb)={vdd}
+.ic v(xdut.xarray.xcell_7_4_q)=0 v(xdut.xarray.xcell_7_4_qb)={vdd} v(xdut.xarray.xcell_7_5_q)=0 v(xdut.xarray.xcell_7_5_qb)={vdd}
+.ic v(xdut.xarray.xcell_7_6_q)=0 v(xdut.xarray.xcell_7_6_qb)={vdd} v(xdut.xarray.xcell_7_7_q)=0 v(xdut.xarray.xcell_7_7_qb)={vdd}
+.ic v(xdut.xarray.xcell_7_8_q)=0 v(xdut.xarray.xcell_7_8_qb)={vdd} v(xdut.xarray.xcell_7_9_q)=0 v(xdut.xarray.xcell_7_9_qb)={vdd}
+.ic v(xdut.xarray.xcell_7_10_q)=0 v(xdut.xarray.xcell_7_10_qb)={vdd} v(xdut.xarray.xcell_7_11_q)=0 v(xdut.xarray.xcell_7_11_qb)={vdd}
+.ic v(xdut.xarray.xcell_7_12_q)=0 v(xdut.xarray.xcell_7_12_qb)={vdd} v(xdut.xarray.xcell_7_13_q)=0 v(xdut.xarray.xcell_7_13_qb)={vdd}
+.ic v(xdut.xarray.xcell_7_14_q)=0 v(xdut.xarray.xcell_7_14_qb)={vdd} v(xdut.xarray.xcell_7_15_q)=0 v(xdut.xarray.xcell_7_15_qb)={vdd}
+.ic v(xdut.xarray.xcell_8_0_q)=0 v(xdut.xarray.xcell_8_0_qb)={vdd} v(xdut.xarray.xcell_8_1_q)=0 v(xdut.xarray.xcell_8_1_qb)={vdd}
+.ic v(xdut.xarray.xcell_8_2_q)=0 v(xdut.xarray.xcell_8_2_qb)={vdd} v(xdut.xarray.xcell_8_3_q)=0 v(xdut.xarray.xcell_8_3_qb)={vdd}
+.ic v(xdut.xarray.xcell_8_4_q)=0 v(xdut.xarray.xcell_8_4_qb)={vdd} v(xdut.xarray.xcell_8_5_q)=0 v(xdut.xarray.xcell_8_5_qb)={vdd}
+.ic v(xdut.xarray.xcell_8_6_q)=0 v(xdut.xarray.xcell_8_6_qb)={vdd} v(xdut.xarray.xcell_8_7_q)=0 v(xdut.xarray.xcell_8_7_qb)={vdd}
+.ic v(xdut.xarray.xcell_8_8_q)=0 v(xdut.xarray.xcell_8_8_qb)={vdd} v(xdut.xarray.xcell_8_9_q)=0 v(xdut.xarray.xcell_8_9_qb)={vdd}
+.ic v(xdut.xarray.xcell_8_10_q)=0 v(xdut.xarray.xcell_8_10_qb)={vdd} v(xdut.xarray.xcell_8_11_q)=0 v(xdut.xarray.xcell_8_11_qb)={vdd}
+.ic v(xdut.xarray.xcell_8_12_q)=0 v(xdut.xarray.xcell_8_12_qb)={vdd} v(xdut.xarray.xcell_8_13_q)=0 v(xdut.xarray.xcell_8_13_qb)={vdd}
+.ic v(xdut.xarray.xcell_8_14_q)=0 v(xdut.xarray.xcell_8_14_qb)={vdd} v(xdut.xarray.xcell_8_15_q)=0 v(xdut.xarray.xcell_8_15_qb)={vdd}
+.ic v(xdut.xarray.xcell_9_0_q)=0 v(xdut.xarray.xcell_9_0_qb)={vdd} v(xdut.xarray.xcell_9_1_q)=0 v(xdut.xarray.xcell_9_1_qb)={vdd}
+.ic v(xdut.xarray.xcell_9_2_q)=0 v(xdut.xarray.xcell_9_2_qb)={vdd} v(xdut.xarray.xcell_9_3_q)=0 v(xdut.xarray.xcell_9_3_qb)={vdd}
+.ic v(xdut.xarray.xcell_9_4_q)=0 v(xdut.xarray.xcell_9_4_qb)={vdd} v(xdut.xarray.xcell_9_5_q)=0 v(xdut.xarray.xcell_9_5_qb)={vdd}
+.ic v(xdut.xarray.xcell_9_6_q)=0 v(xdut.xarray.xcell_9_6_qb)={vdd} v(xdut.xarray.xcell_9_7_q)=0 v(xdut.xarray.xcell_9_7_qb)={vdd}
+.ic v(xdut.xarray.xcell_9_8_q)=0 v(xdut.xarray.xcell_9_8_qb)={vdd} v(xdut.xarray.xcell_9_9_q)=0 v(xdut.xarray.xcell_9_9_qb)={vdd}
+.ic v(xdut.xarray.xcell_9_10_q)=0 v(xdut.xarray.xcell_9_10_qb)={vdd} v(xdut.xarray.xcell_9_11_q)=0 v(xdut.xarray.xcell_9_11_qb)={vdd}
+.ic v(xdut.xarray.xcell_9_12_q)=0 v(xdut.xarray.xcell_9_12_qb)={vdd} v(xdut.xarray.xcell_9_13_q)=0 v(xdut.xarray.xcell_9_13_qb)={vdd}
+.ic v(xdut.xarray.xcell_9_14_q)=0 v(xdut.xarray.xcell_9_14_qb)={vdd} v(xdut.xarray.xcell_9_15_q)=0 v(xdut.xarray.xcell_9_15_qb)={vdd}
+.ic v(xdut.xarray.xcell_10_0_q)=0 v(xdut.xarray.xcell_10_0_qb)={vdd} v(xdut.xarray.xcell_10_1_q)=0 v(xdut.xarray.xcell_10_1_qb)={vdd}
+.ic v(xdut.xarray.xcell_10_2_q)=0 v(xdut.xarray.xcell_10_2_qb)={vdd} v(xdut.xarray.xcell_10_3_q)=0 v(xdut.xarray.xcell_10_3_qb)={vdd}
+.ic v(xdut.xarray.xcell_10_4_q)=0 v(xdut.xarray.xcell_10_4_qb)={vdd} v(xdut.xarray.xcell_10_5_q)=0 v(xdut.xarray.xcell_10_5_qb)={vdd}
+.ic v(xdut.xarray.xcell_10_6_q)=0 v(xdut.xarray.xcell_10_6_qb)={vdd} v(xdut.xarray.xcell_10_7_q)=0 v(xdut.xarray.xcell_10_7_qb)={vdd}
+.ic v(xdut.xarray.xcell_10_8_q)=0 v(xdut.xarray.xcell_10_8_qb)={vdd} v(xdut.xarray.xcell_10_9_q)=0 v(xdut.xarray.xcell_10_9_qb)={vdd}
+.ic v(xdut.xarray.xcell_10_10_q)=0 v(xdut.xarray.xcell_10_10_qb)={vdd} v(xdut.xarray.xcell_10_11_q)=0 v(xdut.xarray.xcell_10_11_qb)={vdd}
+.ic v(xdut.xarray.xcell_10_12_q)=0 v(xdut.xarray.xcell_10_12_qb)={vdd} v(xdut.xarray.xcell_10_13_q)=0 v(xdut.xarray.xcell_10_13_qb)={vdd}
+.ic v(xdut.xarray.xcell_10_14_q)=0 v(xdut.xarray.xcell_10_14_qb)={vdd} v(xdut.xarray.xcell_10_15_q)=0 v(xdut.xarray.xcell_10_15_qb)={vdd}
+.ic v(xdut.xarray.xcell_11_0_q)=0 v(xdut.xarray.xcell_11_0_qb)={vdd} v(xdut.xarray.xcell_11_1_q)=0 v(xdut.xarray.xcell_11_1_qb)={vdd}
+.ic v(xdut.xarray.xcell_11_2_q)=0 v(xdut.xarray.xcell_11_2_qb)={vdd} v(xdut.xarray.xcell_11_3_q)=0 v(xdut.xarray.xcell_11_3_qb)={vdd}
+.ic v(xdut.xarray.xcell_11_4_q)=0 v(xdut.xarray.xcell_11_4_qb)={vdd} v(xdut.xarray.xcell_11_5_q)=0 v(xdut.xarray.xcell_11_5_qb)={vdd}
+.ic v(xdut.xarray.xcell_11_6_q)=0 v(xdut.xarray.xcell_11_6_qb)={vdd} v(xdut.xarray.xcell_11_7_q)=0 v(xdut.xarray.xcell_11_7_qb)={vdd}
+.ic v(xdut.xarray.xcell_11_8_q)=0 v(xdut.xarray.xcell_11_8_qb)={vdd} v(xdut.xarray.xcell_11_9_q)=0 v(xdut.xarray.xcell_11_9_qb)={vdd}
+.ic v(xdut.xarray.xcell_11_10_q)=0 v(xdut.xarray.xcell_11_10_qb)={vdd} v(xdut.xarray.xcell_11_11_q)=0 v(xdut.xarray.xcell_11_11_qb)={vdd}
+.ic v(xdut.xarray.xcell_11_12_q)=0 v(xdut.xarray.xcell_11_12_qb)={vdd} v(xdut.xarray.xcell_11_13_q)=0 v(xdut.xarray.xcell_11_13_qb)={vdd}
+.ic v(xdut.xarray.xcell_11_14_q)=0 v(xdut.xarray.xcell_11_14_qb)={vdd} v(xdut.xarray.xcell_11_15_q)=0 v(xdut.xarray.xcell_11_15_qb)={vdd}
+.ic v(xdut.xarray.xcell_12_0_q)=0 v(xdut.xarray.xcell_12_0_qb)={vdd} v(xdut.xarray.xcell_12_1_q)=0 v(xdut.xarray.xcell_12_1_qb)={vdd}
+.ic v(xdut.xarray.xcell_12_2_q)=0 v(xdut.xarray.xcell_12_2_qb)={vdd} v(xdut.xarray.xcell_12_3_q)=0 v(xdut.xarray.xcell_12_3_qb)={vdd}
+.ic v(xdut.xarray.xcell_12_4_q)=0 v(xdut.xarray.xcell_12_4_qb)={vdd} v(xdut.xarray.xcell_12_5_q)=0 v(xdut.xarray.xcell_12_5_qb)={vdd}
+.ic v(xdut.xarray.xcell_12_6_q)=0 v(xdut.xarray.xcell_12_6_qb)={vdd} v(xdut.xarray.xcell_12_7_q)=0 v(xdut.xarray.xcell_12_7_qb)={vdd}
+.ic v(xdut.xarray.xcell_12_8_q)=0 v(xdut.xarray.xcell_12_8_qb)={vdd} v(xdut.xarray.xcell_12_9_q)=0 v(xdut.xarray.xcell_12_9_qb)={vdd}
+.ic v(xdut.xarray.xcell_12_10_q)=0 v(xdut.xarray.xcell_12_10_qb)={vdd} v(xdut.xarray.xcell_12_11_q)=0 v(xdut.xarray.xcell_12_11_qb)={vdd}
+.ic v(xdut.xarray.xcell_12_12_q)=0 v(xdut.xarray.xcell_12_12_qb)={vdd} v(xdut.xarray.xcell_12_13_q)=0 v(xdut.xarray.xcell_12_13_qb)={vdd}
+.ic v(xdut.xarray.xcell_12_14_q)=0 v(xdut.xarray.xcell_12_14_qb)={vdd} v(xdut.xarray.xcell_12_15_q)=0 v(xdut.xarray.xcell_12_15_qb)={vdd}
+.ic v(xdut.xarray.xcell_13_0_q)=0 v(xdut.xarray.xcell_13_0_qb)={vdd} v(xdut.xarray.xcell_13_1_q)=0 v(xdut.xarray.xcell_13_1_qb)={vdd}
+.ic v(xdut.xarray.xcell_13_2_q)=0 v(xdut.xarray.xcell_13_2_qb)={vdd} v(xdut.xarray.xcell_13_3_q)=0 v(xdut.xarray.xcell_13_3_qb)={vdd}
+.ic v(xdut.xarray.xcell_13_4_q)=0 v(xdut.xarray.xcell_13_4_qb)={vdd} v(xdut.xarray.xcell_13_5_q)=0 v(xdut.xarray.xcell_13_5_qb)={vdd}
+.ic v(xdut.xarray.xcell_13_6_q)=0 v(xdut.xarray.xcell_13_6_qb)={vdd} v(xdut.xarray.xcell_13_7_q)=0 v(xdut.xarray.xcell_13_7_qb)={vdd}
+.ic v(xdut.xarray.xcell_13_8_q)=0 v(xdut.xarray.xcell_13_8_qb)={vdd} v(xdut.xarray.xcell_13_9_q)=0 v(xdut.xarray.xcell_13_9_qb)={vdd}
+.ic v(xdut.xarray.xcell_13_10_q)=0 v(xdut.xarray.xcell_13_10_qb)={vdd} v(xdut.xarray.xcell_13_11_q)=0 v(xdut.xarray.xcell_13_11_qb)={vdd}
+.ic v(xdut.xarray.xcell_13_12_q)=0 v(xdut.xarray.xcell_13_12_qb)={vdd} v(xdut.xarray.xcell_13_13_q)=0 v(xdut.xarray.xcell_13_13_qb)={vdd}
+.ic v(xdut.xarray.xcell_13_14_q)=0 v(xdut.xarray.xcell_13_14_qb)={vdd} v(xdut.xarray.xcell_13_15_q)=0 v(xdut.xarray.xcell_13_15_qb)={vdd}
+.ic v(xdut.xarray.xcell_14_0_q)=0 v(xdut.xarray.xcell_14_0_qb)={vdd} v(xdut.xarray.xcell_14_1_q)=0 v(xdut.xarray.xcell_14_1_qb)={vdd}
+.ic v(xdut.xarray.xcell_14_2_q)=0 v(xdut.xarray.xcell_14_2_qb)={vdd} v(xdut.xarray.xcell_14_3_q)=0 v(xdut.xarray.xcell_14_3_qb)={vdd}
+.ic v(xdut.xarray.xcell_14_4_q)=0 v(xdut.xarray.xcell_14_4_qb)={vdd} v(xdut.xarray.xcell_14_5_q)=0 v(xdut.xarray.xcell_14_5_qb)={vdd}
+.ic v(xdut.xarray.xcell_14_6_q)=0 v(xdut.xarray.xcell_14_6_qb)={vdd} v(xdut.xarray.xcell_14_7_q)=0 v(xdut.xarray.xcell_14_7_qb)={vdd}
+.ic v(xdut.xarray.xcell_14_8_q)=0 v(xdut.xarray.xcell_14_8_qb)={vdd} v(xdut.xarray.xcell_14_9_q)=0 v(xdut.xarray.xcell_14_9_qb)={vdd}
+.ic v(xdut.xarray.xcell_14_10_q)=0 v(xdut.xarray.xcell_14_10_qb)={vdd} v(xdut.xarray.xcell_14_11_q)=0 v(xdut.xarray.xcell_14_11_qb)={vdd}
+.ic v(xdut.xarray.xcell_14_12_q)=0 v(xdut.xarray.xcell_14_12_qb)={vdd} v(xdut.xarray.xcell_14_13_q)=0 v(xdut.xarray.xcell_14_13_qb)={vdd}
+.ic v(xdut.xarray.xcell_14_14_q)=0 v(xdut.xarray.xcell_14_14_qb)={vdd} v(xdut.xarray.xcell_14_15_q)=0 v(xdut.xarray.xcell_14_15_qb)={vdd}
+.ic v(xdut.xarray.xcell_15_0_q)=0 v(xdut.xarray.xcell_15_0_qb)={vdd} v(xdut.xarray.xcell_15_1_q)=0 v(xdut.xarray.xcell_15_1_qb)={vdd}
+.ic v(xdut.xarray.xcell_15_2_q)=0 v(xdut.xarray.xcell_15_2_qb)={vdd} v(xdut.xarray.xcell_15_3_q)=0 v(xdut.xarray.xcell_15_3_qb)={vdd}
+.ic v(xdut.xarray.xcell_15_4_q)=0 v(xdut.xarray.xcell_15_4_qb)={vdd} v(xdut.xarray.xcell_15_5_q)=0 v(xdut.xarray.xcell_15_5_qb)={vdd}
+.ic v(xdut.xarray.xcell_15_6_q)=0 v(xdut.xarray.xcell_15_6_qb)={vdd} v(xdut.xarray.xcell_15_7_q)=0 v(xdut.xarray.xcell_15_7_qb)={vdd}
+.ic v(xdut.xarray.xcell_15_8_q)=0 v(xdut.xarray.xcell_15_8_qb)={vdd} v(xdut.xarray.xcell_15_9_q)=0 v(xdut.xarray.xcell_15_9_qb)={vdd}
+.ic v(xdut.xarray.xcell_15_10_q)=0 v(xdut.xarray.xcell_15_10_qb)={vdd} v(xdut.xarray.xcell_15_11_q)=0 v(xdut.xarray.xcell_15_11_qb)={vdd}
+.ic v(xdut.xarray.xcell_15_12_q)=0 v(xdut.xarray.xcell_15_12_qb)={vdd} v(xdut.xarray.xcell_15_13_q)=0 v(xdut.xarray.xcell_15_13_qb)={vdd}
+.ic v(xdut.xarray.xcell_15_14_q)=0 v(xdut.xarray.xcell_15_14_qb)={vdd} v(xdut.xarray.xcell_15_15_q)=0 v(xdut.xarray.xcell_15_15_qb)={vdd}
 
 xdut clk ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7
 + q0 q1 q2 q3 q4 q5 q6 q7 margin 0 vdd 0 biorix

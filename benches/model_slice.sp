@@ -21,11 +21,12 @@ xtiming clk tied_high tied_low 0 clki pre_b wlen weq sae ten nbias vdd 0 replica
 xdecoder tied_low tied_low tied_low tied_low clki wlen
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 
-* word lines: 15 fF of wire and the access gates of the columns left out
-cwl0 wl0 0 15f
+* word lines: their wire and the access gates of the columns left out
+* word-line wiring of the drawn array, 20.9 fF (signoff extract, 2026-12-26)
+cwl0 wl0 0 20.9f
 xwl_gates 0 wl0 0 0 sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0.98u m=24
 .subckt wordline_load wl vss
-cw wl vss 15f
+cw wl vss 20.9f
 xgates vss wl vss vss sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0.98u m=32
 .ends
 xload1 wl1 0 wordline_load
@@ -63,10 +64,11 @@ xcell_a13 bl_a blb_a 0 vdd 0 bitcell
 xcell_a14 bl_a blb_a 0 vdd 0 bitcell
 xcell_a15 bl_a blb_a 0 vdd 0 bitcell
 xcell_a_odd bl_a_odd blb_a_odd wl0 vdd 0 bitcell
-cbl_a bl_a 0 30f
-cblb_a blb_a 0 30f
-cbl_a_odd bl_a_odd 0 30f
-cblb_a_odd blb_a_odd 0 30f
+* bitline wiring of the drawn array, 5.3 fF (signoff extract, 2026-12-26)
+cbl_a bl_a 0 5.3f
+cblb_a blb_a 0 5.3f
+cbl_a_odd bl_a_odd 0 5.3f
+cblb_a_odd blb_a_odd 0 5.3f
 xcolumn_a bl_a blb_a bl_a_odd blb_a_odd dl3 dlb3 tied_low tied_low tied_high tied_high clki pre_b vdd 0 column_slice
 
 * column b, data bit 4: its row-0 cell holds 1
@@ -87,10 +89,11 @@ xcell_b13 bl_b blb_b 0 vdd 0 bitcell
 xcell_b14 bl_b blb_b 0 vdd 0 bitcell
 xcell_b15 bl_b blb_b 0 vdd 0 bitcell
 xcell_b_odd bl_b_odd blb_b_odd wl0 vdd 0 bitcell
-cbl_b bl_b 0 30f
-cblb_b blb_b 0 30f
-cbl_b_odd bl_b_odd 0 30f
-cblb_b_odd blb_b_odd 0 30f
+* bitline wiring of the drawn array, 5.3 fF (signoff extract, 2026-12-26)
+cbl_b bl_b 0 5.3f
+cblb_b blb_b 0 5.3f
+cbl_b_odd bl_b_odd 0 5.3f
+cblb_b_odd blb_b_odd 0 5.3f
 xcolumn_b bl_b blb_b bl_b_odd blb_b_odd dl4 dlb4 tied_low tied_low tied_high tied_high clki pre_b vdd 0 column_slice
 
 * the sense-amplifier row, the other six amplifiers at balance

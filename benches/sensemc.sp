@@ -55,14 +55,16 @@ xcell13 bl blb 0 vdd 0 bitcell
 xcell14 bl blb 0 vdd 0 bitcell
 xcell15 bl blb 0 vdd 0 bitcell
 xcell_odd bl_odd blb_odd wl vdd 0 bitcell
-cbl bl 0 30f
-cblb blb 0 30f
-cbl_odd bl_odd 0 30f
-cblb_odd blb_odd 0 30f
+* bitline wiring of the drawn array, 5.3 fF (signoff extract, 2026-12-26)
+cbl bl 0 5.3f
+cblb blb 0 5.3f
+cbl_odd bl_odd 0 5.3f
+cblb_odd blb_odd 0 5.3f
 xcolumn bl blb bl_odd blb_odd dl dlb tied_low select select_b tied_high clki pre_b vdd 0 column_slice
 
-* word line: 15 fF of wire and the access gates of the other 14 columns
-cwl wl 0 15f
+* word line: its wire and the access gates of the other 14 columns
+* word-line wiring of the drawn array, 20.9 fF (signoff extract, 2026-12-26)
+cwl wl 0 20.9f
 xwl_gates 0 wl 0 0 sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0.98u m=28
 
 * Search source: a static voltage in series with dl at the amplifier's input,

@@ -28,6 +28,7 @@ xdecoder a1 a2 a3 a4 clki wlen
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 
 * columns 0 and 1 of the array, data bit 0, with their wire
+* bitline wiring of the drawn array, 5.3 fF (signoff extract, 2026-12-26)
 xcell0_0 bl0 blb0 wl0 vdd 0 bitcell
 xcell0_1 bl0 blb0 wl1 vdd 0 bitcell
 xcell0_2 bl0 blb0 wl2 vdd 0 bitcell
@@ -60,44 +61,45 @@ xcell1_12 bl1 blb1 wl12 vdd 0 bitcell
 xcell1_13 bl1 blb1 wl13 vdd 0 bitcell
 xcell1_14 bl1 blb1 wl14 vdd 0 bitcell
 xcell1_15 bl1 blb1 wl15 vdd 0 bitcell
-cw_bl0 bl0 0 30f
-cw_blb0 blb0 0 30f
-cw_bl1 bl1 0 30f
-cw_blb1 blb1 0 30f
+cw_bl0 bl0 0 5.3f
+cw_blb0 blb0 0 5.3f
+cw_bl1 bl1 0 5.3f
+cw_blb1 blb1 0 5.3f
 
 * the other fourteen columns: bitline wire only, their cells are not read
-cw_bl2 bl2 0 30f
-cw_blb2 blb2 0 30f
-cw_bl3 bl3 0 30f
-cw_blb3 blb3 0 30f
-cw_bl4 bl4 0 30f
-cw_blb4 blb4 0 30f
-cw_bl5 bl5 0 30f
-cw_blb5 blb5 0 30f
-cw_bl6 bl6 0 30f
-cw_blb6 blb6 0 30f
-cw_bl7 bl7 0 30f
-cw_blb7 blb7 0 30f
-cw_bl8 bl8 0 30f
-cw_blb8 blb8 0 30f
-cw_bl9 bl9 0 30f
-cw_blb9 blb9 0 30f
-cw_bl10 bl10 0 30f
-cw_blb10 blb10 0 30f
-cw_bl11 bl11 0 30f
-cw_blb11 blb11 0 30f
-cw_bl12 bl12 0 30f
-cw_blb12 blb12 0 30f
-cw_bl13 bl13 0 30f
-cw_blb13 blb13 0 30f
-cw_bl14 bl14 0 30f
-cw_blb14 blb14 0 30f
-cw_bl15 bl15 0 30f
-cw_blb15 blb15 0 30f
+cw_bl2 bl2 0 5.3f
+cw_blb2 blb2 0 5.3f
+cw_bl3 bl3 0 5.3f
+cw_blb3 blb3 0 5.3f
+cw_bl4 bl4 0 5.3f
+cw_blb4 blb4 0 5.3f
+cw_bl5 bl5 0 5.3f
+cw_blb5 blb5 0 5.3f
+cw_bl6 bl6 0 5.3f
+cw_blb6 blb6 0 5.3f
+cw_bl7 bl7 0 5.3f
+cw_blb7 blb7 0 5.3f
+cw_bl8 bl8 0 5.3f
+cw_blb8 blb8 0 5.3f
+cw_bl9 bl9 0 5.3f
+cw_blb9 blb9 0 5.3f
+cw_bl10 bl10 0 5.3f
+cw_blb10 blb10 0 5.3f
+cw_bl11 bl11 0 5.3f
+cw_blb11 blb11 0 5.3f
+cw_bl12 bl12 0 5.3f
+cw_blb12 blb12 0 5.3f
+cw_bl13 bl13 0 5.3f
+cw_blb13 blb13 0 5.3f
+cw_bl14 bl14 0 5.3f
+cw_blb14 blb14 0 5.3f
+cw_bl15 bl15 0 5.3f
+cw_blb15 blb15 0 5.3f
 
-* word lines, 15 fF of wire and the access gates of the other 14 columns
+* word lines, their wire and the access gates of the other 14 columns
+* word-line wiring of the drawn array, 20.9 fF (signoff extract, 2026-12-26)
 .subckt wordline_load wl vss
-cw wl vss 15f
+cw wl vss 20.9f
 xgates vss wl vss vss sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0.98u m=28
 .ends
 xload0 wl0 0 wordline_load

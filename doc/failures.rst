@@ -21,6 +21,18 @@ Butterfly file not written
 Negative write time
    The colio testbench measured -0.53 ns because a cell started at its trip point. ``.nodeset`` was lost when the operating point fell back to gmin stepping, so the checked cells now start from ``.ic``.
 
+Well ties that hid the PMOS
+   The first tap row tied each column's NWell with Magic's ntap. Magic writes nBuLay under every well that holds an ntap, and reads nBuLay in a well narrower than 2.28 um back as a PNP, so LVS of the array found no PMOS at all. The well tie is now drawn as Magic's nsd contact in the well (layout/bitcell.tcl).
+
+Estimated wire in the array's LVS reference
+   The array's first LVS failed on its 48 capacitors, because spice/array.sp still held the estimated bitline and word-line wire, which LVS refuses as ideal elements. The drawn array's wire now comes from its extraction, so scripts/gen_array.tcl writes the cells alone.
+
+Leakage check on built net names
+   On the extracted array the leak bench stopped with 768 errors. Its check that every cell holds its value built each cell's net name from the row and column, and the sign-off renames the inner nets of an extracted cell (xcell_0_0.q becomes xcell_0_0_q) only where a deck writes them out. The check now loops over the 256 names written in full.
+
+Initial states on the schematic names
+   The whole-macro decks set each cell's state with ``.ic`` on xdut.xarray.xcell_R_C.q. Inside the macro the sign-off renames nothing, and on the extracted array those nets do not exist, which voids the run. scripts/gen_benches.tcl now writes the extracted names, and the model bench, which runs ngspice itself, turns them back for a schematic array and fails on ngspice's warning of a start or guess on a missing net.
+
 Decoder and replica timing
 --------------------------
 

@@ -75,6 +75,9 @@ proc start_lines {contents held} {
     # Every cell starts holding 0. Left to the operating point, each sat at its
     # balance point, and several runs stopped on 'timestep too small' in the
     # first cycle that disturbed such cells.
+    # The cells take the extracted array's flat names (xcell_0_0_q), since
+    # signoff renames only in a cell that the deck instances itself; under
+    # --schematic each .ic names a missing node and voids the run.
     set lines [list [expr {[dict size $contents] ? "* cells hold 0 at the start, but for the words given" : "* cells hold 0 at the start"}]]
     for {set row 0} {$row < 16} {incr row} {
         for {set column 0} {$column < 16} {incr column 2} {
@@ -86,7 +89,7 @@ proc start_lines {contents held} {
                 if {[dict exists $contents $word]} {
                     set level [expr {([dict get $contents $word] >> $bit) & 1}]
                 }
-                lappend pair {*}[latch_ic xdut.xarray.xcell_${row}_$cell.q xdut.xarray.xcell_${row}_$cell.qb $level]
+                lappend pair {*}[latch_ic xdut.xarray.xcell_${row}_${cell}_q xdut.xarray.xcell_${row}_${cell}_qb $level]
             }
             lappend lines ".ic [join $pair { }]"
         }

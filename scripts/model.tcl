@@ -82,6 +82,13 @@ proc extracted_names {text} {
     return $text
 }
 
+# the array's cell nets, which the generated decks give their extracted flat
+# names, as the schematic array names them
+proc schematic_array_names {text} {
+    regsub -all {(xdut\.xarray\.xcell_[0-9]+_[0-9]+)_(qb?)\M} $text {\1.\2} text
+    return $text
+}
+
 proc average {values} {
     if {[llength $values] == 0} {
         error "average: no values"
@@ -219,6 +226,14 @@ proc simulate {name text} {
     set channel [open $log r]
     set output [read $channel]
     close $channel
+    return [known_nodes $name $output $log]
+}
+
+# ngspice only warns of a start or guess on a missing net, and goes on
+proc known_nodes {name output log} {
+    if {[regexp -line {^Warning\s*:\s*(IC|Nodeset) on non-existent node.*$} $output line]} {
+        error "$name: $line, see $log"
+    }
     return $output
 }
 
@@ -252,6 +267,7 @@ proc main {} {
     puts $channel $netlist
     close $channel
     set extracted [expr {![regexp -nocase -line {^\.subckt\s+sense_amp\s} $netlist]}]
+    set array_extracted [expr {![regexp -nocase -line {^xcell_0_0\s} $netlist]}]
     set channel [open $env(SIGNOFF_HEADER) r]
     set header [read $channel]
     close $channel
@@ -341,7 +357,11 @@ proc main {} {
         model_access low high wake_errors
 
     # the transistors' read
-    set output [simulate read [compose [file join $root benches model_read.sp] $header $cells {} $extracted]]
+    set text [compose [file join $root benches model_read.sp] $header $cells {} $extracted]
+    if {!$array_extracted} {
+        set text [schematic_array_names $text]
+    }
+    set output [simulate read $text]
     lassign [figures $output {access_ns bits_ok} read] access bits
     if {$bits != 16} {
         error "read: $bits of 16 bits read right"

@@ -65,7 +65,8 @@ xen2_n wlen wlen_n vss vss sg13_lv_nmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u
 
 * replica word line, a copy of the row driver and its load
 xrrow rwl vdd vdd wlen vdd vss replica_driver
-cw_rwl rwl vss 15f
+* word-line wiring of the drawn array, 20.9 fF (signoff extract, 2026-12-26)
+cw_rwl rwl vss 20.9f
 * 32 access gates on a real word line: 20 in the replica cells, 12 here
 xrwl_load1 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0.98u
 xrwl_load2 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ad=0.058p as=0.058p pd=0.98u ps=0.98u
@@ -86,8 +87,9 @@ xrpre_blb rblb pre_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58
 xrpre_eq rbl pre_b rblb vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * replica bitline loads, wire, mux and sense input
-cw_rbl rbl vss 30f
-cw_rblb rblb vss 30f
+* bitline wiring of the drawn array, 5.3 fF (signoff extract, 2026-12-26)
+cw_rbl rbl vss 5.3f
+cw_rblb rblb vss 5.3f
 xrmux_bl_n rbl vdd rdl vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xrmux_bl_p rbl vss rdl vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xrmux_blb_n rblb vdd rdlb vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u

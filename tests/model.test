@@ -69,6 +69,24 @@ test model-names-1 {amplifier and bias nets of the row, in benches and in the ma
     extracted_names "v(xrow.xamp3.outp) v(xrow.xbias.pg) v(xdut.xsense.xamp7.held) v(xtiming.rwl)"
 } -result {v(xrow.xamp3_outp) v(xrow.xbias_pg) v(xdut.xsense.xamp7_held) v(xtiming.rwl)}
 
+# cell nets of the array, extracted names back to the schematic's
+test model-names-2 {both nets of a cell, other nets and longer names left alone} -body {
+    schematic_array_names ".ic v(xdut.xarray.xcell_3_12_q)=0 v(xdut.xarray.xcell_3_12_qb)=1.2 v(xdut.xarray.xcell_0_0_qbx) v(xarray.xcell_1_1_q)"
+} -result {.ic v(xdut.xarray.xcell_3_12.q)=0 v(xdut.xarray.xcell_3_12.qb)=1.2 v(xdut.xarray.xcell_0_0_qbx) v(xarray.xcell_1_1_q)}
+
+# a start or guess on a missing net
+test model-nodes-1 {a clean log is returned as it is} -body {
+    known_nodes read "access_ns = 2.3\nbits_ok = 16\n" read.log
+} -result "access_ns = 2.3\nbits_ok = 16\n"
+
+test model-nodes-2 {a start on a missing net fails} -body {
+    known_nodes read "Warning : IC on non-existent node - xdut.xarray.xcell_0_0_q, ignored\naccess_ns = 2.3\n" read.log
+} -returnCodes error -result {read: Warning : IC on non-existent node - xdut.xarray.xcell_0_0_q, ignored, see read.log}
+
+test model-nodes-3 {a guess on a missing net fails} -body {
+    known_nodes row "bits_ok = 16\nWarning : Nodeset on non-existent node - xrow.xamp0.outp, ignored\n" row.log
+} -returnCodes error -result {row: Warning : Nodeset on non-existent node - xrow.xamp0.outp, ignored, see row.log}
+
 # statistics
 test model-statistics-1 {mean and sample deviation of a known set} -body {
     lassign [statistics {2 4 4 4 5 5 7 9}] mean sigma
