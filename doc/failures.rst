@@ -33,6 +33,12 @@ Leakage check on built net names
 Initial states on the schematic names
    The whole-macro decks set each cell's state with ``.ic`` on xdut.xarray.xcell_R_C.q. Inside the macro the sign-off renames nothing, and on the extracted array those nets do not exist, which voids the run. scripts/gen_benches.tcl now writes the extracted names, and the model bench, which runs ngspice itself, turns them back for a schematic array and fails on ngspice's warning of a start or guess on a missing net.
 
+Pattern stopped on the drawn array
+   With the extracted array the pattern deck, at gear and reltol 1e-3, stopped on 'timestep too small' at 130 ns in an address buffer, and its retry at reltol 1e-4 read all 256 bits, but the sign-off voids a run that stopped. The same deck at the read's settings (trapezoidal, reltol 1e-3, trtol 12) ran through and read 256 of 256 bits at tt in 582 CPU seconds (a copy of the deck of the CI run of commit 482537c, 2026-12-26), so the pattern now uses them.
+
+Model read of the wrong words at ss_cold
+   With the extracted array the model bench's whole-macro read at ss_cold read 11 of 16 bits right, and model_access had no figure (CI run of commit 482537c). Its deck took the operating point by source stepping alone (gminsteps=0), which failed there, and ngspice's transient start that followed left every cell at 0 despite the deck's ``.ic``. The power bench's operating point at ss_cold had failed the same way. Both decks now let gmin stepping run first. A copy of the model read then read 16 of 16 bits with an access of 3.73 ns in 67 CPU seconds against 135, and a copy of the power deck at ss_cold gave the same figures within 0.22 uA (sleep current 0.26 against 0.47 uA).
+
 Decoder and replica timing
 --------------------------
 

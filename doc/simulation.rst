@@ -15,8 +15,8 @@ Five kinds of bench override it.
      - ``method=trap reltol=1e-3 trtol=12 rshunt=1e12 gmin=1e-10 klu``
      - CPU time, with gmin and rshunt against 'timestep too small'
    * - benches/pattern.sp
-     - ``method=gear reltol=3e-3 rshunt=1e12 gmin=1e-10 klu``
-     - CPU time, as its row counts bits (trapezoidal integration stopped this deck at 598 ns)
+     - as benches/read.sp
+     - CPU time, as its row counts bits (gear at reltol 1e-3 stopped this deck at 130 ns on the drawn array)
    * - benches/offset.sp, startup.sp
      - ``klu``
      - CPU time, with the same figures

@@ -388,9 +388,10 @@ foreach {op word value measured} {
 # configuration's gear at 1e-4 and makes access times a few percent longer
 # (doc/simulation.rst). gmin=1e-10 took four stopped runs past their stops on
 # 'timestep too small', but runs still stop now and then, hence the retries.
-# The pattern stopped at 598 ns with trapezoidal integration, so it keeps gear.
-# At reltol 3e-3 it stopped at 130 ns on the switched tails' circuit, and
-# signoff voids a run that stopped even where the retry finished.
+# The pattern runs at the read's settings too. With the drawn array gear at
+# reltol 1e-3 stopped at 130 ns, where trapezoidal integration ran through
+# (doc/failures.rst), and signoff voids a run that stopped even where the
+# retry finished.
 set read_lines [deck "biorix read: access, split and supply current over words 0, 1, 30 and 31, with reads after writes" $read \
     "method=trap reltol=1e-3 trtol=12 rshunt=1e12 gmin=1e-10 klu" \
     {"method=gear reltol=1e-3 trtol=7" "method=gear reltol=1e-4 trtol=7"} {idd_ma 14 18 write_ma 1 4} 1]
@@ -413,8 +414,8 @@ for {set step 0} {$step < 32} {incr step} {
     lappend pattern [list r $word [expr {($word * 0x4b + 0x36) & 0xff}] 1]
 }
 set pattern_lines [deck "biorix pattern: all 32 words written and read back" $pattern \
-    "method=gear reltol=1e-3 rshunt=1e12 gmin=1e-10 klu" \
-    {"method=gear reltol=1e-4"} {}]
+    "method=trap reltol=1e-3 trtol=12 rshunt=1e12 gmin=1e-10 klu" \
+    {"method=gear reltol=1e-3 trtol=7" "method=gear reltol=1e-4 trtol=7"} {}]
 set pattern_lines [finish $pattern_lines {bits_ok split_mv}]
 
 # model_read: the shortest whole-macro read for the model's access time.
@@ -423,10 +424,11 @@ set pattern_lines [finish $pattern_lines {bits_ok split_mv}]
 # operating point already holds the bias and the precharged bitlines.
 set first_edge 4.0
 set model_read {{r 0 0x55 2} {r 31 0xaa 2}}
-# Source stepping finds its operating point in about 60 % of the CPU time that
-# gmin stepping takes, with the cells and output latches set by .ic.
+# Gmin stepping comes first. With the drawn array source stepping alone failed
+# at ss_cold, and ngspice's transient start that followed dropped the cells'
+# .ic, so the read returned the wrong words (doc/failures.rst).
 set model_read_lines [deck "biorix model_read: access over two reads of words 0 and 31, for the model" $model_read \
-    "method=trap reltol=1e-3 trtol=12 rshunt=1e12 gmin=1e-10 klu gminsteps=0" \
+    "method=trap reltol=1e-3 trtol=12 rshunt=1e12 gmin=1e-10 klu" \
     {"method=gear reltol=1e-3 trtol=7" "method=gear reltol=1e-4 trtol=7"} {} 0 {0 0x55 31 0xaa} 0xaa]
 set model_read_lines [finish $model_read_lines {bits_ok access_ns split_mv}]
 set first_edge 10.0
@@ -501,12 +503,14 @@ proc timed_deck {title cycles sleep stop options retries contents saved} {
 
 # power: one read, deselected cycles (CE low), the clock stopped, then SLEEP.
 # The read ahead of them shows a deselected cycle after a read staying quiet.
+# Gmin stepping comes first, as in model_read: at ss_cold source stepping
+# alone failed with the drawn array.
 set power {{4 1 0 0 0}}
 foreach rise {14 24 34 44 54 64} {
     lappend power [list $rise 0 0 0 0]
 }
 set power_lines [timed_deck "biorix power: supply current deselected, idle and asleep" $power \
-    {{0 0} {100 1}} 135 "method=trap reltol=1e-3 trtol=12 rshunt=1e12 gmin=1e-10 klu gminsteps=0" \
+    {{0 0} {100 1}} 135 "method=trap reltol=1e-3 trtol=12 rshunt=1e12 gmin=1e-10 klu" \
     {"method=gear reltol=1e-3 trtol=7" "method=gear reltol=1e-4 trtol=7"} {} \
     {v(xdut.pre_b) v(xdut.ten) v(xdut.sae) v(xdut.xtiming.rwl) v(xdut.xtiming.rbl) i(vdd)}]
 lappend power_lines "* deselected cycles after the first, the clock stopped low, then asleep" \
