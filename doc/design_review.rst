@@ -51,7 +51,7 @@ The plan was reviewed before design work by reading it against the specification
      - One CI run cost about 150 CPU minutes, with the 15-minute pattern run started last and small output steps.
      - degrades
      - Every transient has an output step of at least a fiftieth of its stop time, saves only measured nets, and the pattern row stands first.
-     - CI wall time and CPU time recorded in the README. The CI run of commit ff13b6e, with the drawn row extracted in every bench that holds it, took 235 CPU minutes against 120. After the simulator settings of doc/simulation.rst and four runs at once, three CI runs took 114.9, 126.7 and 124.4. With the switched tails and SLEEP the budget is 150 CPU minutes, and the CI run of commit 750265e took 144.7.
+     - CI wall time and CPU time recorded in the README. The CI run of commit ff13b6e, with the drawn row extracted in every bench that holds it, took 235 CPU minutes against 120. After the simulator settings of doc/simulation.rst and four runs at once, three CI runs took 114.9, 126.7 and 124.4. With the switched tails and SLEEP the budget is 150 CPU minutes, and the CI run of commit 750265e took 144.7. With the drawn array it is 170, and the CI run of commit ac7178d took 135.1.
    * - R1
      - No bitcell mismatch run. A three-sigma access device (about 20 mV of threshold) can fail to write at sf, 1.08 V and -40 C, and a weak cell gives less split than the nominal one, while every row used nominal cells.
      - blocks function

@@ -65,7 +65,7 @@ Icarus
    model/read_tb.sv reads words 0 and 31, holding 0x55 and 0xaa, in the order of the transistor read, after an untimed read of word 31 that sets Q as the transistor read's ``.ic`` does, and prints the model's access, the longest time from a rising clock edge to a Q bit's change. model/march_tb.sv runs March C- (up w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; up r0) at 100 MHz with die seed 1, MARGIN low and then high, and counts the bits that gave any wrong read. model/wake_tb.sv checks the sleep rule on the bench's wake time: edges ignored and Q held in sleep, unknown data from a read before the wake time and the right data at the first edge after it, a write stored while waking, a second sleep and an unknown SLEEP restarting the wait. It stops the simulation at the first wrong result and otherwise prints ``wake_errors = 0``.
 
 read (benches/model_read.sp, generated)
-   The whole macro reads word 0 and then word 31, with the array cells and the output latches starting from ``.ic`` data (0x55, 0xaa and 0xaa), so both reads flip every Q bit. Access is measured as the read bench measures it, the longest time from the clock at half supply to a Q bit at half supply, over both edges of every bit. The deck is the read bench's with two cycles, its first edge at 4 ns, and source stepping for its operating point.
+   The whole macro reads word 0 and then word 31, with the array cells and the output latches starting from ``.ic`` data (0x55, 0xaa and 0xaa), so both reads flip every Q bit. Access is measured as the read bench measures it, the longest time from the clock at half supply to a Q bit at half supply, over both edges of every bit. The deck is the read bench's with two cycles and its first edge at 4 ns.
 
 The bench prints the parameters, ``model_access_ns``, ``transistor_access_ns``, ``access_err_pct = 100 * (model - transistor) / transistor``, the split, the counts of failing bits of the March with MARGIN low and high (``failing_bits_low``, ``failing_bits_high``), ``wake_errors``, and the tail ratio, N with MARGIN low over N with MARGIN high, from the load drops of the nominal run. The bench fails, and prints no figure, when any run stops, a measure fails, a search does not bracket its zero, or the read gets any bit wrong.
 
@@ -74,30 +74,30 @@ The planted tail-mirror fault (tests/faults/tail_half.patch) leaves N units in b
 Results
 -------
 
-Every figure below is from the model bench of the CI run of commit 7a7d635 (2026-12-26), each corner at its own temperature (tt at 27 C, ss_cold at -40 C, the others at 85 C). The slice and the whole-macro read are schematic blocks with the drawn row extracted (capacitance only), the row and wake runs are the extracted row alone, and the access marked model is the model's in Icarus.
+Every figure below is from the model bench of the CI run of commit ac7178d (2026-12-26), each corner at its own temperature (tt at 27 C, ss_cold at -40 C, the others at 85 C). The whole-macro read holds the drawn row and array extracted (capacitance only), the slice is schematic blocks with the extracted row and the array's extracted bitline and word-line wiring, the row and wake runs are the extracted row alone, and the access marked model is the model's in Icarus.
 
 ========  ===========  ================  ==============  =========  =========  ========  =========
 Corner    Access,      Access,           access_err_pct  t_clk_wl   t_wl_sae   t_sae_q   Split
           model (ns)   transistors (ns)                  (ns)       (ns)       (ns)      (mV)
 ========  ===========  ================  ==============  =========  =========  ========  =========
-tt        2.293        2.293             -0.01           0.636      0.546      1.111     321.8
-ss_cold   3.689        3.784             -2.52           0.979      0.893      1.818     286.5
-ff_hot    1.652        1.651             +0.07           0.472      0.400      0.779     350.2
-sf_hot    2.879        2.896             -0.60           0.804      0.668      1.407     243.7
-fs_hot    2.900        2.923             -0.78           0.830      0.647      1.423     264.3
+tt        2.264        2.291             -1.17           0.643      0.528      1.093     499.4
+ss_cold   3.661        3.730             -1.85           0.986      0.857      1.818     430.4
+ff_hot    1.625        1.649             -1.47           0.471      0.377      0.777     518.5
+sf_hot    2.836        2.873             -1.30           0.810      0.625      1.401     337.3
+fs_hot    2.864        2.933             -2.35           0.841      0.606      1.417     409.1
 ========  ===========  ================  ==============  =========  =========  ========  =========
 
-Every corner meets model_access (within 10 %). The sensing parameters of the same runs, with i_cell and c_bitline of the slice and the wake-up time:
+Every corner meets model_access (within 10 %). The sensing parameters of the same runs, with i_cell and c_bitline of the slice and the wake-up time, follow. With the array's extracted wiring in place of the estimates c_bitline fell from 91.7 to 52.9 fF at tt (CI run of commit 750265e), so the slice's split grew to 337 to 518 mV. The preamplifier then works nearer its limit, its transfer falls, and the input-referred offset sigma grows to 3.8 to 10.3 mV, still far below the split.
 
 ========  ========  =========  ==============  ===============  ==============  ======  =======
 Corner    i_cell    c_bitline  transfer        offset mean      offset sigma    tail    wake
           (uA)      (fF)       low, high       low, high (mV)   low, high (mV)  ratio   (ns)
 ========  ========  =========  ==============  ===============  ==============  ======  =======
-tt        54.1      91.7       0.251, 0.200    +0.36, +0.67     3.60, 3.65      1.998   211.8
-ss_cold   30.2      94.0       0.352, 0.305    +0.81, +1.82     4.67, 5.30      1.999   201.5
-ff_hot    80.6      92.2       0.222, 0.164    +0.26, +0.31     5.68, 3.30      1.998   212.5
-sf_hot    34.5      94.5       0.353, 0.296    +0.40, +0.66     3.07, 3.32      1.998   324.2
-fs_hot    40.8      99.9       0.334, 0.268    +0.35, +0.53     4.99, 3.31      1.998   357.0
+tt        50.0      52.9       0.191, 0.143    +0.42, +0.83     5.98, 4.52      1.998   211.8
+ss_cold   27.6      54.9       0.295, 0.236    +1.40, +2.80     4.71, 7.98      1.999   201.5
+ff_hot    76.0      55.2       0.174, 0.116    +0.30, +0.38     9.19, 3.77      1.998   212.5
+sf_hot    32.7      60.6       0.300, 0.235    +0.47, +0.81     5.00, 4.11      1.998   324.2
+fs_hot    40.1      59.4       0.282, 0.201    +0.45, +0.69     10.30, 4.31     1.998   357.0
 ========  ========  =========  ==============  ===============  ==============  ======  =======
 
 The March with die seed 1 found no failing bit at any corner in either MARGIN state (failing_bits_low and failing_bits_high both 0), and the wake test printed ``wake_errors = 0`` at every corner. The row runs of the model bench hold the read enable high, so the offsets are those of preamplifiers whose tails run before the read, while the macro's tails start at the clock edge. This is listed in signoff/pending (model_row_tails). An earlier run at tt on the row before its redraw (``signoff sim signoff/biorix.toml model --corner tt``, 2026-12-25) gave mean offsets of +2.29 and +5.14 mV, which the symmetric redraw of the row removed.
