@@ -14,14 +14,14 @@ The cell is the 6T cell of spice/bitcell.sp with its sizes, 3.93 um wide and 1.0
 
 The left half is drawn and mirrored onto the right, so the six devices have equal sizes and junction areas. The cross-coupling alone differs between the halves, because two mirror-image paths from each storage node to the other inverter's gate would meet on the axis: one gate contact sits above the other, and each node's Metal1 crosses the axis at its own height. The extracted wiring is 0.76 to 0.81 fF on q and 0.78 to 0.79 fF on qb (``signoff extract signoff/array.toml array``, 2026-12-26).
 
-==========  ===========  ==============================================
+==========  ===========  ====================================================================
 Layer       Direction    Nets
-==========  ===========  ==============================================
-Poly        across       gates; word-line segments to contacts on the cell's side edges
+==========  ===========  ====================================================================
+Poly        across       gates, and word-line segments to contacts on the cell's side edges
 Metal1                   storage nodes, landing pads, supply contacts
-Metal2      up           bl and blb, 0.5 um in from each side, vdd on the axis
+Metal2      up           bl and blb, 0.5 um in from each side, and vdd on the axis
 Metal3      across       the word line, and vss on the edge shared by two rows
-==========  ===========  ==============================================
+==========  ===========  ====================================================================
 
 Odd columns are mirrored sideways and odd rows upside down, so neighbours share the word-line contacts on the side edges, the bitline contacts on the bitline edge and the supply contacts on the supply edge. The vss via sits on the corner that four cells share.
 
