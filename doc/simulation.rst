@@ -27,7 +27,7 @@ Five kinds of bench override it.
      - as benches/read.sp
      - CPU time, as the bench runs the whole macro nine times a corner
 
-Both whole-macro decks start with every array cell holding 0, set by ``.ic``. A whole-macro run that stops short on 'timestep too small' is run again at once, with gear at reltol 1e-3 and then at 1e-4, and its log says so (``the run stopped at ... s, run again with ...``). The input timing bench, outside CI, retries a stopped run once, with gear at reltol 1e-3. A deck whose every run stops prints no figures. All other benches keep the configuration's options.
+Both whole-macro decks start with every array cell holding 0, set by ``.ic`` on the extracted array's net names (xdut.xarray.xcell_R_C_q), so they do not run on the schematic array (``signoff sim ... --schematic``), where those nets are named xcell_R_C.q. The model bench alone turns the names back for a schematic array. A whole-macro run that stops short on 'timestep too small' is run again at once, with gear at reltol 1e-3 and then at 1e-4, and its log says so (``the run stopped at ... s, run again with ...``). The input timing bench, outside CI, retries a stopped run once, with gear at reltol 1e-3. A deck whose every run stops prints no figures. All other benches keep the configuration's options.
 
 
 Read settings since the drawn row
