@@ -28,7 +28,6 @@ xdecoder a1 a2 a3 a4 clki wlen
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 
 * columns 0 and 1 of the array, data bit 0, with their wire
-* bitline wiring of the drawn array, 5.3 fF (signoff extract, 2026-12-26)
 xcell0_0 bl0 blb0 wl0 vdd 0 bitcell
 xcell0_1 bl0 blb0 wl1 vdd 0 bitcell
 xcell0_2 bl0 blb0 wl2 vdd 0 bitcell
@@ -61,6 +60,7 @@ xcell1_12 bl1 blb1 wl12 vdd 0 bitcell
 xcell1_13 bl1 blb1 wl13 vdd 0 bitcell
 xcell1_14 bl1 blb1 wl14 vdd 0 bitcell
 xcell1_15 bl1 blb1 wl15 vdd 0 bitcell
+* bitline wiring of the drawn array, 5.3 fF (signoff extract, 2026-12-26)
 cw_bl0 bl0 0 5.3f
 cw_blb0 blb0 0 5.3f
 cw_bl1 bl1 0 5.3f
