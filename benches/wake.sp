@@ -10,7 +10,8 @@ biorix wake: bias settling after SLEEP falls, from a sleep held since power-up a
 .csparam wake_time={twake}
 .csparam stop_time={tstop}
 
-* supplies rise in 10 ns at the start, so the output latches power up held low
+* supplies rise in 10 ns at the start; the bench reads the rows' current, not q,
+* which is undefined until the first read
 vdrive vdrive 0 {vdd}
 vdd_asleep vdd_asleep 0 pwl(0 0 10n {vdd})
 vdds_asleep vdds_asleep 0 pwl(0 0 10n {vdd})

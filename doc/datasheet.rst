@@ -32,20 +32,20 @@ Block diagram
 Pins
 ----
 
-=========  =========  ====================================================================
+=========  =========  ====================================================================================
 Pin        Direction  Function
-=========  =========  ====================================================================
+=========  =========  ====================================================================================
 CLK        input      clock, the rising edge starts an access and the low phase precharges
 CE         input      chip enable, high for an access in this cycle
 WE         input      high writes D to the addressed word, low reads it
 A[4:0]     input      word address, A[4:1] selects the row and A[0] the column of each pair
 D[7:0]     input      write data
-Q[7:0]     output     read data, held until the next read, low after power-up
+Q[7:0]     output     read data, held until the next read; undefined after power-up until the first read
 MARGIN     input      static test input, high halves the tail-mirror ratio N of every preamplifier
 SLEEP      input      high stops the sense bias and holds the clock off, the array and Q hold
 VDD        supply     1.08 to 1.32 V
 VSS        supply     ground
-=========  =========  ====================================================================
+=========  =========  ====================================================================================
 
 A, D, WE and CE are captured by flip-flops on the rising edge of CLK. Q changes only in a read cycle.
 
@@ -208,7 +208,7 @@ The idle current is mostly the extractor's, and with SLEEP high only leakage rem
 Sense amplifier offset
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The static offset is the preamplifier's input-referred decision threshold, untrimmed, from 30 fixed-seed mismatch samples of the extracted row. The limit is 15 mV either way for the mean plus or minus three sigma, with a stretch goal of 8 mV.
+The static offset is the preamplifier's input-referred threshold, untrimmed, in a decision from rest, from 30 fixed-seed mismatch samples of the extracted row. In consecutive reads the previous decision shifts the threshold toward repeating it, which the table does not include: when the latch resets it lifts the preamplifier's outputs above the supply, unequally after a 1 and after a 0, and what remains has not decayed through the loads by the next sense enable. The limit is 15 mV either way for the mean plus or minus three sigma, with a stretch goal of 8 mV.
 
 ========  ======================
 Corner    Mean -/+ 3 sigma
@@ -226,7 +226,7 @@ All figures are from run CI. The sign-off prints only the worst (-9.59 mV at ff_
 
 The plot is drawn from the samples of run CI.
 
-Under the read's own timing the preamplifier must pass enough of the bitline split to the latch before sense enable. The input that each preamplifier sees at sense enable, worst over the 64 timed bits of the read bench, must be at least 15 mV, so that an amplifier within the static offset limit decides correctly (run CI, moves against run SCH).
+Under the read's own timing the preamplifier must pass enough of the bitline split to the latch before sense enable. The input that each preamplifier sees at sense enable, worst over the 64 timed bits of the read bench, must be at least 15 mV (run CI, moves against run SCH).
 
 ========  ========  ========  ===========  ==========
 Corner    -40 C     85 C      Move, -40 C  Move, 85 C
@@ -323,7 +323,7 @@ worst hold slack of the routed controller, fast corner    0 ns   0.096 ns  CI
 detailed router violations, stock OpenROAD flow           0      0         CI
 ========================================================  =====  ========  ===
 
-The testbench runs the controller on the timed model with its built-in tt parameters, fault-free with MARGIN low and high and with eleven faults injected into the model (stuck-at, transition, coupling between words in both directions and an address-decoder fault), each of which must fail with its first failing address and element. The flow runs at 100 MHz with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and 5 % derates, with the controller's outputs to the macro held 0.3 ns plus 0.2 ns of clock skew after the edge and Q arriving 4.0 ns after it.
+The testbench runs the controller on the timed model with its built-in parameters, those of an earlier tt run and not the figures under Timed model (document Timed model, Parameters), fault-free with MARGIN low and high and with eleven faults injected into the model (stuck-at, transition, coupling between words in both directions and an address-decoder fault), each of which must fail with its first failing address and element. The flow runs at 100 MHz with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and 5 % derates, with the controller's outputs to the macro held 0.3 ns plus 0.2 ns of clock skew after the edge and Q arriving 4.0 ns after it.
 
 Timed model
 -----------
@@ -350,7 +350,7 @@ Sense-amplifier row
 
 .. image:: sense_row.png
 
-The eight sense amplifiers and the specific current extractor are drawn as one cell, sense_row, by Magic scripts from the kit's device generators. The row is 206.8 by 135.1 um (27949 um2), with the amplifiers at a pitch of 19.1 um. It is drawn symmetric about each pair of nets of the preamplifier and the latch, with single-finger neutralising devices, mirrored supply trunks and shield tracks, which removed a nominal offset of -1.7 to -3.6 mV that the first drawing added. The eight amplifiers read -0.25 to +0.18 mV nominal at tt, ss_cold and ff_hot (offset bench with ``--at amplifier=N --samples 0`` on the layout of commit 7affc3d). In the CI run the kit's DRC found no violation, LVS matched 407 devices and 48 ports, and the extraction held 3095 fF of wiring. The project's own script measured 17.77 um from the farthest N+ active outside a well to a substrate tie, within the 20 um of LU.b, and no wide-metal spacing violation. Its drawing is described in the document Sense-amplifier row.
+The eight sense amplifiers and the specific current extractor are drawn as one cell, sense_row, by Magic scripts from the kit's device generators. The row is 206.8 by 135.1 um (27949 um2), with the amplifiers at a pitch of 19.1 um. It is drawn symmetric about each pair of nets of the preamplifier and the latch, with single-finger neutralising devices, mirrored supply trunks and shield tracks, which removed the nominal offset of a decision from rest, -1.7 to -3.6 mV, that the first drawing added. In a decision from rest the eight amplifiers read -0.25 to +0.18 mV nominal at tt, ss_cold and ff_hot (offset bench with ``--at amplifier=N --samples 0`` on the layout of commit 7affc3d). In the CI run the kit's DRC found no violation, LVS matched 407 devices and 48 ports, and the extraction held 3095 fF of wiring. The project's own script measured 17.77 um from the farthest N+ active outside a well to a substrate tie, within the 20 um of LU.b, and no wide-metal spacing violation. Its drawing is described in the document Sense-amplifier row.
 
 Bitcell array
 -------------

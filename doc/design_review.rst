@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification, working concrete cases at the worst corner. A second review of the plan added three cases (R1 to R3), and a review of the first circuit, with every block in transistors, added five more (RV1 to RV5), and a review of the signed-off macro four more (RV6 to RV9). Each fault below had a failing case and was fixed in the plan or in the design. The last column names the check that now covers it. Rows are those of signoff/biorix.toml and its included limits.
+The plan was reviewed before design work by reading it against the specification, working concrete cases at the worst corner. A second review of the plan added three cases (R1 to R3), and a review of the first circuit, with every block in transistors, added five more (RV1 to RV5), and a review of the signed-off macro five more (RV6 to RV10). Each fault below had a failing case and was fixed in the plan or in the design. The last column names the check that now covers it. Rows are those of signoff/biorix.toml and its included limits.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,8 @@ The plan was reviewed before design work by reading it against the specification
      - passes silently
      - The read bench reads word 30 right after a write of the opposite data to word 0 in the same columns, and words 30 and 31 right after their own writes. These reads are timed and counted like the others.
      - rows function_corners and read_access
+   * - RV10
+     - tt, decisions 3.5 ns apart. The latch's reset residue on vop and von moved the threshold toward the previous decision, -2.77 mV after a 1 and +2.37 mV after a 0.
+     - passes silently
+     - Not fixed; the datasheet states it.
+     - none

@@ -26,12 +26,12 @@ While SLEEP is high the model ignores the clock edges and every other input, and
 
    t_settled = t_fall + t_wake
 
-and a read that starts at an edge before t_settled puts unknown data on Q. A write in that time is stored, because the write path does not use the bias. An unknown SLEEP counts as high, and at its edges an access may or may not happen, so a read gives unknown data and a write leaves its word unknown. The model starts awake with its bias settled, as it does not model power-up, and it assumes that SLEEP changes between accesses, as doc/bist.rst explains for the self-test controller.
+and a read that starts at an edge before t_settled puts unknown data on Q. A write in that time is stored, because the write path does not use the bias. An unknown SLEEP counts as high, and at its edges an access may or may not happen, so a read gives unknown data and a write leaves its word unknown. The model starts awake with its bias settled and with Q low, as it does not model power-up, while the circuit's Q is undefined until the first read. It assumes that SLEEP changes between accesses, as doc/bist.rst explains for the self-test controller.
 
 Parameters
 ----------
 
-The parameters are read from a file given by the parameter PARAMETERS (or ``dut.load``), one ``name value`` a line, ``#`` starting a comment. A line that cannot be read or names an unknown parameter stops the simulation. The defaults in the model are the tt figures of the model bench run listed under Results, so the model runs without a file.
+The parameters are read from a file given by the parameter PARAMETERS (or ``dut.load``), one ``name value`` a line, ``#`` starting a comment. A line that cannot be read or names an unknown parameter stops the simulation. The model's built-in values, with which it runs without a file, are the tt parameters of an earlier model bench run, ``signoff sim signoff/biorix.toml model --corner tt -j 1`` on 2026-12-25, on the row before its symmetric redraw and the schematic array with its estimated loads, whose mean offsets are quoted under Results. They are not the figures listed under Results, and their access is 2.134 ns against the 2.264 ns listed there at tt.
 
 ======================  ========================================================================  ==============
 Name                    Meaning                                                                   Block run

@@ -14,8 +14,9 @@ module biorix #(
     output logic [7:0] Q
 );
 
-    // Defaults are the parameters of the model bench's run at tt listed in
-    // doc/model.rst, so the model runs without a parameter file.
+    // Defaults are the tt parameters of an earlier model bench run (2026-12-25,
+    // row before its redraw, schematic array), not the figures listed under
+    // Results in doc/model.rst; they let the model run without a parameter file.
 
     // stage delays, ns
     real t_clk_wl = 0.646898;
@@ -86,6 +87,7 @@ module biorix #(
     initial begin
         if (PARAMETERS != "") load(PARAMETERS);
         draw(SEED);
+        // Q starts low here; the circuit's Q is undefined until the first read
         Q = 8'h00;
     end
 

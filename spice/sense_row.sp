@@ -76,7 +76,7 @@ xpre_outp outp sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.
 xpre_p sa_p sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 xpre_n sa_n sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
-* equal inverter loads on both latch outputs, so the stored state cannot bias the decision
+* equal inverter loads on both latch outputs
 xbuffer_m_p set outm vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 xbuffer_m_n set outm vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 xbuffer_p_p reset outp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
@@ -87,8 +87,8 @@ xset_pa set_mid set vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u
 xset_pb heldb held set_mid vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xset_na heldb set vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 xset_nb heldb held vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-* the wider reset_nb powers q up low, so a slow supply ramp cannot leave the latch
-* at balance with both inverters conducting
+* the wider reset_nb keeps a slow supply ramp from leaving the latch at balance with
+* both inverters conducting; it does not set q, undefined until the first read
 xreset_pa reset_mid reset vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xreset_pb held heldb reset_mid vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xreset_na held reset vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u

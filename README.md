@@ -26,7 +26,7 @@ Every block is a hand-written SPICE subcircuit of kit transistors under spice/. 
 | WE | input | high writes D to the addressed word, low reads it |
 | A[4:0] | input | word address; A[4:1] selects the row, A[0] the column of each pair |
 | D[7:0] | input | write data |
-| Q[7:0] | output | read data, held until the next read; low after power-up |
+| Q[7:0] | output | read data, held until the next read; undefined after power-up until the first read |
 | MARGIN | input | static test input; high halves the tail-mirror ratio N of every preamplifier |
 | SLEEP | input | high stops the sense bias and ignores CLK and the other inputs; the array and Q hold |
 | VDD, VSS | supply | 1.08 to 1.32 V |
@@ -108,7 +108,7 @@ Two rows of the project's own stay missed and listed in signoff/pending with the
 
 ![The drawn sense-amplifier row](doc/sense_row.png)
 
-The drawn row (doc/sense_row.rst) is redrawn symmetric about each pair of nets of the latch and the preamplifier, which removed the nominal offset of -1.7 to -3.6 mV that the first drawing added (design review RV8). It is 206.8 by 135.1 um, 27949 um2, with the amplifiers at a pitch of 19.1 um. In that run it passes the kit's DRC with no violation, matches its schematic in LVS (407 devices, 48 ports), and extracts to 3095 fF of wiring. The six planted faults of the macro and the row were caught: the tail mirror with N units (gmid_tracking_typical gives no figure, and the model's tail ratio falls to 1, failing model_tail_ratio), the start-up gate on its source and the start-up that never lets go (bias_startup_typical gives no figure), one finger of the input pair on the other drain (the row's LVS), and a descending March element run ascending in the self-test controller (bist_bench counts 17 failures). A draw of 200 samples of the extracted row at ff_hot outside CI (`make offset-large`) gives a mean of +0.04 mV, a sigma of 3.09 mV and -9.23 to +9.32 mV at three sigma.
+The drawn row (doc/sense_row.rst) is redrawn symmetric about each pair of nets of the latch and the preamplifier, which removed the nominal offset of a decision from rest, -1.7 to -3.6 mV, that the first drawing added (design review RV8). It is 206.8 by 135.1 um, 27949 um2, with the amplifiers at a pitch of 19.1 um. In that run it passes the kit's DRC with no violation, matches its schematic in LVS (407 devices, 48 ports), and extracts to 3095 fF of wiring. The six planted faults of the macro and the row were caught: the tail mirror with N units (gmid_tracking_typical gives no figure, and the model's tail ratio falls to 1, failing model_tail_ratio), the start-up gate on its source and the start-up that never lets go (bias_startup_typical gives no figure), one finger of the input pair on the other drain (the row's LVS), and a descending March element run ascending in the self-test controller (bist_bench counts 17 failures). A draw of 200 samples of the extracted row at ff_hot outside CI (`make offset-large`) gives a mean of +0.04 mV, a sigma of 3.09 mV and -9.23 to +9.32 mV at three sigma.
 
 Sense enable waits for a replica of the preamplifier's output RC, whose tail starts with the amplifiers' at the clock edge, so read access rose from 3.41 to 3.76 ns at the slowest corner with the switched tails and the redrawn row (CI run of commit 750265e), and the split and the input that each preamplifier passes at sense enable rose with it (sense_input 57.1 mV worst against 30.8 mV before).
 
@@ -128,7 +128,7 @@ In the CI run the array and the cell drawn alone on its tap row pass the kit's D
 
 The timed real-number model (model/biorix.sv, doc/model.rst) takes its stage delays, cell current, bitline load, the offset of each amplifier under the read's own timing and the wake-up time from block runs that its command bench makes at each corner. Its read access is within 2.4 % of a short whole-macro transistor read at every corner (model_access), and reads before the wake-up time return unknown data. The March C- self-test controller (rtl/biorix_bist.sv, doc/bist.rst) passes its testbench on the model with eleven injected faults and the sleep cases, and routes at 100 MHz in the stock OpenROAD flow.
 
-The output latch of each amplifier powers up holding Q low: its reset_nb pull-down is wider than its twin, so a slow supply ramp cannot leave the latch at balance with both inverters conducting, which had doubled the row's current in simulation (doc/failures.rst).
+The reset_nb pull-down of each amplifier's output latch is wider than its twin, so a slow supply ramp cannot leave the latch at balance with both inverters conducting, which had doubled the row's current in simulation (doc/failures.rst). It does not set Q, which is undefined after power-up until the first read.
 
 Outside CI: the preamplifier and latch add an estimated 0.28 to 0.54 mV rms of input-referred noise (doc/noise.rst, `make noise`, on the row before its redraw), and `make crossings` ran each block's shortest bench at seven crossings of the ranges (doc/crossings.rst) on the circuit before the switched tails. The extractor's Ib still follows the threshold corner (Ib/Ispec 0.63 to 0.88 at 27 C, doc/gmid.rst), which gmid_tracking absorbs but which is listed (ib_tracking).
 
