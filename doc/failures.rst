@@ -234,7 +234,7 @@ CPU time with eight runs at once
 Output latch at balance after a slow supply ramp
    The second state of the drawn row (entry Start-up reference at twice the current, and the 100 us ramp at ff, 1.08 V, 85 C in doc/crossings.rst) was not in the bias. In a copy of that run on the schematic, which gave the same 730 uA against 456 uA, nbias matched the reference row's (0.370 V), while the NOR latch of every amplifier sat at balance (held and heldb both at 0.58 V) and the output inverter at 0.36 V, both conducting. The latch is symmetric, and a slow ramp raises both sides alike, so nothing in a noiseless simulation tips it. Its reset_nb pull-down is now 0.5 um wide against 0.3 um, which keeps the latch off its balance point but does not choose q (below). The same run then ended at 455.9 uA (schematic) and 454.5 uA (extracted, ``signoff sim crossings/biorix.toml startup --corner ff_hot_lv --at temp=85 --at tramp=100u``), equal to the reference, with DRC and LVS of the redrawn row passing.
 
-   That fix was also written up as powering q up low, which it does not. A run of the extracted row wired as the macro wires it, with sense enable, read enable and MARGIN low and no initial condition (a deck made for issue 19, not in the project), left all eight q high at tt after a 10 ns ramp, and some or all q high after 14 of 22 ramps over the corners, both temperatures and ramps of 10 ns and 100 us. While the supply rises, set and reset follow it and hold both NOR outputs low; when they fall, both outputs rise from the same state and the faster one wins. The start-up bench reads the bias current and never q. The Ports tables now give Q as undefined after power-up until the first read.
+   That fix was also written up as powering q up low, which it does not. A run of the extracted row wired as the macro wires it, with sense enable, read enable and MARGIN low and no initial condition (a deck made for issue 19, not in the project), left all eight q high at tt after a 10 ns ramp, and some or all q high after 14 of 22 ramps, one of 10 ns and one of 100 us at each of eleven corners, crossings and temperatures. While the supply rises, set and reset follow it and hold both NOR outputs low; when they fall, both outputs rise from the same state and the faster one wins. The start-up bench reads the bias current and never q. The Ports tables now give Q as undefined after power-up until the first read.
 
 Sense enable of the sadev bench from a one-unit buffer
    The sadev bench drove the row's sense enable, about 88 fF of wire, from sg13g2_buf_1, so at -40 C and 1.08 V q had not settled 2 ns after the buffer's input rose and the bench gave no figure at sf_cold, fs_cold and ss_cold_rlow. It now uses sg13g2_buf_8, whose pull-up is close to that of the timing block's NOR, as the offset bench does. The three crossings then decided in 1.12, 1.10 and 1.45 ns (``signoff sim crossings/biorix.toml sadev --corner sf_cold,fs_cold,ss_cold_rlow --at temp=-40``).
