@@ -242,6 +242,8 @@ Sense enable of the sadev bench from a one-unit buffer
 CI CPU time over its budget in a second run
    Two CI runs of the same benches (commits 911e461 and eb809ce, the second changing only documents) took 114.9 and 126.7 CPU minutes against 120. Most benches ran slower in the second, the sensemc samples by half (40.5 against 27.5 s a sample on average), with no run stopped or repeated, so the spread came from the machine and not from the decks. The pattern now runs at gear reltol 3e-3, since its row counts bits (682 against 1017 CPU seconds at tt), and the gm/ID bench alters its sources in place instead of resetting the extracted row for each operating point (14 against 21 s a run), to leave room under the budget. The CI run of commit f5b3c30, with both, took 124.4 CPU minutes. Its pattern and gm/ID runs took 5.5 minutes less than in the first run, but its reads took 13 % and its offset samples 24 % longer. The budget stays listed (ci_cpu_minutes).
 
+   The CI run of commit a7d52a2, whose decks were those of commit ac7178d but for comments, took 213.0 CPU minutes against 170 and 135.1 for ac7178d, every bench 34 to 71 % longer, so the budget is listed again (ci_cpu_minutes).
+
 Latch measures missing on the extracted row
    The first read deck with the read enable measured each latch's decision on its inner nets outp and outm. signoff renames inner nets only for a cell that the deck instances itself, so with the extracted row every such measure failed and voided the run. Each gap is now a behavioural source that adds the schematic and the extracted names, the missing one held at 0 V through rshunt. The power and sleep_read decks had set the output latches with ``.ic`` for the same reason and no longer do; their first read sets the latches.
 

@@ -134,7 +134,7 @@ Outside CI: the preamplifier and latch add an estimated 0.28 to 0.54 mV rms of i
 
 ## CI cost
 
-The CI run of commit ac7178d took 135.1 CPU minutes (user and system time of `.ci/run` and all that it started, by its own `times` and by `/usr/bin/time`) in 37 minutes of wall time on 8 cores, against the budget of 170. CI runs the sign-off four runs at a time, or on as many cores as there are if fewer. The table sums, for each bench of that run, the time from each run's first file to the end of its log in the sign-off's run folders. The model bench and the controller's flow are command benches whose own time is not in those folders (about 11 and 2 CPU minutes in earlier runs). The array configuration took 34 CPU seconds in all when run alone (`signoff run signoff/array.toml -j 2`, 2026-12-26). The CI run of commit 750265e, with the schematic array, took 144.7 CPU minutes, 15.5 of them in the pattern, which then ran at gear and reltol 1e-3. A clean clone of commit b9405b7, which changed only documents after commit ac7178d, ran .ci/run again with the same verdicts and every row's figure the same, in 138.9 CPU minutes and 39 minutes of wall time.
+The CI run of commit ac7178d took 135.1 CPU minutes (user and system time of `.ci/run` and all that it started, by its own `times` and by `/usr/bin/time`) in 37 minutes of wall time on 8 cores, against the budget of 170. CI runs the sign-off four runs at a time, or on as many cores as there are if fewer. The table sums, for each bench of that run, the time from each run's first file to the end of its log in the sign-off's run folders. The model bench and the controller's flow are command benches whose own time is not in those folders (about 11 and 2 CPU minutes in earlier runs). The array configuration took 34 CPU seconds in all when run alone (`signoff run signoff/array.toml -j 2`, 2026-12-26). The CI run of commit 750265e, with the schematic array, took 144.7 CPU minutes, 15.5 of them in the pattern, which then ran at gear and reltol 1e-3. A clean clone of commit b9405b7, which changed only documents after commit ac7178d, ran .ci/run again with the same verdicts and every row's figure the same, in 138.9 CPU minutes and 39 minutes of wall time. A clean clone of commit a7d52a2, which changed only documents and netlist comments, ran it with the same verdicts and figures in 213.0 CPU minutes and 60 minutes of wall time, over the budget (listed as ci_cpu_minutes): every bench took 34 to 71 % longer than in the run of commit ac7178d (read 62.2, offset 31.8 and sensemc 31.1 CPU minutes, summed from the run folders as in the table), with the same decks.
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
